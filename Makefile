@@ -1,0 +1,86 @@
+# UPCLAT build
+
+PYTHON ?= python3
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PYTHONPATH := $(CURDIR)/python$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+KIT_DRC := $(KLAYOUT_PATH)/tech/drc/run_drc.py
+KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
+
+CELLS := upclat_buf_1 upclat_spacer_1
+MACROS := $(wildcard layout/macros/*.lym)
+TEMPLATE := layout/template.yaml
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CDLS := $(CELLS:%=build/cdl/%.cdl)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEFS := $(CELLS:%=build/lef/%.lef) build/lef/CmlSite.lef
+KIT_LVS_DONE := $(CELLS:%=build/kit_lvs/%.ok)
+
+.PHONY: all views update kit-lvs template-drc test clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: views
+
+views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS)
+
+# Copy the generated views that are committed
+update: views
+	cp $(CDLS) cdl/
+	cp $(LEFS) lef/
+
+# Netlists from the schematics
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh xschem/xschemrc
+	sh xschem/netlist.sh $* build/netlist
+
+build/cdl/%.cdl: xschem/%.sch xschem/%.sym xschem/netlist.sh xschem/xschemrc
+	sh xschem/netlist.sh --cdl $* build/cdl
+
+# Devices, arrangement and abstract
+build/devices/%.oas: build/netlist/%.spice layout/pcells.py python/upclat/netlist.py python/upclat/generate.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m upclat.generate $< $@
+
+build/gds/%.gds: build/devices/%.oas layout/cells/%.lym $(MACROS) $(TEMPLATE)
+	@mkdir -p $(@D)
+	$(KLAYOUT) -n sg13g2 -zz -r layout/cells/$*.lym -rd devices=$< -rd output=$@ -rd template=$(TEMPLATE)
+
+build/lef/CmlSite.lef: $(TEMPLATE) python/upclat/lef.py python/upclat/template.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m upclat.lef --template $(TEMPLATE) --site $@
+
+build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl $(TEMPLATE) python/upclat/lef.py python/upclat/template.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m upclat.lef --template $(TEMPLATE) --cdl build/cdl/$*.cdl $< $@
+
+# The kit's KLayout LVS on every cell
+# A lone cell holds two separate VNW wells that the row joins, so VNW is an implicit net.
+kit-lvs: $(KIT_LVS_DONE)
+
+build/kit_lvs/%.ok: build/gds/%.gds build/cdl/%.cdl
+	@mkdir -p build/kit_lvs/$*
+	$(PYTHON) $(KIT_LVS) --layout=$< --netlist=build/cdl/$*.cdl --topcell=$* --run_dir=build/kit_lvs/$* \
+		--run_mode=deep --implicit_nets=VNW > build/kit_lvs/$*.log 2>&1 || { tail -20 build/kit_lvs/$*.log; exit 1; }
+	@grep -q "Congratulations! Netlists match" build/kit_lvs/$*.log || { echo "kit LVS of $*: netlists do not match, see build/kit_lvs/$*.log"; exit 1; }
+	@echo "kit LVS of $*: netlists match" | tee $@
+
+# The kit's DRC on template tiles (design review T1 and T2)
+template-drc: build/template/tiles.gds
+	tests/template_drc.sh build/template/tiles.gds build/template/drc
+
+build/template/tiles.gds: tests/cases/template_tiles.lym $(MACROS) $(TEMPLATE)
+	@mkdir -p $(@D)
+	$(KLAYOUT) -n sg13g2 -zz -r tests/cases/template_tiles.lym -rd output=$@ -rd template=$(TEMPLATE)
+
+test: views
+	tests/run.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+# UPCLAT Python package

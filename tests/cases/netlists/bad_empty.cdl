@@ -1,0 +1,1 @@
+* Test input with no statement at all

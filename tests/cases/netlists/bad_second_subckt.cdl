@@ -1,0 +1,9 @@
+* Test input with a second .subckt
+.subckt upclat_small A Y VDD VSS VSUB
+*.PININFO A:I Y:O VDD:B VSS:B VSUB:B
+M1 Y A VSS VSUB sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+R1 VDD Y 1938.419 $SUB=VSUB $[rppd] w=0.5e-6 l=3.5e-6 b=0 m=1
+.ends
+.subckt upclat_other A Y
+.ends
+.end
