@@ -79,8 +79,16 @@ build/template/tiles.gds: tests/cases/template_tiles.lym $(MACROS) $(TEMPLATE)
 	@mkdir -p $(@D)
 	$(KLAYOUT) -n sg13g2 -zz -r tests/cases/template_tiles.lym -rd output=$@ -rd template=$(TEMPLATE)
 
-test: views
-	tests/run.sh
+# Tests, the kit's checks and sign-off, each stage timed
+test:
+	tests/stage.sh "views" $(MAKE) views
+	tests/stage.sh "unit tests" $(PYTHON) -m pytest -q tests
+	tests/stage.sh "kit LVS" $(MAKE) kit-lvs
+	tests/stage.sh "template DRC" $(MAKE) template-drc
+	tests/stage.sh "slow-corner transient of the extracted buffer" $(SIGNOFF) sim signoff/upclat.toml buf --corner slow_1p08V_125C
+	@echo "=== open items (signoff/pending)"
+	@cat signoff/pending
+	tests/stage.sh "signoff run" $(SIGNOFF) run signoff/upclat.toml
 
 clean:
 	rm -rf build

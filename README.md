@@ -1,0 +1,200 @@
+# UPCLAT
+
+UPCLAT is a current-mode logic (CML) cell library for the IHP SG13G2 process.
+Every gate is a differential CML stage with two `rppd` loads from VDD, a
+switching pair of 1.2 V `sg13_lv_nmos` devices and an NMOS tail whose gate is
+the bias track VBN. The bias mirror of a row sets the track voltage, so every
+tail in the row mirrors one reference current. The library is the base for a
+clock-divider and retiming macro, which will be tiled from its cells.
+
+All cells sit on one row template with the site `CmlSite` (0.48 um wide,
+10.08 um high). The rails, the Metal3 supply bands, the double guard ring and
+the bias track are full-width bands, so cells that abut join them. The xschem
+schematic is the source of every cell. A netlist generator places one kit PCell
+per device finger, KLayout Ruby macros arrange and wire the fingers on the
+template, and `signoff` judges the result.
+
+## Cells
+
+Two cells are built now.
+
+| Cell | Function | Width | Ports |
+|---|---|---|---|
+| `upclat_buf_1` | CML buffer | 13.44 um (28 sites) | A AN Y YN VBN VDD VSS VNW VSUB |
+| `upclat_spacer_1` | one-site spacer that continues the rails, bands, rings and bias track | 0.48 um (1 site) | VBN VDD VSS VNW VSUB |
+
+The rest of the planned library is not built yet. This covers the latch, the
+tail current cell, the bias mirror, the two end caps, AND2, XOR2, MUX2, the
+flip-flop, the divide-by-2 and the CML-to-CMOS output stage. Each of them is
+listed in `signoff/pending` until it is built. The benches, the characteriser
+(Liberty), the QA deck, the planted faults, the routed block and the macro
+tiler do not exist yet either.
+
+The ports have the same meaning in every cell.
+
+| Port | Direction | Use |
+|---|---|---|
+| A, AN | input | differential data input, true and inverted halves |
+| Y, YN | output | differential output, true and inverted halves |
+| VBN | input (inout in the spacer) | bias track, drives every tail gate |
+| VDD | inout | supply, 1.20 V typical |
+| VSS | inout | ground |
+| VNW | inout | outer guard ring (NWell band) |
+| VSUB | inout | inner guard ring (ptap band) and every NMOS body |
+
+Neither ring is tied to a rail inside a logic cell. Each row will tie VSUB to
+VSS and VNW to VDD once, in its left end cap (`upclat_endcap_tie`, not built
+yet). In a lone cell the two VNW bands are
+separate wells, so the kit's LVS is run with VNW as an implicit net, and
+`signoff/upclat.toml` declares VDD, VSS, VNW and VSUB as joined by the level
+above.
+
+## Row template
+
+The template is defined in `layout/template.yaml`, which both the Ruby macros
+and the LEF writer read. Heights are measured from the cell origin.
+
+| Item | Value |
+|---|---|
+| Site | `CmlSite`, 0.48 by 10.08 um, symmetry X Y |
+| Horizontal tracks (Metal1, Metal3) | y = k · 0.42 um |
+| Vertical tracks (Metal2, Metal4) | x = 0.24 + k · 0.48 um |
+| VSS and VDD rails | Metal1, 0.60 um wide, centred on y = 0 and y = 10.08 |
+| Supply bands | Metal3, 1.00 um wide, over the rails |
+| Outer ring (VNW) | NWell y 0 to 1.17 and 8.91 to 10.08, ntap strips |
+| Inner ring (VSUB) | ptap strips, pSD y 1.38 to 1.80 and 8.28 to 8.70 |
+| Device zone | device Activ within y 2.10 to 7.98 |
+| Bias track (VBN) | Metal3, 0.20 um wide, centred on y = 5.04 |
+| Signal pins | Metal2, 0.20 um wide, on a vertical track, at least 1.26 um long, within the device zone |
+| Side margin | 0.24 um at each side |
+
+The ring Activ ends 0.24 um short of each side and the first and last site carry
+no ring contact, so a lone cell meets NW.e and pSD.c1. The wells, implants and
+Metal1 strips run the full width, so they are unbroken in a row.
+
+## Setting up
+
+You need these tools on the machine.
+
+| Tool | Use |
+|---|---|
+| IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`) | PCells, DRC and LVS decks, xschem symbols, models |
+| xschem | netlists and CDL |
+| KLayout, with the `klayout` Python module | device placement, layout scripts, kit DRC and LVS, LEF |
+| Python 3.10 or later, with `pyyaml` and `pytest` | the `upclat` package and its tests |
+| `signoff` | sign-off checks (installed on the machine, not part of this repository) |
+
+The Makefile sets `KLAYOUT_PATH` to the kit's KLayout folder and puts
+`python/` on `PYTHONPATH`, so you only set `PDK_ROOT` when the kit is not under
+`/opt/pdk`. With the tools in place, two commands build and check everything.
+
+```sh
+make
+make test
+```
+
+`make` builds every view of every cell: the netlists and CDL from xschem, the
+device layouts from the netlist generator, the GDS from the KLayout Ruby
+scripts and the LEF. `make test` runs the pytest tests, the kit's KLayout LVS
+on every cell and the kit's DRC on the row template tiles, and then
+`signoff run signoff/upclat.toml`. It prints the elapsed time of each stage.
+
+On a fresh Debian machine, `.ci/run` does the install (Debian packages, and a
+Python virtual environment with the package and pytest) and then calls
+`make test`. CI runs this script.
+
+## Sign-off verdict
+
+The last line of a `signoff run` is its verdict. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`, which CI prints after the run. Until every
+planned cell and bench exists, a full run can end at best in `SIGNOFF OPEN`.
+The full report is written to `build/signoff/upclat/report.json`.
+
+## Flow
+
+Each cell goes through the same steps, driven by the Makefile. CELL stands for
+the cell name.
+
+| Step | Command | Output |
+|---|---|---|
+| Netlist | `sh xschem/netlist.sh CELL build/netlist` | `build/netlist/CELL.spice` |
+| CDL | `sh xschem/netlist.sh --cdl CELL build/cdl` | `build/cdl/CELL.cdl` |
+| Devices | `python -m upclat.generate build/netlist/CELL.spice build/devices/CELL.oas` | `build/devices/CELL.oas` |
+| Layout | `klayout -n sg13g2 -zz -r layout/cells/CELL.lym -rd devices=build/devices/CELL.oas -rd output=build/gds/CELL.gds -rd template=layout/template.yaml` | `build/gds/CELL.gds` |
+| Cell LEF | `python -m upclat.lef --template layout/template.yaml --cdl build/cdl/CELL.cdl build/gds/CELL.gds build/lef/CELL.lef` | `build/lef/CELL.lef` |
+| Site LEF | `python -m upclat.lef --template layout/template.yaml --site build/lef/CmlSite.lef` | `build/lef/CmlSite.lef` |
+| Kit LVS | `make kit-lvs` | `build/kit_lvs/CELL.log`, and `CELL.ok` when the netlists match |
+| Template DRC | `make template-drc` | `build/template/drc/`, fails on any marker |
+| Committed views | `make update` | copies of the CDL in `cdl/` and of the LEF in `lef/` |
+| Sign-off | `signoff run signoff/upclat.toml` | `build/signoff/upclat/report.json` |
+
+The netlists are xschem's LVS netlists (no spice prefix, the top level as a
+`.subckt`). The CDL differs only in its first lines, where the `sch_path` line
+that holds the checkout's path is replaced by a header naming the command.
+
+The generator reads the LVS netlist and passes every PCell parameter as a
+string, in the way shown in IHP AnalogAcademy, Module 1 (Bandgap Reference),
+Part 3: Layout and Physical Verification. It differs from that tutorial in one
+respect. It places one `ng=1` PCell per finger, so that the macros can
+interleave fingers, and tags each instance with the properties `device` (the
+netlist name, such as `MM1`) and `finger` (0, 1, ...). The device layout is
+written as OASIS because GDS drops these string-named properties. A netlist the
+generator cannot read is refused with the file and line.
+
+The CDL and LEF in `cdl/` and `lef/` are committed. The `rebuilt` check of
+`signoff` holds them equal to fresh builds, so run `make update` and commit the
+copies whenever you change a schematic, a layout script, a macro or the
+template. GDS, device layouts and extraction output are never committed.
+
+## Layout scripts
+
+A cell's layout script in `layout/cells/` calls `Upclat.build("CELL")` with a
+block. The block runs twice. In the `:arrange` step the fingers are still
+instances, and the script places finger rows, ABBA pairs and resistors. The
+cell is then flattened, and in the `:wire` step the script draws the template
+and the wiring. The macros in `layout/macros/` provide these calls.
+
+| Macro | Provides |
+|---|---|
+| `cell.lym` | `Upclat.build`, which reads the device layout, runs both steps and writes the GDS through a temporary file |
+| `template.lym` | `draw_template(width)`, the rails, supply bands, via stacks, rings, wells, implants, bias track and boundary |
+| `abba_pair.lym` | finger rows, differential pairs drawn as D A B B A D with dummies at the active pitch, resistor placement |
+| `wiring.lym` | terminal straps, Metal2 crossings, contacts and vias, signal pins and labels |
+
+The macros for common-centroid mirrors and for the end caps' ring closures are
+not written yet. They come with the tail current cell and the end caps.
+
+## Adding a cell
+
+1. Draw the schematic and symbol as `xschem/CELL.sch` and `xschem/CELL.sym`.
+   Draw the dummy devices in the schematic too (gate and outer diffusion on
+   VSUB), so that LVS compares them.
+2. Write `layout/cells/CELL.lym`, which loads the macros and calls
+   `Upclat.build("CELL")`. Use `upclat_buf_1.lym` as the example.
+3. Add the cell to `CELLS` in the Makefile.
+4. Add the cell to `cells` in `signoff/upclat.toml`, with a `[[cell]]` entry
+   giving `legal` and `levels` for its differential pins, and add its
+   behavioural model as `verilog/CELL.v`.
+5. Run `make update` and `make test`, and commit the CDL and LEF copies.
+6. Remove the cell's rows from `signoff/pending` once nothing under them fails.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | schematics and symbols, `netlist.sh`, the xschem set-up |
+| `layout/` | the row template, the PCell placement script run by the generator |
+| `layout/macros/` | KLayout Ruby macros shared by every cell |
+| `layout/cells/` | one layout script per cell |
+| `python/upclat/` | netlist reader, device generator, template reader, LEF writer |
+| `cdl/` | committed CDL, generated from the schematics |
+| `lef/` | committed LEF of every cell and of `CmlSite` |
+| `verilog/` | behavioural models used by the logic check of `signoff` |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | pytest tests, the template DRC script, test inputs in `tests/cases/` |
+| `doc/` | the design review table |
+| `build/` | everything that `make` builds (not committed) |
+
+The findings of the UPCLAT design review, with their fixes and the state of the
+test for each, are tracked in `doc/design_review.rst`.
