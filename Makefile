@@ -61,15 +61,27 @@ build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl $(TEMPLATE) python/upclat/lef.p
 	$(PYTHON) -m upclat.lef --template $(TEMPLATE) --cdl build/cdl/$*.cdl $< $@
 
 # The kit's KLayout LVS on every cell
-# A lone cell holds two separate VNW wells that the row joins, so VNW is an implicit net.
+# A lone cell holds two separate VNW wells, and a spacer two VSUB strips with no tap between them; the row joins both.
+# The kit's deck purges a circuit that holds no device, so a spacer can't match; such cells are listed misses
+# (signoff/pending) and fail the build as soon as they pass, so that the list stays true.
+KIT_LVS_MISSES := upclat_spacer_1
+
 kit-lvs: $(KIT_LVS_DONE)
 
 build/kit_lvs/%.ok: build/gds/%.gds build/cdl/%.cdl
 	@mkdir -p build/kit_lvs/$*
+	@rm -f $@
 	$(PYTHON) $(KIT_LVS) --layout=$< --netlist=build/cdl/$*.cdl --topcell=$* --run_dir=build/kit_lvs/$* \
-		--run_mode=deep --implicit_nets=VNW > build/kit_lvs/$*.log 2>&1 || { tail -20 build/kit_lvs/$*.log; exit 1; }
-	@grep -q "Congratulations! Netlists match" build/kit_lvs/$*.log || { echo "kit LVS of $*: netlists do not match, see build/kit_lvs/$*.log"; exit 1; }
-	@echo "kit LVS of $*: netlists match" | tee $@
+		--run_mode=deep --implicit_nets=VNW,VSUB > build/kit_lvs/$*.log 2>&1 || true
+	@if grep -q "Congratulations! Netlists match" build/kit_lvs/$*.log; then \
+		if echo " $(KIT_LVS_MISSES) " | grep -q " $* "; then \
+			echo "kit LVS of $*: matches, so take it off KIT_LVS_MISSES and signoff/pending"; exit 1; fi; \
+		echo "kit LVS of $*: netlists match" | tee $@; \
+	elif echo " $(KIT_LVS_MISSES) " | grep -q " $* "; then \
+		echo "kit LVS of $*: netlists do not match, a listed miss (signoff/pending)" | tee $@; \
+	else \
+		tail -20 build/kit_lvs/$*.log; echo "kit LVS of $*: netlists do not match, see build/kit_lvs/$*.log"; exit 1; \
+	fi
 
 # The kit's DRC on template tiles (design review T1 and T2)
 template-drc: build/template/tiles.gds

@@ -1,0 +1,235 @@
+======================
+Design review findings
+======================
+
+This table follows each finding of the UPCLAT design review by its identifier,
+from the failing case to the fix, the test or run that must catch the case,
+and the state of that test now. The letter of each identifier gives the
+review's section (T for Template and layout, C for Circuits, V for
+Characterisation and views, B for Routed block and macro). A finding marked
+confirmed was re-run on schematic netlists with the kit's models. The limits of
+the figures named here are in ``signoff/upclat.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 9 25 22 14
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The ring Activ ran the full cell width, so at each side of a lone cell
+       the NWell enclosure of the ntap and the pSD enclosure of the ptap were
+       0. A ten-site tile failed NW.e and pSD.c1 at x = 0 and x = W.
+     - Serious
+     - The ring Activ ends 0.24 um short of each side, and the first and last
+       site carry no ring contact. Wells, implants and Metal1 strips stay full
+       width.
+     - ``make template-drc`` runs the kit's DRC (``run_drc.py``, main and
+       extra rules, no density) on an empty ten-site tile and on a tile with a
+       minimum-length NMOS at each corner of the device zone. signoff's drc
+       runs on the lone ``upclat_buf_1`` and on ``upclat_spacer_1`` between two
+       buffers.
+     - Run. The template DRC reports 0 markers, and signoff's drc reports no
+       violation on either cell. Further leaves join signoff's drc as they are
+       built.
+   * - T2
+     - An NFET whose Activ sat at y = 1.98 had its gate 0.18 um from the ptap
+       band's pSD and its poly 0.03 um from the ptap Activ, against 0.30 um for
+       pSD.j and 0.07 um for Gat.d.
+     - Serious
+     - The device zone starts 2.10 um from each rail (y 2.10 to 7.98). The cell
+       grew from 22 to 24 tracks (10.08 um) to keep a 5.88 um zone for two
+       device tiers.
+     - ``make template-drc`` on the tile with a minimum-length NMOS (W 0.6 um,
+       L 0.13 um) at each corner of the device zone. The kit's nmos PCell at
+       W 0.15 um breaks Gat.e and M1.d by itself, so the corner devices are
+       0.6 um wide. signoff's drc on the two cells, as for T1.
+     - Run. The template DRC reports 0 markers, and signoff's drc reports no
+       violation.
+   * - T3
+     - A 0.60 um Metal1 rail carries 0.58 mA, while the /8 row draws about
+       1.9 mA. Fed from one end, the rail is 3.2 times over its limit and the
+       far slice loses about 27 mV on each rail.
+     - Serious
+     - A 1.00 um Metal3 supply band runs over each rail, with a via stack at
+       each cell side, and both are drawn by the template now. The macro will
+       get Metal4 straps at every slice boundary, and the routed block pdngen
+       Metal3 followpins with Metal4 straps.
+     - The supply current in each cell's datasheet, and a written rail current
+       budget for each macro, checked by hand against the process limits.
+     - Not run yet. It needs the routed block and the macros.
+   * - T4
+     - In D T T R T T D the reference unit shares diffusion on one side only,
+       so its pitch differs and the output centroid lands 275 nm from the
+       reference, which ``pair.centroid`` flags.
+     - Moderate
+     - The diffusion is broken on both sides of the reference unit
+       (T T | R | T T, with dummies at both ends).
+     - ``make qa`` on the clean ``upclat_tail_1``.
+     - Not built yet. ``upclat_tail_1`` and the QA deck do not exist.
+   * - C1
+     - Tail units of W 1 um, L 0.5 um were in triode. At the slow corner VBN had
+       to reach 0.79 V, the latch tail node sat at 0.24 V, and the latch gave
+       145 uA and 310 mV, losing about 5 % of its swing per 10 mV of supply
+       drop.
+     - Serious (confirmed)
+     - Mirror units of W 4 um, L 0.50 um, so a drive-1 tail is W 16 um. The
+       re-run gave 170 uA, 366 mV and a 0.21 V tail node at the slow corner,
+       and 188 uA and 367 mV at typical. ``upclat_buf_1`` has this tail.
+     - The ``tail_node_mv`` and ``itail_ua`` rows of every stacked gate's bench.
+       The buffer's bench measures ``itail_ua`` as well.
+     - Not run yet. The benches of the stacked gates come with the central
+       cells.
+   * - C2
+     - A wider, shorter tail (W 8 um, L 0.30 um) against a W 1 um, L 0.5 um
+       diode is no mirror. It gave 417 uA and a 0.78 V swing at typical.
+     - Serious
+     - The option is dropped. The bias diode and every tail are built from one
+       unit with the same finger width and length.
+     - ``ratio_error_pct`` in the tail bench.
+     - Not run yet. The benches come with the central cells.
+   * - C3
+     - A buffer's clock swings only 0.30 to 0.32 V at the slow corner, so the
+       latch's off clock device still conducts and a W 4 um hold pair has a loop
+       gain near 1.2. Against opposing data the latch flipped within 3 ns, and a
+       div2, buffer, div2 chain stopped dividing at 250 MHz.
+     - Serious (confirmed)
+     - The hold pair is twice the data pair (W 8 um), which held against
+       opposing data at a 0.30 V clock in the re-run. Every clock in a bench
+       comes from ``upclat_buf_1``.
+     - ``hold_mv`` in the latch bench, and the ``divides`` figure of a div2,
+       buffer, div2 chain.
+     - Not run yet. The latch and the divider are not built yet.
+   * - C4
+     - ``iout_low_ua`` of the tail cell was measured with OUT at 0.30 V
+       (163 uA), while a latch tail sits at 0.21 to 0.24 V, where the cell gives
+       138 to 146 uA.
+     - Moderate
+     - ``iout_low_ua`` is measured with OUT at 0.20 V, and ``tail_node_mv`` is
+       bounded.
+     - The tail bench.
+     - Not run yet. The benches come with the central cells.
+   * - V1
+     - Slew thresholds at 20 and 80 % of a 400 mV swing put the lower one at
+       0.760 V at 1.08 V, where the latch settles at 0.76 to 0.77 V, so the
+       fall slew could not be measured and no slow Liberty could be written. At
+       typical the slew read 47 to 58 % long and moved 7 % for 5 mV.
+     - Serious
+     - Thresholds follow from a 300 mV swing floor. Delay is measured at
+       VDD - 0.15 V and slews at VDD - 0.06 V and VDD - 0.24 V. The floor is
+       the ``swing_mv`` limit, and the characteriser fails when a settled output
+       lies within 20 mV of a threshold.
+     - A characteriser unit test on a waveform that stops short of a threshold,
+       which must fail.
+     - Not built yet. The characteriser does not exist.
+   * - V2
+     - xschem writes a ``** sch_path:`` line with the schematic's absolute path,
+       so the committed CDL differs on any other clone and the ``rebuilt`` check
+       fails.
+     - Moderate
+     - ``xschem/netlist.sh --cdl`` replaces the ``sch_path`` line with a header
+       that marks the file as generated and names the command.
+     - signoff's ``rebuilt`` check on a clean clone in another folder.
+     - Fixed. The ``rebuilt`` check runs on the clean clone of every CI run.
+   * - V3
+     - The fault that removed the only contact of a tail node could not fail,
+       because the PCell draws three contacts on every source or drain and the
+       tail node has many. A node on a single contact would weaken the design,
+       which is not allowed.
+     - Moderate
+     - The patch ``tests/faults/tail_node_contacts.patch`` removes every
+       contact of the shared source regions that join the buffer's pair to its
+       tail.
+     - The fault entry ``tail_node_contacts`` in ``signoff/upclat.toml``, which
+       signoff's ``faults`` check plants in a copy and which ``lvs`` must catch.
+     - Built. Result of the ``faults`` check: RESULT-PENDING.
+   * - V4
+     - About 750 delay-table transients and 3,200 constraint transients at
+       0.78 s each take 26 minutes on 2 cores before parasitics, against
+       15 minutes budgeted, and the macro run had no budget.
+     - Moderate
+     - Constraint tables are 3 by 3 with 6 bisection steps, the grid loops run
+       inside one deck, the macro run has its own budget line, and the budget
+       is measured at the first landing.
+     - The stage timings printed by every CI run.
+     - ``make test`` prints the elapsed time of each stage, among them one
+       slow-corner transient of the extracted buffer and the whole
+       ``signoff run``. The characteriser is not built yet. Measured times:
+       RESULT-PENDING.
+   * - B1
+     - pdngen ran before placement and drew Metal2 straps over rows whose cells
+       use Metal2. It makes vias only between its own shapes and the router
+       skips special nets, so a Metal4 VBN strap never reached the cells'
+       Metal3 bias tracks and VBN floated.
+     - Serious
+     - pdngen draws Metal3 followpins on the supply bands and Metal4 straps
+       joined to them by Via3 only, with nothing on Metal2. VBN is an ordinary
+       routed net, and each spacer's VBN pin is connected to it.
+       ``upclat_spacer_1`` carries the VBN pin.
+     - signoff's ``routed`` DRC and LVS.
+     - Not built yet. The routed block does not exist.
+   * - B2
+     - At about 82 ps per slice at typical, the /8 output reached the retiming
+       latch (transparent while CK is high) 14 to 33 ps before it closed at a
+       2 GHz input, and missed it at 2.15 GHz. Such windows recur at 6.4 and
+       10.6 GHz (/8), 3.0 and 9.1 GHz (/4) and about 6 GHz (/2).
+     - Serious
+     - The retiming stage is a latch pair (``upclat_dff_1``) clocked by the
+       input clock through its own ``upclat_buf_1``. Each chain states the
+       input rate range that follows from
+       N · (t_cq + t_buf) + t_setup < T_in at each corner.
+     - The macro bench's sweep over that range at both corners.
+     - Not built yet. The flip-flop, the tiler and the macro bench do not
+       exist.
+
+Second review
+=============
+
+A second review of the UPCLAT architecture found four cases that the planned
+benches and models would pass although the design fails. The project adopts a
+rule for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 45 18
+
+   * - ID
+     - Case
+     - Rule
+     - Status
+   * - S1
+     - The macro bench checks only that the output divides. A retiming
+       flip-flop that misses setup still gives a divided output, a cycle late or
+       after a slow clock-to-Q, and the bench passes it.
+     - Every output edge of the macro bench, rising and falling, must follow
+       its intended input edge at every swept rate and corner, with the
+       retiming flip-flop's clock-to-Q within a stated margin of its value with
+       ample setup.
+     - Not built yet, listed in ``signoff/pending``.
+   * - S2
+     - The delay rows of a two-input gate can be measured on its fast input
+       alone, so a gate whose slower input or another sensitising state is over
+       the limit still passes.
+     - A gate's ``delay_ps`` is the greatest over every input, output edge and
+       sensitising state, and ``swing_mv`` and ``tail_node_mv`` the least over
+       the same set.
+     - Not built yet, listed in ``signoff/pending``.
+   * - S3
+     - The hold row reads the stored difference after 5 ns, which a latch whose
+       hold loop gain is below 2 can still meet. Such a latch has no margin for
+       a weaker clock or for device offset.
+     - The latch bench measures the hold pair's small-signal loop gain at
+       balance on the extracted cell, with the clock level from
+       ``upclat_buf_1``, and fails below 2 at the slow corner.
+     - Not built yet, listed in ``signoff/pending``.
+   * - S4
+     - The divider's Verilog model feeds QN back to D from an unknown state, so
+       it stays at X and no logic test of a divider chain can show a division.
+     - ``upclat.verilog`` starts the divider's state at a known value,
+       selectable as 0 or 1, and a Verilog test checks that two dividers in a
+       chain divide by four from either start.
+     - Not built yet, listed in ``signoff/pending``.

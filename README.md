@@ -26,9 +26,10 @@ Two cells are built now.
 The rest of the planned library is not built yet. This covers the latch, the
 tail current cell, the bias mirror, the two end caps, AND2, XOR2, MUX2, the
 flip-flop, the divide-by-2 and the CML-to-CMOS output stage. Each of them is
-listed in `signoff/pending` until it is built. The benches, the characteriser
-(Liberty), the QA deck, the planted faults, the routed block and the macro
-tiler do not exist yet either.
+listed in `signoff/pending` until it is built. Only the buffer has a bench and
+only one planted fault exists. The characteriser (Liberty), the Verilog
+generator, the datasheets, the QA deck, the routed block and the macro tiler
+do not exist yet.
 
 The ports have the same meaning in every cell.
 
@@ -44,10 +45,12 @@ The ports have the same meaning in every cell.
 
 Neither ring is tied to a rail inside a logic cell. Each row will tie VSUB to
 VSS and VNW to VDD once, in its left end cap (`upclat_endcap_tie`, not built
-yet). In a lone cell the two VNW bands are
-separate wells, so the kit's LVS is run with VNW as an implicit net, and
-`signoff/upclat.toml` declares VDD, VSS, VNW and VSUB as joined by the level
-above.
+yet). In a lone cell the two VNW bands are separate wells, and in a spacer the
+two VSUB strips have no tap between them, so the kit's LVS is run with VNW and
+VSUB as implicit nets, and `signoff/upclat.toml` declares VDD, VSS, VNW and
+VSUB as joined by the level above. The kit's LVS deck drops a circuit that
+holds no device, so it cannot compare the spacer. That run stays in as a listed
+miss, with its row in `signoff/pending`.
 
 ## Row template
 
@@ -82,7 +85,7 @@ You need these tools on the machine.
 | xschem | netlists and CDL |
 | KLayout, with the `klayout` Python module | device placement, layout scripts, kit DRC and LVS, LEF |
 | Python 3.10 or later, with `pyyaml` and `pytest` | the `upclat` package and its tests |
-| `signoff` | sign-off checks (installed on the machine, not part of this repository) |
+| `signoff` | sign-off checks and bench runs (installed on the machine, not part of this repository) |
 
 The Makefile sets `KLAYOUT_PATH` to the kit's KLayout folder and puts
 `python/` on `PYTHONPATH`, so you only set `PDK_ROOT` when the kit is not under
@@ -95,20 +98,30 @@ make test
 
 `make` builds every view of every cell: the netlists and CDL from xschem, the
 device layouts from the netlist generator, the GDS from the KLayout Ruby
-scripts and the LEF. `make test` runs the pytest tests, the kit's KLayout LVS
-on every cell and the kit's DRC on the row template tiles, and then
-`signoff run signoff/upclat.toml`. It prints the elapsed time of each stage.
+scripts and the LEF. `make test` builds the views too and then runs these
+stages, printing the elapsed time of each.
 
-On a fresh Debian machine, `.ci/run` does the install (Debian packages, and a
-Python virtual environment with the package and pytest) and then calls
-`make test`. CI runs this script.
+| Stage | Command |
+|---|---|
+| Unit tests | `python -m pytest -q tests` |
+| Kit LVS of every cell | `make kit-lvs` |
+| Kit DRC of the row template tiles | `make template-drc` |
+| One slow-corner transient of the extracted buffer | `signoff sim signoff/upclat.toml buf --corner slow_1p08V_125C` |
+| Sign-off | `signoff run signoff/upclat.toml` |
+
+On a fresh Debian machine, `.ci/run` does the install and then calls
+`make test`. It installs the Debian packages it needs and creates a Python
+virtual environment in `build/venv` with the package and pytest. The virtual
+environment sees the system site packages, because the LEF writer reads GDS
+with KLayout's own Python module. CI runs this script.
 
 ## Sign-off verdict
 
 The last line of a `signoff run` is its verdict. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in `signoff/pending`, which CI prints after the run. Until every
-planned cell and bench exists, a full run can end at best in `SIGNOFF OPEN`.
+is listed in `signoff/pending`, which `make test` prints just before the run,
+so it appears in every CI log. Until every planned cell and bench exists, a
+full run can end at best in `SIGNOFF OPEN`.
 The full report is written to `build/signoff/upclat/report.json`.
 
 ## Flow
@@ -147,6 +160,36 @@ The CDL and LEF in `cdl/` and `lef/` are committed. The `rebuilt` check of
 copies whenever you change a schematic, a layout script, a macro or the
 template. GDS, device layouts and extraction output are never committed.
 
+## Benches and faults
+
+A bench is an ngspice deck in `benches/` that prints each of its figures as
+`name = number`. `signoff` runs it on the extracted cells at both corners and
+judges the figures against the locked limits in `signoff/upclat.limits.toml`.
+You can run one bench by itself.
+
+```sh
+signoff sim signoff/upclat.toml buf --corner slow_1p08V_125C
+```
+
+The buffer's bench (`benches/buf.sp`) drives `upclat_buf_1` from a second
+buffer and loads it with two more. It prints these figures.
+
+| Figure | Measured as |
+|---|---|
+| `delay_ps` | the greater of the rising and falling delay between differential zero crossings |
+| `swing_mv` | the smaller of the settled single-ended swings of Y and YN |
+| `itail_ua` | the mean tail current of the buffer under test |
+
+Until `upclat_bias_1` exists, the bench and signoff's logic check take VBN from
+a stand-in, one diode-connected mirror unit fed with 50 uA.
+
+A planted fault is a patch in `tests/faults/` that says in its first lines that
+it is a deliberate test bug. Each has a `[[fault]]` entry in
+`signoff/upclat.toml`, and signoff's `faults` check applies it to a copy,
+rebuilds and requires the named check to fail. The one fault so far,
+`tail_node_contacts`, removes every contact of the source regions that join
+the buffer's pair to its tail, and `lvs` must fail on it.
+
 ## Layout scripts
 
 A cell's layout script in `layout/cells/` calls `Upclat.build("CELL")` with a
@@ -176,8 +219,10 @@ not written yet. They come with the tail current cell and the end caps.
 4. Add the cell to `cells` in `signoff/upclat.toml`, with a `[[cell]]` entry
    giving `legal` and `levels` for its differential pins, and add its
    behavioural model as `verilog/CELL.v`.
-5. Run `make update` and `make test`, and commit the CDL and LEF copies.
-6. Remove the cell's rows from `signoff/pending` once nothing under them fails.
+5. When the locked limits name figures for the cell, write its bench in
+   `benches/` and add a `[[bench]]` entry for it.
+6. Run `make update` and `make test`, and commit the CDL and LEF copies.
+7. Remove the cell's rows from `signoff/pending` once nothing under them fails.
 
 ## Folders
 
@@ -190,9 +235,11 @@ not written yet. They come with the tail current cell and the end caps.
 | `python/upclat/` | netlist reader, device generator, template reader, LEF writer |
 | `cdl/` | committed CDL, generated from the schematics |
 | `lef/` | committed LEF of every cell and of `CmlSite` |
-| `verilog/` | behavioural models used by the logic check of `signoff` |
+| `verilog/` | behavioural models used by the logic check of `signoff`, written by hand until the Verilog generator exists |
+| `benches/` | ngspice benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | pytest tests, the template DRC script, test inputs in `tests/cases/` |
+| `tests/` | pytest tests, the template DRC script, the stage timer, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `.ci/` | the CI script |
 | `doc/` | the design review table |
 | `build/` | everything that `make` builds (not committed) |
 
