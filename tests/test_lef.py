@@ -339,7 +339,7 @@ def test_pin_without_label_fails(tmp_path, capsys):
     "name, devices, expected",
     [
         ("upclat_spacer_1", "", "CORE SPACER"),
-        ("upclat_spacer_1", "RR1 VDD VSS 1k w=1u l=1u\n", "CORE"),
+        ("upclat_spacer_1", "RR1 VDD VSS 1k $SUB=VSUB $[rppd] w=1u l=1u\n", "CORE"),
         ("upclat_endcap_tie", "", "ENDCAP PRE"),
         ("upclat_endcap", "", "ENDCAP POST"),
     ],
@@ -379,28 +379,28 @@ def test_missing_top_cell_fails(tmp_path, capsys):
 
 def test_missing_cdl_fails(tmp_path, capsys):
     print("missing CDL")
-    expect_failure(tmp_path, capsys, good_cell(), "none.cdl: no such CDL file", cdl=tmp_path / "none.cdl")
+    expect_failure(tmp_path, capsys, good_cell(), "none.cdl: cannot read the netlist", cdl=tmp_path / "none.cdl")
 
 
 def test_cdl_without_subckt_fails(tmp_path, capsys):
     print("CDL with no .subckt")
     cdl = tmp_path / "empty.cdl"
     cdl.write_text("* nothing here\n.end\n")
-    expect_failure(tmp_path, capsys, good_cell(), "empty.cdl: no .subckt line", cdl=cdl)
+    expect_failure(tmp_path, capsys, good_cell(), "empty.cdl, line 2: no .subckt before .end", cdl=cdl)
 
 
 def test_cdl_mos_without_length_fails(tmp_path, capsys):
     print("CDL with a MOS line that has no l=")
     cdl = tmp_path / "lef_case.cdl"
     cdl.write_text(CDL.read_text().replace("w=16.0u l=0.50u", "w=16.0u"))
-    expect_failure(tmp_path, capsys, good_cell(), "lef_case.cdl:7: MOS line MM3 has no l=", cdl=cdl)
+    expect_failure(tmp_path, capsys, good_cell(), "lef_case.cdl, line 7: the parameter l is missing", cdl=cdl)
 
 
 def test_binary_cdl_fails(tmp_path, capsys):
     print("CDL that is not text")
     cdl = tmp_path / "lef_case.cdl"
     cdl.write_bytes(bytes(range(256)))
-    expect_failure(tmp_path, capsys, good_cell(), "lef_case.cdl: not a text file", cdl=cdl)
+    expect_failure(tmp_path, capsys, good_cell(), "the line is not UTF-8 text", cdl=cdl)
 
 
 def test_cdl_port_without_direction_fails(tmp_path, capsys):

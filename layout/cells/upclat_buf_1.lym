@@ -10,7 +10,7 @@ macros = File.join($root || Dir.pwd, "layout", "macros")
 
 WIDTH = 13.44
 
-# Columns: VBN stack, tail, A pin, pair, AN pin, YN pin and R1, Y pin and R2
+# Columns from left to right
 VBN_X = 0.72
 TAIL_X, TAIL_Y = 1.20, 2.54
 A_X = 5.52
@@ -43,13 +43,13 @@ Upclat.build("upclat_buf_1") do |d, step|
   d.draw_template(WIDTH)
   vdd_y = d.template["rails"]["VDD"]["y"]
 
-  # tail sources down to VSS over Metal2
+  # Drop tail sources to VSS
   tail.columns.each_with_index.select { |_, k| k.even? }.each do |x, _|
     d.via1(x, TAIL_SOURCE_VIA)
     d.rail_drop(x, TAIL_SOURCE_VIA, "VSS", RAIL_JOG)
   end
 
-  # tail drains down to the tail bus, which runs to the pair's sources
+  # Join tail drains and pair sources
   tail.columns.each_with_index.select { |_, k| k.odd? }.each do |x, _|
     d.box("Metal1", x - 0.08, TAIL_BUS[0], x + 0.08, tail.bottom)
   end
@@ -62,7 +62,7 @@ Upclat.build("upclat_buf_1") do |d, step|
     d.via1(x, tail_bus_y, vertical: false)
   end
 
-  # tail gates to the bias track: poly strip, Metal1, Metal2 and Via2
+  # Tie tail gates to the bias track
   half_length = tail.length / 2
   d.box("GatPoly", tail.gates.first - half_length, VBN_ROW - 0.15, tail.gates.last + half_length, VBN_ROW + 0.15)
   tail.gates.each { |x| d.poly_contact(x, VBN_ROW) }
@@ -72,21 +72,21 @@ Upclat.build("upclat_buf_1") do |d, step|
   d.metal2_strap(VBN_X, bias_y, VBN_ROW)
   d.via2(VBN_X, bias_y)
 
-  # A gates below the pair, to the A pin
+  # Wire A gates to the A pin
   a_gates = [pair.gates[1], pair.gates[4]]
   a_gates.each { |x| d.poly_contact(x, A_ROW) }
   d.box("Metal1", A_X - 0.145, A_ROW - BUS_HALF, a_gates.last + 0.13, A_ROW + BUS_HALF)
   d.via1(A_X, A_ROW, vertical: false)
   d.signal_pin("A", A_X, 2.50, 4.00)
 
-  # AN gates above the pair, to the AN pin
+  # Wire AN gates to the AN pin
   b_gates = [pair.gates[2], pair.gates[3]]
   b_gates.each { |x| d.poly_contact(x, B_ROW) }
   d.box("Metal1", b_gates.first - 0.13, B_ROW - BUS_HALF, AN_X + 0.145, B_ROW + BUS_HALF)
   d.via1(AN_X, B_ROW, vertical: false)
   d.signal_pin("AN", AN_X, 4.90, B_ROW + 0.145)
 
-  # dummies: gate and outer diffusion to the VSUB ring bands
+  # Tie dummies to the VSUB bands
   rings = d.template["rings"]["bands"]
   upper_sub = rings.find { |band| band["name"] == "inner_upper" }["metal1"]
   lower_sub = rings.find { |band| band["name"] == "inner_lower" }["metal1"]
@@ -98,7 +98,7 @@ Upclat.build("upclat_buf_1") do |d, step|
   d.box("Metal1", pair.gates.last - 0.13, A_ROW - BUS_HALF, right + 0.08, A_ROW + BUS_HALF)
   d.box("Metal1", right - 0.08, (lower_sub[0] + lower_sub[1]) / 2, right + 0.08, pair.bottom)
 
-  # pair drains up to the output buses
+  # Lift pair drains to the output buses
   drains = { "YN" => [pair.columns[1], pair.columns[5]], "Y" => [pair.columns[3]] }
   LOADS.each do |name, net, pin_x, bus_y|
     drains[net].each do |x|
@@ -108,7 +108,7 @@ Upclat.build("upclat_buf_1") do |d, step|
     end
     d.box("Metal1", drains[net].min - 0.145, bus_y - BUS_HALF, pin_x + 0.145, bus_y + BUS_HALF)
 
-    # load: lower head to the output pin, upper head to VDD
+    # Connect the load to its pin and to VDD
     body = bodies[name]
     centre = body.center.x
     lower = body.bottom - Upclat::RESISTOR_HEAD

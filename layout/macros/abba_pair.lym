@@ -7,11 +7,11 @@
 
 module Upclat
 
-  # Gate-to-contact space on each side of a shared contact column, plus the column
+  # Overlap of two fingers whose contact columns coincide
   SHARED_OVERLAP = 0.30
   COLUMN_OFFSET = 0.15
 
-  # Centre of an rppd contact head beyond the end of its body
+  # Centre of an rppd contact head beyond its body
   RESISTOR_HEAD = 0.28
 
   Row = Struct.new(:devices, :columns, :gates, :left, :right, :bottom, :top, :length)
@@ -37,7 +37,7 @@ module Upclat
       fingers.keys.count { |name, _| name == device }
     end
 
-    # Measure a finger's Activ and gate from its own cell
+    # Measure a finger's Activ and gate
     def finger_size(inst)
       layout = inst.cell.layout
       activ = RBA::Region.new(inst.cell.begin_shapes_rec(layer("Activ"))).bbox
@@ -46,7 +46,7 @@ module Upclat
       [activ.width * layout.dbu, activ.height * layout.dbu, poly.width * layout.dbu, poly.left * layout.dbu]
     end
 
-    # Place fingers left to right with shared contact columns
+    # Place fingers with shared contact columns
     def finger_row(names, x, y)
       insts = names.map { |device, index| finger(device, index) }
       sizes = insts.map { |inst| finger_size(inst) }.uniq
@@ -61,7 +61,7 @@ module Upclat
       Row.new(names.map(&:first), columns, gates, x, x + (insts.size - 1) * pitch + activ_width, y, y + width, length)
     end
 
-    # Place a resistor's body centred on x from y upwards and give the body's box in um
+    # Place a resistor body centred on x
     def place_resistor(name, x, y)
       inst = finger(name, 0)
       body = RBA::Region.new(inst.cell.begin_shapes_rec(layer("PolyRes"))).bbox
@@ -70,7 +70,7 @@ module Upclat
       body.transformed(inst.trans).to_dtype(@layout.dbu)
     end
 
-    # Order a pair as D A B B A D, or D ABBA ABBA D for four fingers each
+    # Order a pair as D A B B A D
     def abba_pair(a, b, dummies, x, y)
       count = finger_count(a)
       raise "pair #{a} and #{b} differ in finger count" if count != finger_count(b)

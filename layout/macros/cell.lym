@@ -7,7 +7,7 @@
 
 module Upclat
 
-  # Run the block on the generator's devices and write the finished cell
+  # Build one cell from its device layout
   def self.build(name)
     devices = $devices or raise "give the device layout with -rd devices=PATH"
     output = $output or raise "give the output GDS with -rd output=PATH"
@@ -19,13 +19,14 @@ module Upclat
     top = layout.cell(name) or raise "#{devices} has no top cell #{name}"
     drawing = Drawing.new(layout, top, template)
 
-    # arrange, then flatten so that every cell GDS holds one cell
+    # Arrange, flatten and wire
+    # Flattening leaves one cell in each GDS, so that no two cells' PCell variants clash in a block.
     yield drawing, :arrange
     top.flatten(-1, true)
     %w[Metal1.pin GatPoly.pin].each { |pins| top.shapes(drawing.layer(pins)).clear }
     yield drawing, :wire
 
-    # write through a temporary file so that a failure leaves nothing
+    # Write through a temporary file
     temporary = "#{output}.part"
     options = RBA::SaveLayoutOptions.new
     options.format = "GDS2"

@@ -9,17 +9,17 @@ module Upclat
 
   class Drawing
 
-    # Draw every full-width band of the row template in a cell of the given width
+    # Draw the row template
     def draw_template(width)
       site = @template["site"]
       height = site["height"]
       sites = width / site["width"]
       raise "cell width #{width} is no whole number of #{site['name']} sites" if (sites - sites.round).abs > 1e-6 || sites.round < 1
 
-      # mark the boundary
+      # Mark the boundary
       box("prBoundary", 0, 0, width, height)
 
-      # draw rails and supply bands, with their pins
+      # Draw rails and supply bands
       @template["rails"].each do |net, rail|
         half = rail["width"] / 2
         pin(net, rail["layer"], 0, rail["y"] - half, width, rail["y"] + half)
@@ -29,7 +29,7 @@ module Upclat
         pin(net, band["layer"], 0, band["y"] - half, width, band["y"] + half)
       end
 
-      # stack Via1, a Metal2 pad and Via2 on each rail at both sides
+      # Stack vias on each rail at both sides
       stacks = @template["via_stacks"]
       pad_width, pad_height = stacks["pad"]["width"], stacks["pad"]["height"]
       @template["rails"].each_value do |rail|
@@ -42,7 +42,7 @@ module Upclat
         end
       end
 
-      # draw the ring bands
+      # Draw the ring bands
       rings = @template["rings"]
       inset = rings["activ_inset"]
       contact = rings["contact"]
@@ -60,7 +60,7 @@ module Upclat
         pin(band["net"], "Metal1", 0, band["metal1"][0], width, band["metal1"][1])
       end
 
-      # draw the bias track
+      # Draw the bias track
       track = @template["bias_track"]
       half = track["width"] / 2
       pin(track["net"], track["layer"], 0, track["y"] - half, width, track["y"] + half)

@@ -8,7 +8,7 @@ require "yaml"
 
 module Upclat
 
-  # Via sizes and enclosures of the kit (Cont, Via1, Via2)
+  # Cut sizes and metal enclosures
   CONT = 0.16
   VIA = 0.19
   CONT_POLY_ENCLOSURE = 0.07
@@ -40,7 +40,7 @@ module Upclat
       box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     end
 
-    # Draw a wire of the given width between two points on one axis
+    # Draw a straight wire
     def wire(name, x1, y1, x2, y2, width)
       if x1 == x2
         box(name, x1 - width / 2, [y1, y2].min, x1 + width / 2, [y1, y2].max)
@@ -51,7 +51,7 @@ module Upclat
       end
     end
 
-    # Via1 with a Metal1 pad of endcap enclosure along vertical
+    # Place Via1 on a Metal1 pad
     def via1(x, y, vertical: true)
       square("Via1", x, y, VIA)
       pad("Metal1", x, y, vertical)
@@ -70,13 +70,15 @@ module Upclat
       end
     end
 
-    # Metal2 strap between two Via1 (or Via2) centres on one vertical line
+    # Draw a vertical Metal2 strap between two vias
     def metal2_strap(x, y1, y2, width = 0.20)
       bottom, top = [y1, y2].minmax
       box("Metal2", x - width / 2, bottom - VIA / 2 - METAL_END, x + width / 2, top + VIA / 2 + METAL_END)
     end
 
-    # Metal2 from a terminal via down or up to a rail via at the nearest site centre, with a jog at jog_y
+    # Drop Metal2 from a terminal to a rail
+    # Rail vias sit at site centres, where those of the row that shares the rail either coincide or stand a
+    # site away. A terminal between centres jogs to the nearest one at jog_y.
     def rail_drop(x, y, rail, jog_y)
       rail_y = @template["rails"].fetch(rail)["y"]
       pitch = @template["site"]["width"]
@@ -91,14 +93,14 @@ module Upclat
       via1(grid, rail_y)
     end
 
-    # Poly contact head over a gate: poly pad, Cont and a Metal1 landing
+    # Contact a gate
     def poly_contact(x, y)
       half = CONT / 2 + CONT_POLY_ENCLOSURE
       box("GatPoly", x - half, y - half, x + half, y + half)
       square("Cont", x, y, CONT)
     end
 
-    # Pin: drawing shape, pin shape and label on one metal
+    # Draw a pin with its label
     def pin(net, metal, left, bottom, right, top)
       box(metal, left, bottom, right, top)
       box("#{metal}.pin", left, bottom, right, top)
@@ -106,7 +108,7 @@ module Upclat
       @cell.shapes(layer("#{metal}.label")).insert(text)
     end
 
-    # Signal pin on Metal2, centred on vertical track x, from bottom to top
+    # Draw a signal pin on a track
     def signal_pin(net, x, bottom, top)
       pins = @template["pins"]
       half = pins["width"] / 2

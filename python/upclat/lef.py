@@ -11,10 +11,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .netlist import NetlistError, read_netlist
 from .template import TemplateError, load as load_template
 
 METALS = ("Metal1", "Metal2", "Metal3")
-DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 USES = {"VDD": "POWER", "VNW": "POWER", "VSS": "GROUND", "VSUB": "GROUND"}
 ABUTMENT_PINS = ("VDD", "VSS")
 ENDCAPS = {"upclat_endcap_tie": "ENDCAP PRE", "upclat_endcap": "ENDCAP POST"}
@@ -39,8 +39,6 @@ CELL_KEYS = SITE_KEYS + [
     ("layers", "prBoundary"),
 ] + [("layers", metal + purpose) for metal in METALS for purpose in ("", ".pin", ".label")]
 
-SI_SCALE = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
-SI_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
 
 
 class LefError(Exception):
@@ -66,15 +64,6 @@ def um(nm):
 
 def box_text(box):
     return f"x {um(box.left)} to {um(box.right)}, y {um(box.bottom)} to {um(box.top)}"
-
-
-def si_value(text, where, name):
-    match = SI_NUMBER.fullmatch(text.strip("'\"{}"))
-    if not match:
-        raise LefError(f"{where}: {name}={text} is not a number")
-    number = Decimal(match.group(1))
-    suffix = (match.group(2) or "").lower()
-    return number.scaleb(SI_SCALE.get(suffix, 0))
 
 
 # Template rules
@@ -143,139 +132,36 @@ def read_rules(template):
     return rules
 
 
-# CDL reader
+# Schematic ports and gates
 
 @dataclass
 class Subckt:
     name: str
-    line: int
     ports: list
     directions: dict = field(default_factory=dict)
     gate_area: dict = field(default_factory=dict)
     devices: int = 0
 
 
-def logical_lines(path, text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        stripped = raw.strip()
-        if stripped.startswith("+"):
-            if not lines:
-                raise LefError(f"{path}:{number}: continuation line with no line to continue")
-            lines[-1][1] += " " + stripped[1:]
-        else:
-            lines.append([number, stripped])
-    return lines
-
-
-def read_pininfo(subckt, tokens, where):
-    for token in tokens[1:]:
-        name, colon, letter = token.rpartition(":")
-        if not colon or not name or letter.upper() not in DIRECTIONS:
-            raise LefError(f"{where}: *.PININFO entry {token!r} is not NAME:I, NAME:O or NAME:B")
-        direction = DIRECTIONS[letter.upper()]
-        if subckt.directions.get(name, direction) != direction:
-            raise LefError(f"{where}: *.PININFO gives {name} two directions")
-        subckt.directions[name] = direction
-
-
-def read_mos(subckt, tokens, where):
-    nodes = [token for token in tokens if "=" not in token]
-    if len(nodes) < 6:
-        raise LefError(f"{where}: MOS line needs a name, drain, gate, source, bulk and model")
-    parameters = {}
-    for token in tokens:
-        if "=" in token:
-            key, _, value = token.partition("=")
-            parameters[key.lower()] = value
-    for key in ("w", "l"):
-        if not parameters.get(key):
-            raise LefError(f"{where}: MOS line {tokens[0]} has no {key}=")
-    width = si_value(parameters["w"], where, "w").scaleb(6)
-    length = si_value(parameters["l"], where, "l").scaleb(6)
-    multiplier = si_value(parameters.get("m", "1"), where, "m")
-    if width <= 0 or length <= 0 or multiplier <= 0:
-        raise LefError(f"{where}: MOS line {tokens[0]} has a w, l or m that is not positive")
-
-    # Sum the gate area, taking w as the total width over all fingers as the kit's PCells do
-    gate = nodes[2]
-    subckt.gate_area[gate] = subckt.gate_area.get(gate, Decimal(0)) + width * length * multiplier
-    subckt.devices += 1
-
-
-def read_cdl(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"{path}: no such CDL file")
+def read_subckt(path):
+    """The cell's ports, their directions and the gate area on each net, from its CDL."""
     try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise LefError(f"{path}: not a text file") from None
-    subckts = []
-    current = None
-    for number, line in logical_lines(path, text):
-        where = f"{path}:{number}"
-        if not line:
-            continue
-        tokens = line.split()
-        if line.startswith("*"):
-            if tokens[0].upper() == "*.PININFO":
-                if current is None:
-                    raise LefError(f"{where}: *.PININFO outside a .subckt")
-                read_pininfo(current, tokens, where)
-            continue
+        netlist = read_netlist(path)
+    except NetlistError as error:
+        raise LefError(str(error)) from None
+    subckt = Subckt(netlist.name, list(netlist.ports), devices=len(netlist.devices))
+    subckt.directions = {port: direction.upper() for port, direction in netlist.pininfo.items()}
 
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise LefError(f"{where}: .subckt inside .subckt {current.name}")
-            if len(tokens) < 2:
-                raise LefError(f"{where}: .subckt has no name")
-            ports = [token for token in tokens[2:] if "=" not in token and token.upper() != "PARAMS:"]
-            repeated = sorted({port for port in ports if ports.count(port) > 1})
-            if repeated:
-                raise LefError(f"{where}: .subckt {tokens[1]} lists {', '.join(repeated)} more than once")
-            current = Subckt(tokens[1], number, ports)
-            subckts.append(current)
-        elif keyword == ".ends":
-            if current is None:
-                raise LefError(f"{where}: .ends without .subckt")
-            current = None
-        elif keyword.startswith("."):
-            if current is not None:
-                raise LefError(f"{where}: {tokens[0]} inside .subckt {current.name} is not understood")
-        elif current is None:
-            raise LefError(f"{where}: device line {tokens[0]} outside a .subckt")
-        elif keyword.startswith("m"):
-            read_mos(current, tokens, where)
-        elif keyword.startswith("x"):
-            raise LefError(f"{where}: subcircuit instance {tokens[0]}; only flat cells are read")
-        else:
-            current.devices += 1
-
-    if current is not None:
-        raise LefError(f"{path}: .subckt {current.name} on line {current.line} has no .ends")
-    if not subckts:
-        raise LefError(f"{path}: no .subckt line")
-    return subckts
-
-
-def pick_subckt(path, subckts, cell_name):
-    if len(subckts) == 1:
-        subckt = subckts[0]
-    else:
-        named = [subckt for subckt in subckts if subckt.name == cell_name]
-        if not named:
-            names = ", ".join(subckt.name for subckt in subckts)
-            raise LefError(f"{path}: holds {names} and none is named {cell_name} like the GDS file")
-        subckt = named[0]
+    # Sum W L m over every MOS gate, with w as the width of all fingers together
+    for device in netlist.devices:
+        if device.kind in ("nmos", "pmos"):
+            width, length = (Decimal(f"{device.parameters[key] * 1e6:.6f}") for key in ("w", "l"))
+            gate = device.nets[1]
+            subckt.gate_area[gate] = subckt.gate_area.get(gate, Decimal(0)) + width * length * device.m
 
     missing = [port for port in subckt.ports if port not in subckt.directions]
     if missing:
         raise LefError(f"{path}: *.PININFO of {subckt.name} gives no direction for {', '.join(missing)}")
-    strangers = [name for name in subckt.directions if name not in subckt.ports]
-    if strangers:
-        raise LefError(f"{path}: *.PININFO of {subckt.name} names {', '.join(strangers)}, which are not ports")
     return subckt
 
 
@@ -586,7 +472,7 @@ def run(args):
     gds_path, output = args.paths
     template = load_template(args.template, CELL_KEYS)
     rules = read_rules(template)
-    subckt = pick_subckt(args.cdl, read_cdl(args.cdl), Path(gds_path).stem)
+    subckt = read_subckt(args.cdl)
     abstract = read_abstract(gds_path, subckt, rules)
     write_atomic(output, cell_lef(abstract, subckt, rules))
     obstruction_count = sum(len(boxes) for boxes in abstract.obstructions.values())
