@@ -23,7 +23,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/CmlSite.lef
 KIT_LVS_DONE := $(CELLS:%=build/kit_lvs/%.ok)
 
-.PHONY: all views update kit-lvs template-drc test clean
+.PHONY: all views update pictures kit-lvs template-drc test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -35,6 +35,13 @@ views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS)
 update: views
 	cp $(CDLS) cdl/
 	cp $(LEFS) lef/
+
+# Pictures of the layouts
+pictures: $(CELLS:%=build/pictures/%.png)
+
+build/pictures/%.png: build/gds/%.gds layout/picture.lym
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r layout/picture.lym -rd gds=$< -rd png=$@
 
 # Netlists from the schematics
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh xschem/xschemrc

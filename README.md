@@ -140,6 +140,7 @@ the cell name.
 | Kit LVS | `make kit-lvs` | `build/kit_lvs/CELL.log`, and `CELL.ok` when the netlists match |
 | Template DRC | `make template-drc` | `build/template/drc/`, fails on any marker |
 | Committed views | `make update` | copies of the CDL in `cdl/` and of the LEF in `lef/` |
+| Pictures | `make pictures` | `build/pictures/CELL.png`, each layout in the kit's layer colours |
 | Sign-off | `signoff run signoff/upclat.toml` | `build/signoff/upclat/report.json` |
 
 The netlists are xschem's LVS netlists (no spice prefix, the top level as a
