@@ -33,8 +33,10 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        minimum-length NMOS at each corner of the device zone. signoff's drc
        runs on the lone ``upclat_buf_1`` and on ``upclat_spacer_1`` between two
        buffers.
-     - Run. The template DRC reports 0 markers, and signoff's drc reports no
-       violation on either cell. Further leaves join signoff's drc as they are
+     - Run in the ``.ci/run`` of commit df313fc on a clean clone with an empty
+       HOME. The template DRC reported 0 markers, signoff's drc no violation on
+       either cell, and signoff's abutment no violation on 10 side-by-side
+       junctions in 5 rows. Further leaves join signoff's drc as they are
        built.
    * - T2
      - An NFET whose Activ sat at y = 1.98 had its gate 0.18 um from the ptap
@@ -48,8 +50,7 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        L 0.13 um) at each corner of the device zone. The kit's nmos PCell at
        W 0.15 um breaks Gat.e and M1.d by itself, so the corner devices are
        0.6 um wide. signoff's drc on the two cells, as for T1.
-     - Run. The template DRC reports 0 markers, and signoff's drc reports no
-       violation.
+     - Run in the same ``.ci/run`` as T1, with 0 markers and no violation.
    * - T3
      - A 0.60 um Metal1 rail carries 0.58 mA, while the /8 row draws about
        1.9 mA. Fed from one end, the rail is 3.2 times over its limit and the
@@ -146,7 +147,9 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        tail.
      - The fault entry ``tail_node_contacts`` in ``signoff/upclat.toml``, which
        signoff's ``faults`` check plants in a copy and which ``lvs`` must catch.
-     - Built. Result of the ``faults`` check: RESULT-PENDING.
+     - Run in the same ``.ci/run`` as T1. signoff's ``faults`` check planted the
+       patch in a copy, and ``lvs`` caught it (6 transistors in the layout
+       against 4 in the schematic, parallel ones counted as one).
    * - V4
      - About 750 delay-table transients and 3,200 constraint transients at
        0.78 s each take 26 minutes on 2 cores before parasitics, against
@@ -158,8 +161,16 @@ the figures named here are in ``signoff/upclat.limits.toml``.
      - The stage timings printed by every CI run.
      - ``make test`` prints the elapsed time of each stage, among them one
        slow-corner transient of the extracted buffer and the whole
-       ``signoff run``. The characteriser is not built yet. Measured times:
-       RESULT-PENDING.
+       ``signoff run``. The characteriser is not built yet. The ``.ci/run`` of commit df313fc
+       on a clean clone with an empty HOME, on an 8-core machine, took 79 s:
+       install 11 s, views 10 s, unit tests 12 s, kit LVS 9 s, template DRC
+       21 s, one slow-corner transient of the extracted buffer (``signoff
+       sim``, with extraction) 4 s and the whole ``signoff run`` 12 s.
+       ngspice alone ran that transient (3.1 ns, four extracted buffers and
+       the stand-in bias, steps of at most 0.5 ps, one thread) in 3.0 to
+       3.3 s over three runs, 0.3 s of it loading the models. The stage
+       budgets stay as planned until the characteriser times its own decks,
+       because its transients hold one cell each.
    * - B1
      - pdngen ran before placement and drew Metal2 straps over rows whose cells
        use Metal2. It makes vias only between its own shapes and the router
