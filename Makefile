@@ -13,7 +13,7 @@ export PYTHONPATH := $(CURDIR)/python$(if $(PYTHONPATH),:$(PYTHONPATH))
 KIT_DRC := $(KLAYOUT_PATH)/tech/drc/run_drc.py
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 
-CELLS := upclat_buf_1 upclat_spacer_1
+CELLS := upclat_buf_1 upclat_latch_1 upclat_tail_1 upclat_bias_1 upclat_spacer_1 upclat_endcap_tie upclat_endcap
 MACROS := $(wildcard layout/macros/*.lym)
 TEMPLATE := layout/template.yaml
 
@@ -69,9 +69,9 @@ build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl $(TEMPLATE) python/upclat/lef.p
 
 # The kit's KLayout LVS on every cell
 # A lone cell holds two separate VNW wells, and a spacer two VSUB strips with no tap between them; the row joins both.
-# The kit's deck purges a circuit that holds no device, so a spacer can't match; such cells are listed misses
+# The kit's deck purges a circuit that holds no device, so a spacer or end cap can't match; such cells are listed misses
 # (signoff/pending) and fail the build as soon as they pass, so that the list stays true.
-KIT_LVS_MISSES := upclat_spacer_1
+KIT_LVS_MISSES := upclat_spacer_1 upclat_endcap_tie upclat_endcap
 
 kit-lvs: $(KIT_LVS_DONE)
 
@@ -90,6 +90,42 @@ build/kit_lvs/%.ok: build/gds/%.gds build/cdl/%.cdl
 		tail -20 build/kit_lvs/$*.log; echo "kit LVS of $*: netlists do not match, see build/kit_lvs/$*.log"; exit 1; \
 	fi
 
+# Second extraction with klayout-pex (2.5D engine), in its own Python 3.12 environment
+# kpex runs its own copy of the kit's LVS deck, which it needs for the extraction, so the kit's deck itself
+# must pass first (build/kit_lvs). A cell whose LVS can compare nothing, because it holds no device, is a
+# listed miss and fails the build as soon as it compares devices.
+KPEX_VERSION := 0.6.12
+KPEX_VENV := build/kpex-venv
+KPEX_STAMP := $(KPEX_VENV)/klayout-pex-$(KPEX_VERSION).installed
+KPEX_BASE_PYTHON ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12.*/bin/python3.12 /root/.pyenv/versions/3.12.*/bin/python3.12) python3.12)
+KPEX_MISSES := upclat_spacer_1 upclat_endcap_tie upclat_endcap
+
+.PHONY: kpex kpex-venv
+
+kpex: $(foreach cell,$(CELLS),build/kpex/$(cell).$(if $(filter $(cell),$(KPEX_MISSES)),miss,spice))
+
+kpex-venv: $(KPEX_STAMP)
+
+$(KPEX_STAMP):
+	@$(KPEX_BASE_PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null || \
+		{ echo "kpex environment: $(KPEX_BASE_PYTHON) is not a working Python 3.12; name one with KPEX_BASE_PYTHON=..."; exit 1; }
+	@echo "kpex environment: installing klayout-pex $(KPEX_VERSION) with $(KPEX_BASE_PYTHON) into $(KPEX_VENV)"
+	@rm -rf $(KPEX_VENV)
+	@{ $(KPEX_BASE_PYTHON) -m venv $(KPEX_VENV) && \
+		$(KPEX_VENV)/bin/pip install -q --disable-pip-version-check klayout-pex==$(KPEX_VERSION); } || \
+		{ rm -rf $(KPEX_VENV); echo "kpex environment: could not install klayout-pex $(KPEX_VERSION) into $(KPEX_VENV)"; exit 1; }
+	@touch $@
+
+build/kpex/%.spice: build/gds/%.gds build/cdl/%.cdl build/kit_lvs/%.ok $(KPEX_STAMP) python/upclat/kpex.py python/upclat/netlist.py
+	@mkdir -p $(@D)
+	KPEX_KLAYOUT_EXE=$(KLAYOUT) $(KPEX_VENV)/bin/python -m upclat.kpex $* --gds $< --cdl build/cdl/$*.cdl \
+		--run-dir build/kpex/$* --output $@
+
+build/kpex/%.miss: build/gds/%.gds build/cdl/%.cdl build/kit_lvs/%.ok $(KPEX_STAMP) python/upclat/kpex.py python/upclat/netlist.py
+	@mkdir -p $(@D)
+	KPEX_KLAYOUT_EXE=$(KLAYOUT) $(KPEX_VENV)/bin/python -m upclat.kpex $* --gds $< --cdl build/cdl/$*.cdl \
+		--run-dir build/kpex/$* --output $@ --listed-miss
+
 # The kit's DRC on template tiles (design review T1 and T2)
 template-drc: build/template/tiles.gds
 	tests/template_drc.sh build/template/tiles.gds build/template/drc
@@ -103,6 +139,7 @@ test:
 	tests/stage.sh "views" $(MAKE) views
 	tests/stage.sh "unit tests" $(PYTHON) -m pytest -q tests
 	tests/stage.sh "kit LVS" $(MAKE) kit-lvs
+	tests/stage.sh "second extraction (kpex)" $(MAKE) kpex
 	tests/stage.sh "template DRC" $(MAKE) template-drc
 	tests/stage.sh "slow-corner transient of the extracted buffer" $(SIGNOFF) sim signoff/upclat.toml buf --corner slow_1p08V_125C
 	@echo "=== open items (signoff/pending)"

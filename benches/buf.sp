@@ -4,8 +4,8 @@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vtail VSSD 0 0
-Ibias VDD VBN 50u
-XMbias VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+Iref VDD IREF 50u
+Xbias IREF VBN VDD VSS VDD VSS upclat_bias_1
 
 * differential source at CML levels, through a driving buffer
 Vin INP 0 PULSE({vdd-0.37} {vdd} 100p 20p 20p 480p 1n)

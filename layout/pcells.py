@@ -63,6 +63,10 @@ def build(netlist):
     variants = {}
     cursor = 0
     for device in netlist.devices:
+        # Ties are drawn by the guard ring macros, not placed as PCells
+        if device.kind == "tie":
+            print(f"{device.name}: {device.model} tie, drawn with the rings", flush=True)
+            continue
         count, parameters = finger_parameters(device)
 
         # Reuse one PCell variant per parameter set

@@ -208,6 +208,7 @@ BAD = [
     ("bad_length_off_grid.cdl", "line 4", "l=0.132u is not on the 5 nm grid"),
     ("bad_missing_ends.cdl", "line 2", "has no .ends"),
     ("bad_not_text.cdl", "line 3", "not UTF-8"),
+    ("bad_tie_no_area.cdl", "line 3", "parameter A is missing"),
 ]
 
 
@@ -358,3 +359,13 @@ def test_number_suffixes(text, value):
 def test_bad_numbers_are_refused(text):
     with pytest.raises(ValueError):
         parse_number(text)
+
+
+# Ties are read as connections with no PCell
+def test_ties_are_read_as_connections():
+    netlist = read_netlist(CASES / "ties.cdl")
+    assert [(device.name, device.kind, device.nets, device.model) for device in netlist.devices] == [
+        ("RR1", "tie", ("VNW", "VDD"), "ntap1"),
+        ("RR2", "tie", ("VSUB", "VSS"), "ptap1"),
+    ]
+

@@ -8,6 +8,7 @@ GRID_NM = 5
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RESISTOR_MODELS = {"rppd": "rppd"}
+TIE_MODELS = ("ntap1", "ptap1")
 
 SCALE = {
     "f": 1e-15,
@@ -248,6 +249,8 @@ class Reader:
 
     def resistor(self, statement, words):
         # R name plus minus value $SUB=body $[model] w= l= b= m=
+        if len(words) >= 4 and words[3] in TIE_MODELS:
+            return self.tie(statement, words)
         if len(words) < 4 or any("=" in word for word in words[1:4]):
             self.fail(statement, "a resistor line needs two nets and a value")
         value = self.number(statement, words[3], "value")
@@ -287,6 +290,16 @@ class Reader:
             bends=bends,
             value=value,
         )
+
+    def tie(self, statement, words):
+        # R name well_or_substrate rail ntap1|ptap1 A= P=, a well or substrate tie with no PCell of its own
+        values = self.assignments(statement, words[4:], {"a", "p"})
+        for key in ("a", "p"):
+            if key not in values:
+                self.fail(statement, f"the parameter {key.upper()} is missing")
+            if self.number(statement, values[key], key.upper()) <= 0:
+                self.fail(statement, f"{key.upper()}={values[key]} is not positive")
+        return Device(name=words[0], kind="tie", nets=(words[1], words[2]), model=words[3], parameters={})
 
     def assignments(self, statement, words, known):
         values = {}
