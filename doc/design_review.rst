@@ -71,7 +71,12 @@ the figures named here are in ``signoff/upclat.limits.toml``.
      - The diffusion is broken on both sides of the reference unit
        (T T | R | T T, with dummies at both ends).
      - ``make qa`` on the clean ``upclat_tail_1``.
-     - Not built yet. ``upclat_tail_1`` and the QA deck do not exist.
+     - ``upclat_tail_1`` is built as D T T | R | T T D with a 0.22 um break on
+       both sides of R. A script that intersected GatPoly with Activ in its
+       GDS found the R and T gate centroids at x = 4.0800 um, 0.00 nm apart,
+       and ``centroid_mirror.lym`` refuses to draw a mirror whose centroids
+       differ by more than 0.5 nm. The QA deck and ``make qa`` are not built
+       yet.
    * - C1
      - Tail units of W 1 um, L 0.5 um were in triode. At the slow corner VBN had
        to reach 0.79 V, the latch tail node sat at 0.24 V, and the latch gave
@@ -83,8 +88,10 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        and 188 uA and 367 mV at typical. ``upclat_buf_1`` has this tail.
      - The ``tail_node_mv`` and ``itail_ua`` rows of every stacked gate's bench.
        The buffer's bench measures ``itail_ua`` as well.
-     - Not run yet. The benches of the stacked gates come with the central
-       cells.
+     - Run in the ``.ci/run`` of commit 6491a87 (extracted, VBN from
+       ``upclat_bias_1``): the latch's tail node was 321 mV typical and
+       204 mV slow against 180, its tail current 193 and 178 uA. The buffer
+       drew 196 and 184 uA. The gates come later.
    * - C2
      - A wider, shorter tail (W 8 um, L 0.30 um) against a W 1 um, L 0.5 um
        diode is no mirror. It gave 417 uA and a 0.78 V swing at typical.
@@ -92,7 +99,11 @@ the figures named here are in ``signoff/upclat.limits.toml``.
      - The option is dropped. The bias diode and every tail are built from one
        unit with the same finger width and length.
      - ``ratio_error_pct`` in the tail bench.
-     - Not run yet. The benches come with the central cells.
+     - Run in the ``.ci/run`` of commit 6491a87: 5.0 % typical and 3.3 % slow
+       against 6, with OUT at 0.60 V. The tail, diode and every tail unit are
+       fingers of W 4 um, L 0.5 um, and ``bias_itail`` (a four-unit tail on
+       the bias cell's VBN) read 210.0 uA, the same as the tail cell's
+       ``iout_ua``.
    * - C3
      - A buffer's clock swings only 0.30 to 0.32 V at the slow corner, so the
        latch's off clock device still conducts and a W 4 um hold pair has a loop
@@ -104,7 +115,10 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        comes from ``upclat_buf_1``.
      - ``hold_mv`` in the latch bench, and the ``divides`` figure of a div2,
        buffer, div2 chain.
-     - Not run yet. The latch and the divider are not built yet.
+     - Run in the ``.ci/run`` of commit 6491a87, clock from ``upclat_buf_1``:
+       the latch held 413 mV typical and 417 mV slow after 5 ns against
+       opposing data (limit 250). The hold pair is now W 12 um with 2.2 kOhm
+       loads (see S3). The divider is not built yet.
    * - C4
      - ``iout_low_ua`` of the tail cell was measured with OUT at 0.30 V
        (163 uA), while a latch tail sits at 0.21 to 0.24 V, where the cell gives
@@ -113,7 +127,8 @@ the figures named here are in ``signoff/upclat.limits.toml``.
      - ``iout_low_ua`` is measured with OUT at 0.20 V, and ``tail_node_mv`` is
        bounded.
      - The tail bench.
-     - Not run yet. The benches come with the central cells.
+     - Run in the ``.ci/run`` of commit 6491a87: ``iout_low_ua`` at
+       OUT = 0.20 V read 173 uA typical and 168 uA slow against 150.
    * - V1
      - Slew thresholds at 20 and 80 % of a 400 mV swing put the lower one at
        0.760 V at 1.08 V, where the latch settles at 0.76 to 0.77 V, so the
@@ -236,7 +251,17 @@ rule for each.
      - The latch bench measures the hold pair's small-signal loop gain at
        balance on the extracted cell, with the clock level from
        ``upclat_buf_1``, and fails below 2 at the slow corner.
-     - Not built yet, listed in ``signoff/pending``.
+     - Held, and fixed. The bench forces a holding latch's outputs about the
+       common mode and compares their differential conductance with the
+       same with the tail off, which gives (gm − gds) R. The planned sizes
+       (W 8 um hold pair, 1.94 kOhm loads) read 1.79 at the slow corner, and
+       gm, gds and R from the operating point gave the same 1.79. A W 12 um
+       hold pair with 2.2 kOhm loads reads 2.33 slow and 2.48 typical in the
+       ``.ci/run`` of commit 6491a87, and the operating point gives
+       (gm − gds) R = 2.33 and gm (R ‖ ro) = 2.10. The row
+       ``latch_loop_gain`` in ``signoff/upclat.toml`` holds it. The latch's
+       clock-to-Q grew to 133 ps typical and 149 ps slow, which misses its
+       55 ps limit (listed in ``signoff/pending``).
    * - S4
      - The divider's Verilog model feeds QN back to D from an unknown state, so
        it stays at X and no logic test of a divider chain can show a division.

@@ -16,41 +16,55 @@ template, and `signoff` judges the result.
 
 ## Cells
 
-Two cells are built now.
+Seven cells are built now.
 
 | Cell | Function | Width | Ports |
 |---|---|---|---|
 | `upclat_buf_1` | CML buffer | 13.44 um (28 sites) | A AN Y YN VBN VDD VSS VNW VSUB |
+| `upclat_latch_1` | CML D-latch, transparent while CK is high | 26.40 um (55 sites) | D DN CK CKN Q QN VBN VDD VSS VNW VSUB |
+| `upclat_tail_1` | 1:4 common-centroid NMOS mirror for a block with its own reference | 8.16 um (17 sites) | IIN OUT VBN VDD VSS VNW VSUB |
+| `upclat_bias_1` | bias mirror: IREF to the bias track, with 1.2 pF of MOS decoupling | 31.68 um (66 sites) | IREF VBN VDD VSS VNW VSUB |
 | `upclat_spacer_1` | one-site spacer that continues the rails, bands, rings and bias track | 0.48 um (1 site) | VBN VDD VSS VNW VSUB |
+| `upclat_endcap_tie` | left end of a row: closes both rings and ties VSUB to VSS and VNW to VDD | 1.92 um (4 sites) | VBN VDD VSS VNW VSUB |
+| `upclat_endcap` | right end of a row: closes both rings | 1.92 um (4 sites) | VBN VDD VSS VNW VSUB |
 
-The rest of the planned library is not built yet. This covers the latch, the
-tail current cell, the bias mirror, the two end caps, AND2, XOR2, MUX2, the
+The rest of the planned library is not built yet: AND2, XOR2, MUX2, the
 flip-flop, the divide-by-2 and the CML-to-CMOS output stage. Each of them is
-listed in `signoff/pending` until it is built. Only the buffer has a bench and
-only one planted fault exists. The characteriser (Liberty), the Verilog
-generator, the datasheets, the QA deck, the routed block and the macro tiler
-do not exist yet.
+listed in `signoff/pending` until it is built. The characteriser (Liberty),
+the Verilog generator, the datasheets, the QA deck, the routed block and the
+macro tiler do not exist yet either.
+
+The latch departs from the sizes first planned for it. Its hold pair is
+W 12 um per device and its loads are 2.2 kOhm, because the planned W 8 um pair
+with 1.94 kOhm loads had a loop gain of 1.79 at the slow corner, below the 2
+that the latch must keep. The bias mirror joins IREF to VBN through a 2 kOhm
+`rppd`, which with the decoupling capacitor filters the kickback of the row's
+tail gates. No DC current flows in it, so VBN equals the diode's gate voltage.
 
 The ports have the same meaning in every cell.
 
 | Port | Direction | Use |
 |---|---|---|
-| A, AN | input | differential data input, true and inverted halves |
-| Y, YN | output | differential output, true and inverted halves |
-| VBN | input (inout in the spacer) | bias track, drives every tail gate |
+| A, AN, D, DN | input | differential data input, true and inverted halves |
+| CK, CKN | input | differential clock of the latch |
+| Y, YN, Q, QN | output | differential output, true and inverted halves |
+| IIN, OUT | input, output | reference and output of the tail current cell |
+| IREF | input | 50 uA reference current into the bias mirror |
+| VBN | input (inout in the spacer and end caps) | bias track, drives every tail gate |
 | VDD | inout | supply, 1.20 V typical |
 | VSS | inout | ground |
 | VNW | inout | outer guard ring (NWell band) |
 | VSUB | inout | inner guard ring (ptap band) and every NMOS body |
 
-Neither ring is tied to a rail inside a logic cell. Each row will tie VSUB to
-VSS and VNW to VDD once, in its left end cap (`upclat_endcap_tie`, not built
-yet). In a lone cell the two VNW bands are separate wells, and in a spacer the
+Neither ring is tied to a rail inside a logic cell. Each row ties VSUB to VSS
+and VNW to VDD once, in its left end cap `upclat_endcap_tie`, whose schematic
+draws the ties as the kit's `ntap1` and `ptap1`. In a lone cell the two VNW bands are separate wells, and in a spacer the
 two VSUB strips have no tap between them, so the kit's LVS is run with VNW and
 VSUB as implicit nets, and `signoff/upclat.toml` declares VDD, VSS, VNW and
 VSUB as joined by the level above. The kit's LVS deck drops a circuit that
-holds no device, so it cannot compare the spacer. That run stays in as a listed
-miss, with its row in `signoff/pending`.
+holds no transistor, so it cannot compare the spacer or the end caps. Those
+runs stay in as listed misses (`KIT_LVS_MISSES` in the Makefile), each with its
+row in `signoff/pending`, and the build fails as soon as one of them matches.
 
 ## Row template
 
@@ -85,6 +99,7 @@ You need these tools on the machine.
 | xschem | netlists and CDL |
 | KLayout, with the `klayout` Python module | device placement, layout scripts, kit DRC and LVS, LEF |
 | Python 3.10 or later, with `pyyaml` and `pytest` | the `upclat` package and its tests |
+| Python 3.12 | klayout-pex, the second extraction, in its own environment `build/kpex-venv` |
 | `signoff` | sign-off checks and bench runs (installed on the machine, not part of this repository) |
 
 The Makefile sets `KLAYOUT_PATH` to the kit's KLayout folder and puts
@@ -105,15 +120,19 @@ stages, printing the elapsed time of each.
 |---|---|
 | Unit tests | `python -m pytest -q tests` |
 | Kit LVS of every cell | `make kit-lvs` |
+| Second extraction of every cell with klayout-pex | `make kpex` |
 | Kit DRC of the row template tiles | `make template-drc` |
 | One slow-corner transient of the extracted buffer | `signoff sim signoff/upclat.toml buf --corner slow_1p08V_125C` |
 | Sign-off | `signoff run signoff/upclat.toml` |
 
 On a fresh Debian machine, `.ci/run` does the install and then calls
 `make test`. It installs the Debian packages it needs and creates a Python
-virtual environment in `build/venv` with the package and pytest. The virtual
-environment sees the system site packages, because the LEF writer reads GDS
-with KLayout's own Python module. CI runs this script.
+virtual environment in `build/venv` with the package and pytest, and a
+second one in `build/kpex-venv` with klayout-pex (`make kpex-venv`, from the
+Python 3.12 that the machine has under pyenv; name another with
+`KPEX_BASE_PYTHON=...`). The first environment sees the system site packages,
+because the LEF writer reads GDS with KLayout's own Python module. CI runs
+this script.
 
 ## Sign-off verdict
 
@@ -138,6 +157,7 @@ the cell name.
 | Cell LEF | `python -m upclat.lef --template layout/template.yaml --cdl build/cdl/CELL.cdl build/gds/CELL.gds build/lef/CELL.lef` | `build/lef/CELL.lef` |
 | Site LEF | `python -m upclat.lef --template layout/template.yaml --site build/lef/CmlSite.lef` | `build/lef/CmlSite.lef` |
 | Kit LVS | `make kit-lvs` | `build/kit_lvs/CELL.log`, and `CELL.ok` when the netlists match |
+| Second extraction | `make kpex` | `build/kpex/CELL.spice`, after klayout-pex's own LVS matches the CDL; `CELL.miss` for a listed miss (`KPEX_MISSES`) |
 | Template DRC | `make template-drc` | `build/template/drc/`, fails on any marker |
 | Committed views | `make update` | copies of the CDL in `cdl/` and of the LEF in `lef/` |
 | Pictures | `make pictures` | `build/pictures/CELL.png`, each layout in the kit's layer colours |
@@ -165,31 +185,37 @@ template. GDS, device layouts and extraction output are never committed.
 
 A bench is an ngspice deck in `benches/` that prints each of its figures as
 `name = number`. `signoff` runs it on the extracted cells at both corners and
-judges the figures against the locked limits in `signoff/upclat.limits.toml`.
-You can run one bench by itself.
+judges the figures against the locked limits in `signoff/upclat.limits.toml`
+and the project's own rows in `signoff/upclat.toml`. Every bench takes VBN
+from `upclat_bias_1` fed with 50 uA, and every input and clock of a gate comes
+from a `upclat_buf_1`. You can run one bench by itself.
 
 ```sh
-signoff sim signoff/upclat.toml buf --corner slow_1p08V_125C
+signoff sim signoff/upclat.toml latch --corner slow_1p08V_125C
 ```
 
-The buffer's bench (`benches/buf.sp`) drives `upclat_buf_1` from a second
-buffer and loads it with two more. It prints these figures.
-
-| Figure | Measured as |
+| Bench | Figures |
 |---|---|
-| `delay_ps` | the greater of the rising and falling delay between differential zero crossings |
-| `swing_mv` | the smaller of the settled single-ended swings of Y and YN |
-| `itail_ua` | the mean tail current of the buffer under test |
+| `buf.sp` | `delay_ps` (the slower edge, between differential zero crossings), `swing_mv` (the smaller of Y and YN), `itail_ua`, with a fan-out of two buffers |
+| `latch.sp` | `hold_mv` (Q minus QN after 5 ns of hold against opposing data), `clk_q_ps` (the slower edge), `swing_mv`, `tail_node_mv` (the lowest tail node while switching), `itail_ua`, `loop_gain` |
+| `tail.sp` | `iout_ua` (OUT at 0.60 V), `iout_low_ua` (OUT at 0.20 V), `ratio_error_pct`, each with 50 uA into IIN |
+| `bias.sp` | `vbn_mv`, and `itail_ua` of a four-unit tail on that VBN with its drain at 0.60 V |
 
-Until `upclat_bias_1` exists, the bench and signoff's logic check take VBN from
-a stand-in, one diode-connected mirror unit fed with 50 uA.
+The latch's `loop_gain` is measured on a second latch that holds, its clock
+from its own buffer and its outputs forced about the common mode. The
+differential conductance of the forced outputs, against the same with the tail
+off, gives 1 plus the hold pair's net negative conductance over the loads',
+which is (gm − gds) R. The project's own row holds it at 2 or more.
 
 A planted fault is a patch in `tests/faults/` that says in its first lines that
 it is a deliberate test bug. Each has a `[[fault]]` entry in
 `signoff/upclat.toml`, and signoff's `faults` check applies it to a copy,
-rebuilds and requires the named check to fail. The one fault so far,
-`tail_node_contacts`, removes every contact of the source regions that join
-the buffer's pair to its tail, and `lvs` must fail on it.
+rebuilds and requires the named check to fail.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `tail_node_contacts` | removes every contact of the source regions that join the buffer's pair to its tail | `lvs` |
+| `latch_d_swapped` | swaps D and DN at the latch's data pair in the schematic, the CDL and the layout's pins | `logic` |
 
 ## Layout scripts
 
@@ -204,10 +230,9 @@ and the wiring. The macros in `layout/macros/` provide these calls.
 | `cell.lym` | `Upclat.build`, which reads the device layout, runs both steps and writes the GDS through a temporary file |
 | `template.lym` | `draw_template(width)`, the rails, supply bands, via stacks, rings, wells, implants, bias track and boundary |
 | `abba_pair.lym` | finger rows, differential pairs drawn as D A B B A D with dummies at the active pitch, resistor placement |
+| `centroid_mirror.lym` | a mirror's reference and output units symmetric about one centre, with diffusion breaks where the nets differ |
+| `guard_rings.lym` | the closing segments of the rings at a row's ends, and the end cap's ties |
 | `wiring.lym` | terminal straps, Metal2 crossings, contacts and vias, signal pins and labels |
-
-The macros for common-centroid mirrors and for the end caps' ring closures are
-not written yet. They come with the tail current cell and the end caps.
 
 ## Adding a cell
 
