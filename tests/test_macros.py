@@ -1,0 +1,59 @@
+# Layout macros
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "tests" / "cases" / "macros" / "cases.rb"
+
+EXPECTED = {
+    "pin_on_track": "ok",
+    "pin_5nm_right": "off the vertical tracks",
+    "pin_5nm_left": "off the vertical tracks",
+    "pin_1.25_long": "shorter than 1.26 um",
+    "pin_below_zone": "outside the pin zone",
+    "pin_above_zone": "outside the pin zone",
+    "template_one_site": "ok",
+    "template_off_site": "no whole number of CmlSite sites",
+    "rail_drop_1.35": "ok [1.2]",
+    "rail_drop_1.45": "ok [1.68]",
+    "abba_good": "ok 6",
+    "abba_unequal_fingers": "differ in finger count",
+    "abba_one_dummy": "needs two dummies",
+    "row_mixed_sizes": "differ in size",
+    "row_missing_finger": "has no finger 7 of MM1",
+    "mirror_good": "ok R 4.08 T 4.08",
+    "mirror_odd_output": "multiple of four output fingers",
+    "mirror_one_dummy": "needs two dummies",
+    "mirror_no_reference": "no reference finger of MM9",
+}
+
+
+@pytest.fixture(scope="module")
+def outcomes():
+    """Run every macro case once in KLayout and return {case: what it printed}."""
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    for cell in ("upclat_buf_1", "upclat_tail_1"):
+        assert (ROOT / "build" / "devices" / f"{cell}.oas").exists(), "build the views first (make views)"
+    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    result = subprocess.run([klayout, "-n", "sg13g2", "-zz", "-r", str(SCRIPT)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return dict(re.findall(r"^(\S+): (.*)$", result.stdout, re.M))
+
+
+# Each case passes or is refused with its reason
+@pytest.mark.parametrize("case", EXPECTED)
+def test_macro_case(outcomes, case):
+    assert case in outcomes, f"the script printed nothing for {case}"
+    expected = EXPECTED[case]
+    if expected.startswith("ok"):
+        assert outcomes[case].startswith(expected)
+    else:
+        assert outcomes[case].startswith("refused:") and expected in outcomes[case]
