@@ -145,6 +145,8 @@ test:
 	@echo "=== open items (signoff/pending)"
 	@cat signoff/pending
 	tests/stage.sh "signoff run" $(SIGNOFF) run signoff/upclat.toml
+	tests/stage.sh "spec on the second extraction" $(SIGNOFF) run signoff/upclat.toml -D variant=-kpex \
+		-D extracted=build/kpex/{cell}.spice --only spec
 
 clean:
 	rm -rf build

@@ -209,12 +209,12 @@ def write_lvsdb(path, layout_device=True, schematic_width=1.0, schematic_device=
 
 def test_lvs_database_that_matches(tmp_path):
     path = write_lvsdb(tmp_path / "match.lvsdb")
-    assert kpex.lvs_result(path, "lvs_case") == ("Match", 1)
+    assert kpex.lvs_result(path, "lvs_case")[:2] == ("Match", 1)
 
 
 def test_lvs_database_that_does_not_match(tmp_path):
     path = write_lvsdb(tmp_path / "wide.lvsdb", schematic_width=2.0)
-    status, _ = kpex.lvs_result(path, "lvs_case")
+    status, _, _ = kpex.lvs_result(path, "lvs_case")
     assert status == "NoMatch"
     with pytest.raises(kpex.KpexError, match="does not match"):
         kpex.judge_lvs("lvs_case", status, 0, False)
@@ -222,7 +222,7 @@ def test_lvs_database_that_does_not_match(tmp_path):
 
 def test_lvs_database_without_device(tmp_path):
     path = write_lvsdb(tmp_path / "empty.lvsdb", layout_device=False, schematic_device=False)
-    assert kpex.lvs_result(path, "lvs_case") == ("Match", 0)
+    assert kpex.lvs_result(path, "lvs_case")[:2] == ("Match", 0)
 
 
 def test_lvs_database_without_the_cell(tmp_path):
@@ -291,3 +291,36 @@ def test_garbled_cdl_fails(capsys, tmp_path):
     cdl = variant(tmp_path, "MM1 Y A VSS VSUB", "MM1 Y A VSS", source=CDL)
     err = run_main(capsys, tmp_path, cdl=cdl)
     assert "kpex_case.cdl, line 4" in err
+
+
+# Combined transistors get their schematic finger count, under their schematic net names
+def finger_schematic(tmp_path):
+    cdl = tmp_path / "fingers.cdl"
+    cdl.write_text(".subckt fingers IIN OUT VSS VSUB\n"
+                   "MM1 IIN IIN VSS VSUB sg13_lv_nmos w=4u l=0.5u ng=1 m=1\n"
+                   "MM2 OUT IIN VSS VSUB sg13_lv_nmos w=16u l=0.5u ng=4 m=1\n"
+                   "MM3 VSS VSUB VSUB VSUB sg13_lv_nmos w=4u l=0.5u ng=1 m=1\n"
+                   "MM4 VSS VSUB VSUB VSUB sg13_lv_nmos w=4u l=0.5u ng=1 m=1\n.ends\n")
+    return read_netlist(cdl)
+
+
+def test_fingers_follow_the_schematic(tmp_path):
+    body = [["X$1 \\$4 IIN VSS VSUB sg13_lv_nmos w=1.6e-05 l=5e-07", "+ ps=2e-05 pd=2e-05"],
+            ["X$2 VSUB VSUB VSS VSUB sg13_lv_nmos w=8e-06 l=5e-07"],
+            ["Cext_1 \\$4 IIN 0.2f"]]
+    nets = {"$4": "OUT"}
+    out = kpex.with_fingers(kpex.renamed(body, nets), finger_schematic(tmp_path), nets)
+    assert out[0] == ["X$1 OUT IIN VSS VSUB sg13_lv_nmos w=1.6e-05 l=5e-07", "+ ps=2e-05 pd=2e-05 ng=4"]
+    assert out[1] == ["X$2 VSUB VSUB VSS VSUB sg13_lv_nmos w=8e-06 l=5e-07 ng=2"]
+    assert out[2] == ["Cext_1 OUT IIN 0.2f"]
+
+
+@pytest.mark.parametrize("line", [
+    "X$1 OUT IIN VSS VSUB sg13_lv_nmos w=1.2e-05 l=5e-07",
+    "X$1 OUT VSS VSS VSUB sg13_lv_nmos w=1.6e-05 l=5e-07",
+    "X$1 OUT IIN VSS VSUB sg13_lv_nmos w=1.6e-05 l=5e-07 ng=4",
+])
+def test_fingers_refuse_a_device_they_cannot_place(tmp_path, line):
+    with pytest.raises(kpex.KpexError):
+        kpex.with_fingers([[line]], finger_schematic(tmp_path), {})
+

@@ -1,6 +1,7 @@
 # Second extraction with klayout-pex
 
 import argparse
+import collections
 import contextlib
 import os
 import shutil
@@ -111,7 +112,7 @@ def run_kpex(cell, gds, cdl, run_dir, netlist):
 # LVS verdict
 
 def lvs_result(lvsdb, cell):
-    """Return the status of the cell's circuit pair and the number of device pairs compared."""
+    """Return the status of the cell's circuit pair, the number of device pairs compared and {layout net: schematic net}."""
     import klayout.db as kdb
 
     lvsdb = Path(lvsdb)
@@ -130,7 +131,9 @@ def lvs_result(lvsdb, cell):
         names = {circuit.name.upper() for circuit in (pair.first(), pair.second()) if circuit is not None}
         if cell.upper() in names:
             devices = sum(1 for device in xref.each_device_pair(pair) if device.first() and device.second())
-            return str(pair.status()), devices
+            nets = {net.first().expanded_name(): net.second().expanded_name()
+                    for net in xref.each_net_pair(pair) if net.first() and net.second()}
+            return str(pair.status()), devices, nets
     raise KpexError(f"{lvsdb}: no comparison of the circuit {cell}")
 
 
@@ -239,6 +242,49 @@ def join_substrate(body):
     return joined
 
 
+def renamed(body, nets):
+    """Give the nets that LVS matched their schematic names, so that benches can probe inner nets."""
+    def name(token):
+        return nets.get(token.replace("\\$", "$"), token) if "=" not in token else token
+
+    return [[" ".join([line.split()[0], *map(name, line.split()[1:])]) if not line.startswith("+") else line for line in statement]
+            for statement in body]
+
+
+def with_fingers(body, schematic, nets):
+    """Give each combined transistor the finger count of the schematic devices it stands for.
+
+    LVS combines a device's fingers into one, and the kit's model gives a W 16 um device of one finger about a
+    third more current than four fingers of W 4 um, so the count must go back for the figures to hold.
+    """
+    fingers = collections.defaultdict(lambda: [0, 0.0])
+    for device in schematic.devices:
+        if device.kind in ("nmos", "pmos"):
+            drain, gate, source, body_net = device.nets
+            key = (device.model, gate, body_net, frozenset((drain, source)))
+            fingers[key][0] += device.ng * device.m
+            fingers[key][1] += device.parameters["w"] * device.m
+    counted = []
+    for statement in body:
+        tokens = words(statement)
+        model = next((token for token in tokens[5:6] if token.startswith("sg13_")), None)
+        if tokens[0][0].upper() != "X" or model is None:
+            counted.append(statement)
+            continue
+        drain, gate, source, body_net = (nets.get(net.replace("\\$", "$"), net) for net in tokens[1:5])
+        values = {key.lower(): value for key, _, value in (token.partition("=") for token in tokens[6:]) if _}
+        found = fingers.get((model, gate, body_net, frozenset((drain, source))))
+        if not found:
+            raise KpexError(f"the extracted transistor \"{statement[0]}\" has no schematic device on the same nets")
+        count, width = found
+        if "w" not in values or abs(parse_number(values["w"]) - width) > 1e-9 * max(width, 1e-6):
+            raise KpexError(f"the extracted transistor \"{statement[0]}\" is {values.get('w')} wide, its schematic devices {width:.6g} together")
+        if "ng" in values:
+            raise KpexError(f"the extracted transistor \"{statement[0]}\" already gives ng")
+        counted.append([*statement[:-1], f"{statement[-1]} ng={count}"])
+    return counted
+
+
 def total_capacitance(body):
     total = 0.0
     count = 0
@@ -312,7 +358,7 @@ def extract(cell, gds, cdl, run_dir, output, listed_miss):
 
     # Judge kpex's own LVS run
     lvsdb = run_dir / f"{gds.name.split('.')[0]}__{cell}" / f"{cell}.lvsdb.gz"
-    status, devices = lvs_result(lvsdb, cell)
+    status, devices, nets = lvs_result(lvsdb, cell)
     try:
         ties_only = bool(schematic.devices) and all(device.kind == "tie" for device in schematic.devices)
         verdict = judge_lvs(cell, status, devices, listed_miss, ties_only)
@@ -330,6 +376,7 @@ def extract(cell, gds, cdl, run_dir, output, listed_miss):
     extracted = read_extracted(extracted_path, cell)
     ports, joined = order_ports(extracted, schematic.ports)
     body = join_substrate(extracted.body) if joined else extracted.body
+    body = with_fingers(renamed(body, nets), schematic, nets)
     count, total = total_capacitance(body)
     write_atomic(output, netlist_text(cell, ports, body, version, verdict, joined))
     print(
