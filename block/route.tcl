@@ -35,6 +35,7 @@ set strap_pitch 20.16
 set strap_offset 4.80
 
 set started [clock milliseconds]
+set_thread_count [setting UPCLAT_BLOCK_THREADS [exec nproc]]
 
 proc elapsed {since} {
   return [format "%.1f s" [expr {([clock milliseconds] - $since) / 1000.0}]]
@@ -174,6 +175,40 @@ step "place the spacers" {
   puts "block: [llength [instances_of upclat_spacer_1]] spacers, each VBN pin joined to VBN"
 }
 
+# The detailed router takes abutted pins for separate targets and fails its connectivity check on the bias
+# tracks, so it routes VBN from one pin in each row. The row's other VBN pins join the net again after routing,
+# through the track that they abut.
+step "pick one VBN pin in each row" {
+  set vbn [[block] findNet VBN]
+  set chosen [dict create]
+  foreach iterm [$vbn getITerms] {
+    set instance [$iterm getInst]
+    set row [lindex [$instance getLocation] 1]
+    set x [lindex [$instance getLocation] 0]
+    set spacer [expr {[[$instance getMaster] getName] eq "upclat_spacer_1"}]
+    set rank [list $spacer $x]
+    if {![dict exists $chosen $row] || [lindex [dict get $chosen $row] 0] > $rank} {
+      dict set chosen $row [list $rank $iterm]
+    }
+  }
+  set routed {}
+  dict for {row entry} $chosen {
+    lappend routed [lindex $entry 1]
+  }
+  set set_aside {}
+  foreach iterm [$vbn getITerms] {
+    if {$iterm ni $routed} {
+      lappend set_aside $iterm
+      $iterm disconnect
+    }
+  }
+  set names {}
+  foreach iterm $routed {
+    lappend names [[$iterm getInst] getName]
+  }
+  puts "block: VBN routed from [join [lsort $names] {, }]; [llength $set_aside] pins set aside"
+}
+
 step "global route" {
   set_routing_layers -signal Metal2-$top_layer
   global_route -verbose
@@ -197,15 +232,18 @@ step "detailed route" {
   puts "block: no violation"
 }
 
-# Join the end caps' VBN pins only now, because the global router leaves end caps out and the detailed router
-# then refuses the net. Each end cap's track abuts its row's track, so no wire is missing.
-step "join the end caps to VBN" {
+# The end caps join VBN only now, because the global router leaves end caps out
+step "join the rest of each bias track to VBN" {
   set vbn [[block] findNet VBN]
+  foreach iterm $set_aside {
+    $iterm connect $vbn
+  }
   foreach master {upclat_endcap_tie upclat_endcap} {
     foreach instance [instances_of $master] {
       [$instance findITerm VBN] connect $vbn
     }
   }
+  puts "block: VBN has [llength [$vbn getITerms]] pins"
 }
 
 step "write the database" {

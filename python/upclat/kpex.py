@@ -6,11 +6,11 @@ import contextlib
 import os
 import shutil
 import sys
-import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from .files import write_atomic
 from .netlist import NetlistError, parse_number, read_netlist
 
 KIT = "ihp-sg13g2"
@@ -315,20 +315,6 @@ def netlist_text(cell, ports, body, version, verdict, joined):
         lines.extend(statement)
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
 
 
 # Command line

@@ -1,16 +1,15 @@
 # LEF abstracts of row cells and the site
 
 import argparse
-import os
 import re
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from decimal import ROUND_DOWN, Decimal
 from pathlib import Path
 
 import klayout.db as kdb
 
+from .files import write_atomic
 from .netlist import NetlistError, read_netlist
 from .template import TemplateError, load as load_template
 
@@ -442,21 +441,6 @@ def site_lef(site):
         "",
     ]
     return "\n".join(lines)
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
 
 
 # Command line
