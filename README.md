@@ -124,6 +124,7 @@ stages, printing the elapsed time of each.
 | Kit DRC of the row template tiles | `make template-drc` |
 | One slow-corner transient of the extracted buffer | `signoff sim signoff/upclat.toml buf --corner slow_1p08V_125C` |
 | Sign-off | `signoff run signoff/upclat.toml` |
+| Spec on the second extraction | `signoff run signoff/upclat.toml -D variant=-kpex -D extracted=build/kpex/{cell}.spice --only spec` |
 
 On a fresh Debian machine, `.ci/run` does the install and then calls
 `make test`. It installs the Debian packages it needs and creates a Python
@@ -200,6 +201,13 @@ signoff sim signoff/upclat.toml latch --corner slow_1p08V_125C
 | `latch.sp` | `hold_mv` (Q minus QN after 5 ns of hold against opposing data), `clk_q_ps` (the slower edge), `swing_mv`, `tail_node_mv` (the lowest tail node while switching), `itail_ua`, `loop_gain` |
 | `tail.sp` | `iout_ua` (OUT at 0.60 V), `iout_low_ua` (OUT at 0.20 V), `ratio_error_pct`, each with 50 uA into IIN |
 | `bias.sp` | `vbn_mv`, and `itail_ua` of a four-unit tail on that VBN with its drain at 0.60 V |
+
+The same benches also run on klayout-pex's netlists through the configuration's
+variant `-kpex`, whose report goes to `build/signoff/upclat-kpex/`. klayout-pex
+combines a transistor's fingers for its LVS, and the kit's model gives one
+W 16 um finger about a third more current than four of W 4 um, so
+`upclat.kpex` gives every combined transistor its schematic finger count
+(`ng`) and every matched net its schematic name before the netlist is used.
 
 The latch's `loop_gain` is measured on a second latch that holds, its clock
 from its own buffer and its outputs forced about the common mode. The
