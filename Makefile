@@ -141,6 +141,7 @@ test:
 	tests/stage.sh "kit LVS" $(MAKE) kit-lvs
 	tests/stage.sh "second extraction (kpex)" $(MAKE) kpex
 	tests/stage.sh "template DRC" $(MAKE) template-drc
+	tests/stage.sh "routed block" $(MAKE) block
 	tests/stage.sh "slow-corner transient of the extracted buffer" $(SIGNOFF) sim signoff/upclat.toml buf --corner slow_1p08V_125C
 	@echo "=== open items (signoff/pending)"
 	@cat signoff/pending
@@ -150,3 +151,23 @@ test:
 
 clean:
 	rm -rf build
+
+# Routed block in OpenROAD, timed, and its rail-current budget from the benches' tail currents
+OPENROAD ?= openroad
+BLOCK_INPUTS := block/route.tcl block/stream_gds.py block/upclat_block.v lef/CmlSite.lef $(CELLS:%=lef/%.lef) $(GDS)
+
+.PHONY: block block-budget
+
+block: build/block/upclat_block.gds
+
+build/block/upclat_block.gds: $(BLOCK_INPUTS)
+	PYTHON=$(PYTHON) tests/stage.sh "routed block" $(OPENROAD) -exit -no_splash block/route.tcl
+
+block-budget: build/block/rails.md
+
+build/block/rails.md: build/block/upclat_block.gds block/rails.py
+	@# A row that misses its limit makes signoff sim exit 1, but its currents still stand in values.csv.
+	$(SIGNOFF) sim signoff/upclat.toml buf latch tail --out build/block/sim || \
+		echo "block budget: signoff sim ended with rows out of their limits; the currents come from its values.csv"
+	$(PYTHON) block/rails.py build/block/upclat_block.def $(CELLS:%=--lef lef/%.lef) \
+		--values build/block/sim/spec/values.csv --output $@

@@ -14,6 +14,7 @@ set lef_folder [setting UPCLAT_BLOCK_LEF lef]
 set gds_folder [setting UPCLAT_BLOCK_GDS build/gds]
 set output [setting UPCLAT_BLOCK_OUTPUT build/block]
 set top_layer [setting UPCLAT_BLOCK_TOP_LAYER Metal5]
+set route_iterations [setting UPCLAT_BLOCK_ROUTE_ITERATIONS 64]
 set python [setting PYTHON python3]
 set pdk_root [setting PDK_ROOT /opt/pdk]
 set tech_lef $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -30,12 +31,14 @@ set margin_tracks 24
 
 # Power grid
 set band_width 1.00
-set strap_width 1.00
+set strap_width 2.00
 set strap_pitch 20.16
 set strap_offset 4.80
 
 set started [clock milliseconds]
-set_thread_count [setting UPCLAT_BLOCK_THREADS [exec nproc]]
+
+# Global placement of so few cells took 12 s on eight threads against none on four, so use at most four
+set_thread_count [setting UPCLAT_BLOCK_THREADS [expr {min([exec nproc], 4)}]]
 
 proc elapsed {since} {
   return [format "%.1f s" [expr {([clock milliseconds] - $since) / 1000.0}]]
@@ -74,6 +77,14 @@ proc instances_of {master} {
     }
   }
   return $found
+}
+
+# Remove the last build's results, so that a failed build leaves none behind
+step "clear $output" {
+  file mkdir $output
+  foreach suffix {odb def gds drc} {
+    file delete -force $output/$design.$suffix
+  }
 }
 
 step "read the LEF" {
@@ -126,7 +137,9 @@ step "floorplan" {
   make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
   make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
   make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-  puts "block: $rows rows of $row_sites sites, core [format %.2f [expr {$core_right - $core_left}]] by [format %.2f [expr {$core_top - $core_bottom}]] um"
+  set core_width [format %.2f [expr {$core_right - $core_left}]]
+  set core_height [format %.2f [expr {$core_top - $core_bottom}]]
+  puts "block: $rows rows of $row_sites sites, core $core_width by $core_height um"
 }
 
 step "place the end caps" {
@@ -168,25 +181,27 @@ step "place the spacers" {
   if {$vbn eq "NULL"} {
     error "the Verilog has no net VBN"
   }
-  foreach instance [instances_of upclat_spacer_1] {
-    [$instance findITerm VBN] connect $vbn
+  foreach master {upclat_spacer_1 upclat_endcap_tie upclat_endcap} {
+    foreach instance [instances_of $master] {
+      [$instance findITerm VBN] connect $vbn
+    }
   }
   global_connect
-  puts "block: [llength [instances_of upclat_spacer_1]] spacers, each VBN pin joined to VBN"
+  puts "block: [llength [instances_of upclat_spacer_1]] spacers; VBN has [llength [$vbn getITerms]] pins"
 }
 
 # The detailed router takes abutted pins for separate targets and fails its connectivity check on the bias
-# tracks, so it routes VBN from one pin in each row. The row's other VBN pins join the net again after routing,
-# through the track that they abut.
+# tracks, and the global router gives the end caps' pins no guide. So VBN is routed from one pin in each row,
+# a logic cell's where the row has one, and the row's other VBN pins join the net again after routing, through
+# the track that they abut.
 step "pick one VBN pin in each row" {
   set vbn [[block] findNet VBN]
   set chosen [dict create]
   foreach iterm [$vbn getITerms] {
     set instance [$iterm getInst]
-    set row [lindex [$instance getLocation] 1]
-    set x [lindex [$instance getLocation] 0]
-    set spacer [expr {[[$instance getMaster] getName] eq "upclat_spacer_1"}]
-    set rank [list $spacer $x]
+    lassign [$instance getLocation] x row
+    set kind [lsearch {upclat_spacer_1 upclat_endcap_tie upclat_endcap} [[$instance getMaster] getName]]
+    set rank [expr {($kind + 1) * 1e9 + $x}]
     if {![dict exists $chosen $row] || [lindex [dict get $chosen $row] 0] > $rank} {
       dict set chosen $row [list $rank $iterm]
     }
@@ -215,39 +230,32 @@ step "global route" {
 }
 
 step "detailed route" {
-  file mkdir $output
   set report $output/$design.drc
-  file delete -force $report
-  detailed_route -output_drc $report -verbose 1
+  detailed_route -output_drc $report -droute_end_iter $route_iterations -verbose 1
 
-  set violations 0
-  if {[file exists $report]} {
-    set handle [open $report]
-    set violations [regexp -all -line {^\s*violation type:} [read $handle]]
-    close $handle
+  # Count the violations both ways, so that a report that did not come out is no pass
+  if {![file exists $report]} {
+    error "the router wrote no violation report $report"
   }
+  set handle [open $report]
+  set listed [regexp -all -line {^\s*violation type:} [read $handle]]
+  close $handle
+  set violations [expr {max($listed, [drt::detailed_route_num_drvs])}]
   if {$violations > 0} {
     error "the router left $violations violations, listed in $report"
   }
   puts "block: no violation"
 }
 
-# The end caps join VBN only now, because the global router leaves end caps out
 step "join the rest of each bias track to VBN" {
   set vbn [[block] findNet VBN]
   foreach iterm $set_aside {
     $iterm connect $vbn
   }
-  foreach master {upclat_endcap_tie upclat_endcap} {
-    foreach instance [instances_of $master] {
-      [$instance findITerm VBN] connect $vbn
-    }
-  }
   puts "block: VBN has [llength [$vbn getITerms]] pins"
 }
 
 step "write the database" {
-  file mkdir $output
   write_db $output/$design.odb.part
   file rename -force $output/$design.odb.part $output/$design.odb
   write_def $output/$design.def.part
@@ -261,7 +269,9 @@ step "stream the GDS" {
     need_file $gds_folder/$cell.gds "the GDS of $cell"
     lappend arguments --lef $lef_folder/$cell.lef --gds $gds_folder/$cell.gds
   }
-  puts [exec $python block/stream_gds.py {*}$arguments 2>@1]
+  if {[catch {exec $python block/stream_gds.py {*}$arguments >@stdout 2>@stderr}]} {
+    error "block/stream_gds.py failed"
+  }
 }
 
 puts "block: $design built in [elapsed $started]"

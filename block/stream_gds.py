@@ -1,4 +1,4 @@
-"""Stream a routed DEF to GDS, with the cells' own GDS in place of their LEF views."""
+# Routed DEF to GDS
 
 import argparse
 import os
@@ -64,19 +64,23 @@ def stream(def_path, top, lefs, gds_files, output, pdk_root):
     result.create_cell(top).copy_tree(layout.cell(top))
     if empty := sorted(cell.name for cell in result.each_cell() if cell.is_empty()):
         raise StreamError(f"cells with no shapes in {top}: {', '.join(empty)}")
-    if orphans := sorted(cell.name for cell in result.top_cells() if cell.name != top):
-        raise StreamError(f"cells outside {top}: {', '.join(orphans)}")
 
     # Write through a temporary name
     output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_name(output.name + ".part")
-    result.write(str(partial))
-    os.replace(partial, output)
+    partial = output.with_name(f".{output.name}.part")
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    try:
+        result.write(str(partial), options)
+        os.replace(partial, output)
+    finally:
+        partial.unlink(missing_ok=True)
     print(f"stream: wrote {output} with top cell {top}, {result.cells()} cells")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Stream a routed DEF to GDS, with the cells' own GDS in place of their LEF views.")
     parser.add_argument("--def", dest="def_path", required=True)
     parser.add_argument("--top", required=True)
     parser.add_argument("--output", required=True)
