@@ -62,7 +62,12 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        Metal3 followpins with Metal4 straps.
      - The supply current in each cell's datasheet, and a written rail current
        budget for each macro, checked by hand against the process limits.
-     - Not run yet. It needs the routed block and the macros.
+     - Partly run. ``make block-budget`` writes the routed block's budget
+       (``doc/reports/routed_block.md``) from the benches' tail currents: the
+       greatest rail stretch between two Metal4 straps carries 0.78 mA
+       against 2.0 mA for the Metal1 rail and Metal3 band together, and the
+       whole block draws 1.87 mA. The datasheets and the macros' budgets are
+       not built yet.
    * - T4
      - In D T T R T T D the reference unit shares diffusion on one side only,
        so its pitch differs and the output centroid lands 275 nm from the
@@ -197,7 +202,11 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        routed net, and each spacer's VBN pin is connected to it.
        ``upclat_spacer_1`` carries the VBN pin.
      - signoff's ``routed`` DRC and LVS.
-     - Not built yet. The routed block does not exist.
+     - Run by ``make test``: ``make block`` places and routes the block with
+       every row cell, pdngen draws Metal3 followpins and Metal4 straps with
+       Via3 only, and VBN is routed as an ordinary net. signoff's ``routed``
+       passed 9 of 9 items (97 devices match, no DRC violation) in the run
+       of commit ffb4637.
    * - B2
      - At about 82 ps per slice at typical, the /8 output reached the retiming
        latch (transparent while CK is high) 14 to 33 ps before it closed at a

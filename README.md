@@ -30,9 +30,14 @@ Seven cells are built now.
 
 The rest of the planned library is not built yet: AND2, XOR2, MUX2, the
 flip-flop, the divide-by-2 and the CML-to-CMOS output stage. Each of them is
-listed in `signoff/pending` until it is built. The characteriser (Liberty),
-the Verilog generator, the datasheets, the QA deck, the routed block and the
-macro tiler do not exist yet either.
+listed in `signoff/pending` until it is built, as are the datasheets, the QA
+deck and the macro tiler.
+
+The routed block `block/upclat_block.v` uses every row cell: a divide-by-2
+from two latches, a retiming latch pair, buffers, one bias mirror and one tail
+current cell. `make block` places and routes it in OpenROAD, and signoff's
+`routed` check runs the kit's DRC and an LVS on its GDS. Its rail-current
+budget is in `doc/reports/routed_block.md`.
 
 The latch departs from the sizes first planned for it. Its hold pair is
 W 12 um per device and its loads are 2.2 kOhm, because the planned W 8 um pair
@@ -121,6 +126,7 @@ stages, printing the elapsed time of each.
 | Unit tests | `python -m pytest -q tests` |
 | Kit LVS of every cell | `make kit-lvs` |
 | Second extraction of every cell with klayout-pex | `make kpex` |
+| Routed block in OpenROAD | `make block` |
 | Kit DRC of the row template tiles | `make template-drc` |
 | One slow-corner transient of the extracted buffer | `signoff sim signoff/upclat.toml buf --corner slow_1p08V_125C` |
 | Sign-off | `signoff run signoff/upclat.toml` |
@@ -201,6 +207,7 @@ signoff sim signoff/upclat.toml latch --corner slow_1p08V_125C
 | `latch.sp` | `hold_mv` (Q minus QN after 5 ns of hold against opposing data), `clk_q_ps` (the slower edge), `swing_mv`, `tail_node_mv` (the lowest tail node while switching), `itail_ua`, `loop_gain` |
 | `tail.sp` | `iout_ua` (OUT at 0.60 V), `iout_low_ua` (OUT at 0.20 V), `ratio_error_pct`, each with 50 uA into IIN |
 | `bias.sp` | `vbn_mv`, and `itail_ua` of a four-unit tail on that VBN with its drain at 0.60 V |
+| `kit_div2.sp` | `max_toggle_ghz` (the highest of 1 to 8 GHz at which the kit's `sg13g2_dfrbp_1` with QN fed back to D divides by two), `power_uw` (its own supply at 1 GHz); stretch rows only, for comparison with the CML divider |
 
 The same benches also run on klayout-pex's netlists through the configuration's
 variant `-kpex`, whose report goes to `build/signoff/upclat-kpex/`. klayout-pex
@@ -266,7 +273,8 @@ and the wiring. The macros in `layout/macros/` provide these calls.
 | `layout/` | the row template, the PCell placement script run by the generator |
 | `layout/macros/` | KLayout Ruby macros shared by every cell |
 | `layout/cells/` | one layout script per cell |
-| `python/upclat/` | netlist reader, device generator, template reader, LEF writer |
+| `python/upclat/` | netlist reader, device generator, template reader, LEF writer, second extraction, Verilog generator, characteriser |
+| `block/` | the routed block: its Verilog, the OpenROAD script, the GDS streamer and the rail budget |
 | `cdl/` | committed CDL, generated from the schematics |
 | `lef/` | committed LEF of every cell and of `CmlSite` |
 | `verilog/` | behavioural models used by the logic check of `signoff`, written by hand until the Verilog generator exists |
