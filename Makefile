@@ -32,9 +32,13 @@ all: views
 views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS)
 
 # Copy the generated views that are committed
-update: views
+update: views lib
 	cp $(CDLS) cdl/
 	cp $(LEFS) lef/
+	cp build/lib/typ_1p20V_25C/upclat.lib lib/typ_1p20V_25C/
+	cp build/lib/slow_1p08V_125C/upclat.lib lib/slow_1p08V_125C/
+	$(MAKE) models
+	cp $(CHAR_CELLS:%=build/verilog/%.v) verilog/
 
 # Pictures of the layouts
 pictures: $(CELLS:%=build/pictures/%.png)
@@ -142,6 +146,7 @@ test:
 	tests/stage.sh "second extraction (kpex)" $(MAKE) kpex
 	tests/stage.sh "template DRC" $(MAKE) template-drc
 	tests/stage.sh "routed block" $(MAKE) block
+	tests/stage.sh "characterisation" $(MAKE) lib models
 	tests/stage.sh "slow-corner transient of the extracted buffer" $(SIGNOFF) sim signoff/upclat.toml buf --corner slow_1p08V_125C
 	@echo "=== open items (signoff/pending)"
 	@cat signoff/pending
@@ -171,3 +176,27 @@ build/block/rails.md: build/block/upclat_block.gds block/rails.py
 		echo "block budget: signoff sim ended with rows out of their limits; the currents come from its values.csv"
 	$(PYTHON) block/rails.py build/block/upclat_block.def $(CELLS:%=--lef lef/%.lef) \
 		--values build/block/sim/spec/values.csv --output $@
+
+# Liberty of the buffer and the latch at each corner, characterised on the netlists that signoff extracts
+CHAR_CELLS := upclat_buf_1 upclat_latch_1
+CHAR_CORNERS := typ_1p20V_25C slow_1p08V_125C
+LIBS := $(CHAR_CORNERS:%=build/lib/%/upclat.lib)
+CHAR_NETLISTS := $(CHAR_CELLS:%=build/extracted/%.spice) build/extracted/upclat_bias_1.spice
+
+.PHONY: lib models
+
+lib: $(LIBS)
+
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
+	$(SIGNOFF) extract signoff/upclat.toml $*
+
+# Behavioural models with specify delays from the typical Liberty, committed under verilog/
+build/verilog/.built: lib/typ_1p20V_25C/upclat.lib python/upclat/verilog.py python/upclat/files.py
+	$(PYTHON) -m upclat.verilog $< build/verilog --cells $(CHAR_CELLS)
+	@touch $@
+
+models: build/verilog/.built
+
+$(LIBS) &: $(CHAR_NETLISTS) $(CHAR_CELLS:%=lef/%.lef) python/upclat/char.py python/upclat/liberty.py python/upclat/files.py \
+		signoff/upclat.toml signoff/upclat.limits.toml
+	$(PYTHON) -m upclat.char --jobs $(JOBS)

@@ -1,0 +1,1351 @@
+# Liberty characterisation of the CML cells
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import liberty
+from .files import write_atomic
+
+KIT = "ihp-sg13g2"
+COMMAND = "python -m upclat.char"
+CONFIG = Path("signoff/upclat.toml")
+NETLISTS = Path("build/extracted")
+LEFS = Path("lef")
+WORK = Path("build/char")
+OUTPUT = Path("build/lib")
+LIBRARY = "upclat"
+FIXTURE_CELL = "upclat_bias_1"
+
+# Output thresholds below VDD, set by the 300 mV swing floor
+DELAY_DROP = 0.15
+SLEW_LOWER_DROP = 0.24
+SLEW_UPPER_DROP = 0.06
+CLEARANCE = 0.020
+
+# A settled output moves by no more than this over the span before each edge
+SETTLE_SPAN = 0.2e-9
+SETTLE_DRIFT = 0.002
+
+# Table indices: transitions as written in the tables (seconds) and loads (farads)
+SLEWS = (50e-12, 100e-12, 200e-12, 400e-12, 800e-12)
+LOADS = (3e-15, 8e-15, 15e-15, 30e-15, 60e-15)
+CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[2], SLEWS[4])
+BISECTION_STEPS = 6
+
+# The edges that only lead up to a measurement, and the load of every run that is no delay table's
+QUICK = 50e-12
+LIGHT = LOADS[0]
+
+# Run timing: settle before the first edge and after each one
+LEAD = 1e-9
+SETTLE = 2e-9
+STEP = 1e-12
+MAX_STEP = 10e-12
+
+# Energy is counted from this long before an edge's ramp
+ENERGY_LEAD = 50e-12
+
+# A bias step on VBN, for the track's pin capacitance
+VBN_STEP = 0.02
+
+# The stored value counts as taken when an output ends within 30% of the swing from its level,
+# and a standing output may move by less than half the swing on the way.
+TAKEN_SHARE = 0.3
+GLITCH_SHARE = 0.5
+JUDGED_BEFORE_STOP = 1e-12
+
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
+ERRORS = re.compile(
+    r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such (vector|variable|command)|"
+    r"can't find|unable to open|undefined parameter|too (few|many) parameters|failed!|is not a valid",
+    re.I | re.M,
+)
+
+
+class CharError(Exception):
+    pass
+
+
+# Configuration
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+@dataclass
+class Setup:
+    corners: list
+    fixture: str
+    bias: dict
+    levels: dict
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise CharError(f"{path}: cannot read it: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path}: {error}") from None
+
+
+def read_setup(path=CONFIG):
+    """Corners, fixture, bias and levels, as signoff reads them from its configuration and the included limits."""
+    config = read_toml(path)
+    included = config.get("include", [])
+    corners = []
+    for other in [included] if isinstance(included, str) else included:
+        corners += read_toml(other).get("corner", [])
+    corners += config.get("corner", [])
+    found = {}
+    for entry in corners:
+        name = entry.get("name")
+        if not name:
+            raise CharError(f"{path}: a [[corner]] has no name")
+        merged = found.setdefault(name, {})
+        merged.update(entry)
+    if not found:
+        raise CharError(f"{path}: names no [[corner]], neither itself nor through its include")
+    library = config.get("library", {})
+    for key in ("fixture", "bias"):
+        if key not in library:
+            raise CharError(f"{path}: [library] has no {key}")
+    result = []
+    for name, entry in found.items():
+        for key in ("process", "vdd", "temp"):
+            if key not in entry:
+                raise CharError(f"{path}: corner {name} has no {key}")
+        result.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), entry.get("res", "typ"), entry.get("cap", "typ")))
+    levels = {entry["name"]: entry.get("levels", {}) for entry in config.get("cell", []) if "name" in entry}
+    return Setup(result, library["fixture"], library["bias"], levels)
+
+
+def volts(text, vdd):
+    """A level as signoff states it: a number, vdd, or vdd plus or minus a number."""
+    words = str(text).replace(" ", "")
+    match = re.fullmatch(r"(vdd)?([+-]?\d*\.?\d+(?:e[+-]?\d+)?)?", words, re.I)
+    if not words or not match or (match[1] and match[2] and match[2][0] not in "+-"):
+        raise CharError(f"level {text!r} is neither a number nor vdd plus or minus one")
+    return (vdd if match[1] else 0.0) + (float(match[2]) if match[2] else 0.0)
+
+
+# Thresholds
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Every threshold of one corner. Input shares are of the input's own levels, output shares of 0 to VDD."""
+
+    vdd: float
+    input_low: float
+    input_high: float
+
+    @property
+    def input_swing(self):
+        return self.input_high - self.input_low
+
+    @property
+    def delay_volts(self):
+        return self.vdd - DELAY_DROP
+
+    @property
+    def lower_volts(self):
+        return self.vdd - SLEW_LOWER_DROP
+
+    @property
+    def upper_volts(self):
+        return self.vdd - SLEW_UPPER_DROP
+
+    @property
+    def input_share(self):
+        return (self.delay_volts - self.input_low) / self.input_swing
+
+    @property
+    def input_pct(self):
+        return 100 * self.input_share
+
+    @property
+    def output_pct(self):
+        return 100 * self.delay_volts / self.vdd
+
+    @property
+    def lower_pct(self):
+        return 100 * self.lower_volts / self.vdd
+
+    @property
+    def upper_pct(self):
+        return 100 * self.upper_volts / self.vdd
+
+    @property
+    def derate(self):
+        return self.input_swing / self.vdd
+
+    @property
+    def ramp_per_slew(self):
+        """How long an input's straight ramp over its whole swing lasts, per second of table transition."""
+        return self.derate / ((self.upper_volts - self.lower_volts) / self.vdd)
+
+    def before(self, rising):
+        """The share of an input ramp that lies before its threshold crossing."""
+        return self.input_share if rising else 1 - self.input_share
+
+
+def thresholds(corner, setup, cell):
+    """The corner's thresholds, from the input levels of the cell, which every input must share."""
+    levels = setup.levels.get(cell)
+    if not levels:
+        raise CharError(f"signoff/upclat.toml gives no levels for {cell}")
+    found = set()
+    for pin in CELLS[cell].inputs:
+        if pin not in levels:
+            raise CharError(f"signoff/upclat.toml gives no levels for {cell} {pin}")
+        low, high = (volts(level, corner.vdd) for level in levels[pin])
+        found.add((round(low, 9), round(high, 9)))
+    if len(found) != 1:
+        raise CharError(f"the inputs of {cell} have different levels; one threshold can't serve them all")
+    low, high = found.pop()
+    if not 0 < high - low <= corner.vdd or not low < corner.vdd - DELAY_DROP < high:
+        raise CharError(f"{cell}: input levels {low:g} to {high:g} V do not straddle the delay threshold at {corner.name}")
+    return Thresholds(corner.vdd, low, high)
+
+
+def output_levels(corner, setup, cell, pin):
+    """(the highest 0, the lowest 1) of an output."""
+    pair = setup.levels.get(cell, {}).get(pin)
+    if not pair:
+        raise CharError(f"signoff/upclat.toml gives no levels for {cell} {pin}")
+    return tuple(volts(level, corner.vdd) for level in pair)
+
+
+# Cells
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    pairs: tuple      # (true pin, complement) of each differential input
+    outputs: tuple    # (true pin, complement) of each differential output
+    supplies: tuple
+
+    @property
+    def inputs(self):
+        return tuple(pin for pair in self.pairs for pin in pair)
+
+
+CELLS = {
+    "upclat_buf_1": Cell("upclat_buf_1", ("A", "AN", "Y", "YN", "VBN", "VDD", "VSS", "VNW", "VSUB"),
+                         (("A", "AN"),), (("Y", "YN"),), ("VDD", "VSS", "VNW", "VSUB")),
+    "upclat_latch_1": Cell("upclat_latch_1", ("D", "DN", "CK", "CKN", "Q", "QN", "VBN", "VDD", "VSS", "VNW", "VSUB"),
+                           (("D", "DN"), ("CK", "CKN")), (("Q", "QN"),), ("VDD", "VSS", "VNW", "VSUB")),
+}
+
+
+def netlist_ports(path, cell):
+    """The port order of the cell's .subckt line in an extracted netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise CharError(f"{path}: no extracted netlist; run `signoff extract signoff/upclat.toml {cell}`") from None
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
+    if not match:
+        raise CharError(f"{path}: holds no .subckt {cell}")
+    return tuple(word for word in match[1].split() if "=" not in word)
+
+
+def lef_area(path, cell):
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise CharError(f"{path}: no LEF of {cell}") from None
+    match = re.search(rf"(?s)MACRO\s+{re.escape(cell)}\b.*?\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text)
+    if not match:
+        raise CharError(f"{path}: no SIZE of MACRO {cell}")
+    return float(match[1]) * float(match[2])
+
+
+# Decks
+
+def model_lines(corner):
+    """The kit's ngspice model sections for a corner, as signoff loads them."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT, "libs.tech/ngspice/models")
+    diode = corner.process if corner.process in ("ss", "ff") else "tt"
+    sections = [("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", f"res_{corner.res}"),
+                ("CAP", f"cap_{corner.cap}"), ("HBT", "hbt_typ"), ("DIO", f"dio_{diode}")]
+    return [f".lib {root}/corner{file}.lib {section}" for file, section in sections] + [f".include {root}/sg13g2_bondpad.lib"]
+
+
+def node(port):
+    return port.lower()
+
+
+@dataclass
+class Event:
+    """The pair turns over so that its true pin crosses its threshold at time. ramp is a number or a deck variable."""
+
+    pair: tuple
+    time: float
+    ramp: object
+    longest: float
+
+
+@dataclass
+class Measure:
+    pin: str
+    event: int
+    rising: bool
+
+
+@dataclass
+class Plan:
+    """One cell, corner and arc: the circuit around the cell and the runs of its deck."""
+
+    cell: Cell
+    corner: Corner
+    arc: str
+    start: dict                       # the true pin of each pair: 0 or 1 at power-up
+    events: list = field(default_factory=list)
+    measures: list = field(default_factory=list)
+    stop: float = 0.0
+    control: list = field(default_factory=list)
+    probes: list = field(default_factory=list)
+    runs: int = 0
+    grid: tuple = ()
+    vbn_step: bool = False
+    steps: tuple = ()                 # pins: the times of the step on VBN, up and down
+    first: float = 0.0                # constraints: the time of the first event of a race
+    since: float = 0.0                # constraints: the start of the span in which a standing output is watched
+    grid_slews: list = field(default_factory=list)
+
+
+def schedule(steps):
+    """Event times for a sequence of (pair, ramp, longest ramp), each edge settled before the next one starts."""
+    events, at = [], LEAD
+    for pair, ramp, longest in steps:
+        at += longest
+        events.append(Event(pair, at, ramp, longest))
+        at += longest + SETTLE
+    return events, at
+
+
+def pwl_lines(pair, levels, start, events, limits, prefix):
+    """let lines and alter lines that set both sources of a pair to their edges, each pin crossing its threshold at the event."""
+    low, high = levels
+    lines, points = [], {}
+    for side, pin in enumerate(pair):
+        level = start if side == 0 else 1 - start
+        points[pin] = [f"0 {number(high if level else low)}"]
+        for at, event in enumerate(events):
+            rising = not level
+            ramp = event.ramp if isinstance(event.ramp, str) else number(event.ramp)
+            begin, end = f"{prefix}{'tn'[side]}b{at}", f"{prefix}{'tn'[side]}e{at}"
+            lines += [f"let {begin} = {number(event.time)} - {number(limits.before(rising))} * {ramp}", f"let {end} = {begin} + {ramp}"]
+            old, new = (low, high) if rising else (high, low)
+            points[pin] += [f"$&{begin} {number(old)}", f"$&{end} {number(new)}"]
+            level = 1 - level
+        lines.append(f"alter @v{node(pin)}[pwl] = [ {' '.join(points[pin])} ]")
+    return lines
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+def vector_lines(name, values):
+    """A deck vector, element by element: compose would join a value to a following negative one."""
+    return [f"let {name} = vector({len(values)})"] + [f"let {name}[{at}] = {number(value)}" for at, value in enumerate(values)]
+
+
+def source_lines(plan, limits):
+    """Every pair's edges, with the table ramp given as the deck variable ramp."""
+    lines = []
+    for pair in plan.cell.pairs:
+        events = [event for event in plan.events if event.pair == pair]
+        lines += pwl_lines(pair, (limits.input_low, limits.input_high), plan.start[pair[0]], events, limits, f"{node(pair[0])}_")
+    return lines
+
+
+def circuit_lines(plan, setup, netlists, ports):
+    """The cell with sense sources on its supply pins and VBN, its fixture and every source."""
+    cell, corner = plan.cell, plan.corner
+    nets = []
+    for port in ports:
+        nets.append(f"{node(port)}_pin" if port in cell.supplies or port == "VBN" else node(port))
+    lines = [f'.include "{Path(netlists, cell.name + ".spice").resolve()}"']
+    if cell.name != FIXTURE_CELL:
+        lines.append(f'.include "{Path(netlists, FIXTURE_CELL + ".spice").resolve()}"')
+    lines.append(f"xdut {' '.join(nets)} {cell.name}")
+    fixed = {"VDD": "vdd", "VSS": "0"} | {port: str(level) for port, level in setup.bias.items()}
+    for port in cell.supplies:
+        level = volts(fixed.get(port, "vdd" if port in ("VDD", "VNW") else "0"), corner.vdd)
+        lines += [f"v{node(port)} {node(port)} 0 {number(level)}", f"vsense_{node(port)} {node(port)} {node(port)}_pin 0"]
+    if fixed.get("VBN", "open") != "open":
+        raise CharError("signoff/upclat.toml biases VBN; the characteriser takes it from the fixture")
+    lines.append("vsense_vbn vbn_pin vbn pwl(0 0 1 0)" if plan.vbn_step else "vsense_vbn vbn_pin vbn 0")
+    lines.append(setup.fixture.strip())
+    for pair in cell.pairs:
+        for pin in pair:
+            lines.append(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)")
+    for pair in cell.outputs:
+        for pin in pair:
+            lines.append(f"cload_{node(pin)} {node(pin)} 0 {number(LIGHT)}")
+    return lines
+
+
+def deck_text(plan, setup, netlists, ports, title):
+    corner = plan.corner
+    for line in plan.control:
+        if re.search(r"[<>]", line):
+            raise CharError(f"deck line {line!r} holds < or >, which ngspice's control language takes as a redirection")
+    return "\n".join([
+        f"* {title}",
+        *model_lines(corner),
+        f".temp {number(corner.temp)}",
+        f".param vdd={number(corner.vdd)}",
+        *circuit_lines(plan, setup, netlists, ports),
+        f".option {OPTIONS}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set appendwrite",
+        *plan.control,
+        'echo "deck done"',
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def probes(cell, extra=()):
+    pins = [pin for pair in cell.pairs for pin in pair] + [pin for pair in cell.outputs for pin in pair]
+    currents = [f"i(vsense_{node(port)})" for port in cell.supplies] + ["i(vsense_vbn)"]
+    return [f"v({node(pin)})" for pin in pins] + currents + [f"i(v{node(pin)})" for pair in cell.pairs for pin in pair] + list(extra)
+
+
+# Plans of each arc
+
+def delay_plan(cell, corner, limits, arc):
+    """The sequence of edges whose delays and transitions fill the 5 by 5 tables of an arc."""
+    longest, quick = limits.ramp_per_slew * max(SLEWS), limits.ramp_per_slew * QUICK
+    if cell.name == "upclat_buf_1":
+        start = {"A": 0}
+        steps = [(("A", "AN"), "ramp", longest), (("A", "AN"), "ramp", longest)]
+        measures = [("Y", 0, True), ("YN", 0, False), ("Y", 1, False), ("YN", 1, True)]
+    elif arc == "D":
+        start = {"D": 0, "CK": 1}
+        steps = [(("D", "DN"), "ramp", longest), (("D", "DN"), "ramp", longest)]
+        measures = [("Q", 0, True), ("QN", 0, False), ("Q", 1, False), ("QN", 1, True)]
+    else:
+        # Close, change D, open: Q follows the clock's rising edge, once each way
+        start = {"D": 0, "CK": 1}
+        ck, d = ("CK", "CKN"), ("D", "DN")
+        steps = [(ck, quick, quick), (d, quick, quick), (ck, "ramp", longest),
+                 (ck, quick, quick), (d, quick, quick), (ck, "ramp", longest)]
+        measures = [("Q", 2, True), ("QN", 2, False), ("Q", 5, False), ("QN", 5, True)]
+    plan = Plan(cell, corner, arc, start)
+    plan.events, plan.stop = schedule(steps)
+    plan.measures = [Measure(*measure) for measure in measures]
+    plan.grid = (len(SLEWS), len(LOADS))
+    plan.runs = len(SLEWS) * len(LOADS)
+    plan.probes = probes(cell)
+    outputs = [pin for pair in cell.outputs for pin in pair]
+    plan.control = [
+        *vector_lines("slews", SLEWS),
+        *vector_lines("loads", LOADS),
+        "let i = 0",
+        f"while i lt {len(SLEWS)}",
+        "  let j = 0",
+        f"  while j lt {len(LOADS)}",
+        f"    let ramp = slews[i] * {number(limits.ramp_per_slew)}",
+        "    let load = loads[j]",
+        *(f"    {line}" for line in source_lines(plan, limits)),
+        *(f"    alter cload_{node(pin)} = $&load" for pin in outputs),
+        f"    tran {number(STEP)} {number(plan.stop)} 0 {number(MAX_STEP)}",
+        '    echo "point $&i $&j"',
+        f"    wrdata waves.txt {' '.join(plan.probes)}",
+        "    destroy all",
+        "    let j = j + 1",
+        "  end",
+        "  let i = i + 1",
+        "end",
+    ]
+    return plan
+
+
+def pins_plan(cell, corner, limits):
+    """Quick edges at the light load through every kind of input change and stored state, then a step on VBN."""
+    quick = limits.ramp_per_slew * QUICK
+    if cell.name == "upclat_buf_1":
+        start = {"A": 0}
+        order = ["A", "A"]
+    else:
+        start = {"D": 0, "CK": 1}
+        order = ["D", "D", "CK", "D", "CK", "CK", "CK", "CK", "D", "CK"]
+    pairs = {pair[0]: pair for pair in cell.pairs}
+    plan = Plan(cell, corner, "pins", start, vbn_step=True)
+    plan.events, settled = schedule([(pairs[pin], quick, quick) for pin in order])
+    step_up, step_down = settled + quick, settled + 2 * quick + SETTLE
+    plan.stop = step_down + quick + SETTLE
+    plan.grid, plan.runs = (1,), 1
+    plan.probes = probes(cell, ["v(vbn_pin)"])
+    plan.steps = (step_up, step_down)
+    plan.control = [
+        *source_lines(plan, limits),
+        f"alter @vsense_vbn[pwl] = [ 0 0 {number(step_up)} 0 {number(step_up + quick)} {number(VBN_STEP)} "
+        f"{number(step_down)} {number(VBN_STEP)} {number(step_down + quick)} 0 ]",
+        f"tran {number(STEP)} {number(plan.stop)} 0 {number(MAX_STEP)}",
+        'echo "point 0"',
+        f"wrdata waves.txt {' '.join(plan.probes)}",
+        "destroy all",
+    ]
+    return plan
+
+
+# Constraints: setup and hold of D against the falling clock, and the clock's high pulse
+
+@dataclass
+class Race:
+    kind: str
+    level: int        # D's new level (setup, hold), or the level a pulse stores
+    stake: int        # the level Q must end at when the race is won
+    stands: bool      # whether Q must not move on the way
+
+
+def bracket(kind, related, constrained):
+    """(a gap that fails, a gap that passes), from the ramps of clock and data. The deck checks both ends before it halves."""
+    if kind == "setup":
+        return -0.5 * related - 100e-12, 0.2 * constrained + 200e-12
+    if kind == "hold":
+        return -0.2 * constrained - 200e-12, 0.5 * related + 100e-12
+    return 0.2 * related + 10e-12, 0.7 * related + 200e-12
+
+
+def constraint_plan(cell, corner, limits, setup, kind):
+    """One deck that bisects every grid point of a constraint, for both levels."""
+    plan = Plan(cell, corner, kind, {"D": 0, "CK": 1})
+    ramp_of = limits.ramp_per_slew
+    quick = ramp_of * QUICK
+    longest = ramp_of * max(CONSTRAINT_SLEWS)
+    if kind == "pulse":
+        grid = [(related, related) for related in CONSTRAINT_SLEWS]
+    else:
+        grid = [(related, constrained) for related in CONSTRAINT_SLEWS for constrained in CONSTRAINT_SLEWS]
+    lows, highs = zip(*(bracket(kind, ramp_of * related, ramp_of * constrained) for related, constrained in grid))
+    reach = max(-min(lows), max(highs), 0)
+    if kind == "pulse":
+        lead = LEAD + 2 * (quick + SETTLE)
+        first = lead + longest
+        stop = first + max(highs) + longest + SETTLE
+    else:
+        first = LEAD + longest + reach
+        stop = first + reach + longest + SETTLE
+    plan.stop, plan.grid = stop, (len(grid), 2)
+    plan.runs = len(grid) * 2 * (BISECTION_STEPS + 2)
+    plan.probes = probes(cell)
+    plan.first = first
+    plan.since = LEAD
+    low_q, high_q = output_levels(corner, setup, cell.name, "Q")
+    low_qn, high_qn = output_levels(corner, setup, cell.name, "QN")
+    control = [
+        *vector_lines("related", [ramp_of * pair[0] for pair in grid]),
+        *vector_lines("constrained", [ramp_of * pair[1] for pair in grid]),
+        *vector_lines("lows", lows),
+        *vector_lines("highs", highs),
+    ]
+    for level in (1, 0):
+        race = race_of(kind, level)
+        body = gap_sources(kind, race, plan, limits, first, quick)
+        judge = judge_lines(race, (low_q, high_q), (low_qn, high_qn), plan.since, stop)
+        # ngspice's let makes a vector in the current plot, which is the run's until destroy, so the bracket is set in const
+        run = [*body, f"tran {number(STEP)} {number(stop)} 0 {number(MAX_STEP)}", *judge,
+               f'echo "run {kind} $&k {level} $&n gap $&gap pass $&pass"', f"wrdata waves.txt {' '.join(plan.probes)}"]
+        halve = ["if pass eq 1", "  setplot const", "  let hi = gap", "else", "  setplot const", "  let lo = gap", "end"]
+        done = ["destroy all", "setplot const", "let n = n + 1"]
+        control += [
+            "let k = 0",
+            f"while k lt {len(grid)}",
+            "  let rampr = related[k]",
+            "  let rampc = constrained[k]",
+            "  let lo = lows[k]",
+            "  let hi = highs[k]",
+            "  let n = 0",
+            "  let gap = hi",
+            *(f"  {line}" for line in run + done),
+            "  let gap = lo",
+            *(f"  {line}" for line in run + done),
+            "  let halving = 0",
+            f"  while halving lt {BISECTION_STEPS}",
+            "    let gap = (lo + hi) / 2",
+            *(f"    {line}" for line in run + halve + done),
+            "    let halving = halving + 1",
+            "  end",
+            f'  echo "result {kind} $&k {level} lo $&lo hi $&hi"',
+            "  let k = k + 1",
+            "end",
+        ]
+    plan.control = control
+    plan.grid_slews = grid
+    return plan
+
+
+def race_of(kind, level):
+    if kind == "setup":
+        return Race(kind, level, level, False)
+    if kind == "hold":
+        return Race(kind, level, 1 - level, True)
+    return Race(kind, level, level, False)
+
+
+def gap_sources(kind, race, plan, limits, first, quick):
+    """The sources of one run, as deck lines in the variables gap, rampr (clock) and rampc (data)."""
+    low, high = limits.input_low, limits.input_high
+    d_old = 1 - race.level
+    if kind == "setup":
+        d_events = [Event(("D", "DN"), first, "rampc", 0)]
+        ck_events = [Event(("CK", "CKN"), first, "rampr", 0)]
+        lines = pwl_lines(("D", "DN"), (low, high), d_old, d_events, limits, "d_")
+        lines += shifted(pwl_lines(("CK", "CKN"), (low, high), 1, ck_events, limits, "ck_"), "ck_")
+        return lines
+    if kind == "hold":
+        ck_events = [Event(("CK", "CKN"), first, "rampr", 0)]
+        d_events = [Event(("D", "DN"), first, "rampc", 0)]
+        lines = pwl_lines(("CK", "CKN"), (low, high), 1, ck_events, limits, "ck_")
+        lines += shifted(pwl_lines(("D", "DN"), (low, high), d_old, d_events, limits, "d_"), "d_")
+        return lines
+    # Close with D at the old level, set D to the new one, then a high pulse
+    close, change = LEAD + quick, LEAD + 2 * quick + SETTLE + quick
+    d_events = [Event(("D", "DN"), change, quick, quick)]
+    lines = pwl_lines(("D", "DN"), (low, high), d_old, d_events, limits, "d_")
+    lines += pulse_lines("CK", 1, (low, high), close, quick, first, limits)
+    lines += pulse_lines("CKN", 0, (low, high), close, quick, first, limits)
+    return lines
+
+
+def pulse_lines(pin, start, levels, close, quick, first, limits):
+    """A pin that turns over at close, then pulses, crossing its threshold at first and at first + gap.
+
+    Where the pulse is shorter than its ramps, the two edges add up as signoff's rig adds them: the pin stops short of
+    its far level and turns back."""
+    low, high = levels
+    prefix = node(pin)
+    rising = [not start, start, not start]
+    settled_level, far = (low, high) if start else (high, low)
+    return [
+        f"let {prefix}b0 = {number(close)} - {number(limits.before(rising[0]))} * {number(quick)}",
+        f"let {prefix}e0 = {prefix}b0 + {number(quick)}",
+        f"let {prefix}b1 = {number(first)} - {number(limits.before(rising[1]))} * rampr",
+        f"let {prefix}b2 = {number(first)} + gap - {number(limits.before(rising[2]))} * rampr",
+        f"let {prefix}peak = ({prefix}b2 - {prefix}b1) / rampr",
+        f"if {prefix}peak gt 1",
+        f"  let {prefix}peak = 1",
+        "end",
+        f"let {prefix}e1 = {prefix}b1 + {prefix}peak * rampr",
+        f"let {prefix}m = {prefix}b1 + rampr",
+        f"if {prefix}m lt {prefix}b2",
+        f"  let {prefix}m = {prefix}b2",
+        "end",
+        f"let {prefix}m = {prefix}m + 1e-15",
+        f"let {prefix}e2 = {prefix}b2 + rampr",
+        f"let {prefix}top = {number(settled_level)} + {prefix}peak * {number(far - settled_level)}",
+        f"alter @v{prefix}[pwl] = [ 0 {number(far)} $&{prefix}b0 {number(far)} $&{prefix}e0 {number(settled_level)} "
+        f"$&{prefix}b1 {number(settled_level)} $&{prefix}e1 $&{prefix}top $&{prefix}m $&{prefix}top $&{prefix}e2 {number(settled_level)} ]",
+    ]
+
+
+def shifted(lines, prefix):
+    """Move the one edge of both pins of these lines by gap."""
+    return [re.sub(rf"^let ({prefix}[tn]b0) = ", r"let \1 = gap + ", line) for line in lines]
+
+
+def judge_lines(race, q_levels, qn_levels, since, stop):
+    """Deck lines that set pass to 1 when Q and QN end at the stake, and, where they must stand, never move half the swing."""
+    q_low, q_high = q_levels
+    qn_low, qn_high = qn_levels
+    q_swing, qn_swing = q_high - q_low, qn_high - qn_low
+    lines = [f"meas tran qend find v(q) at={number(stop - JUDGED_BEFORE_STOP)}", f"meas tran qnend find v(qn) at={number(stop - JUDGED_BEFORE_STOP)}"]
+    if race.stake:
+        wanted = [f"qend gt {number(q_high - TAKEN_SHARE * q_swing)}", f"qnend lt {number(qn_low + TAKEN_SHARE * qn_swing)}"]
+    else:
+        wanted = [f"qend lt {number(q_low + TAKEN_SHARE * q_swing)}", f"qnend gt {number(qn_high - TAKEN_SHARE * qn_swing)}"]
+    if race.stands:
+        if race.stake:
+            lines += [f"meas tran qworst min v(q) from={number(since)} to={number(stop - JUDGED_BEFORE_STOP)}",
+                      f"meas tran qnworst max v(qn) from={number(since)} to={number(stop - JUDGED_BEFORE_STOP)}"]
+            wanted += [f"qworst gt {number(q_high - GLITCH_SHARE * q_swing)}", f"qnworst lt {number(qn_low + GLITCH_SHARE * qn_swing)}"]
+        else:
+            lines += [f"meas tran qworst max v(q) from={number(since)} to={number(stop - JUDGED_BEFORE_STOP)}",
+                      f"meas tran qnworst min v(qn) from={number(since)} to={number(stop - JUDGED_BEFORE_STOP)}"]
+            wanted += [f"qworst lt {number(q_low + GLITCH_SHARE * q_swing)}", f"qnworst gt {number(qn_high - GLITCH_SHARE * qn_swing)}"]
+    lines += ["let pass = 0", f"if ({') and ('.join(wanted)})", "  let pass = 1", "end"]
+    return lines
+
+
+# Running ngspice
+
+def spice_init(folder):
+    """The start-up file with the kit's compiled device models, one thread."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT, "libs.tech/ngspice/osdi")
+    models = sorted(root.glob("*.osdi"))
+    if not models:
+        raise CharError(f"{root}: no compiled device models (.osdi)")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *(f"osdi {path}" for path in models)]
+    write_atomic(Path(folder, ".spiceinit"), "\n".join(lines) + "\n")
+    return Path(folder)
+
+
+def run_deck(folder, text, init):
+    """Run one deck in its own folder. Returns (log text, seconds)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in ("waves.txt", "run.log"):
+        (folder / old).unlink(missing_ok=True)
+    (folder / "deck.sp").write_text(text)
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(Path(init).resolve()), "PDK": KIT}
+    began = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CharError("ngspice is not on PATH") from None
+    seconds = time.monotonic() - began
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    problems = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
+    if done.returncode != 0 or problems:
+        first = problems[0] if problems else f"exit code {done.returncode}"
+        raise CharError(f"{folder / 'run.log'}: ngspice failed: {first[:160]}")
+    if not re.search(r"(?m)^deck done$", log):
+        raise CharError(f"{folder / 'run.log'}: ngspice stopped before the end of the deck")
+    return log, seconds
+
+
+def read_waves(path, names, count):
+    """The blocks that wrdata appended, each {name: values} with time, checked for names, numbers and count."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise CharError(f"{path}: no waveforms; the deck wrote none") from None
+    wanted = ["time", *names]
+    blocks, rows = [], None
+    for line_number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "time":
+            if words != wanted:
+                raise CharError(f"{path}: line {line_number}: columns {' '.join(words)}, not {' '.join(wanted)}")
+            rows = []
+            blocks.append(rows)
+            continue
+        if rows is None:
+            raise CharError(f"{path}: line {line_number}: numbers before the first header")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise CharError(f"{path}: line {line_number}: {line.strip()[:60]!r} is not a row of numbers") from None
+        if len(values) != len(wanted) or not all(map(math.isfinite, values)):
+            raise CharError(f"{path}: line {line_number}: {len(values)} numbers where {len(wanted)} belong, or one is not finite")
+        rows.append(values)
+    if len(blocks) != count:
+        raise CharError(f"{path}: {len(blocks)} runs where the deck makes {count}")
+    found = []
+    for at, rows in enumerate(blocks):
+        if len(rows) < 2:
+            raise CharError(f"{path}: run {at} holds {len(rows)} time points")
+        columns = list(zip(*rows))
+        times = columns[0]
+        if any(later < earlier for earlier, later in zip(times, times[1:])):
+            raise CharError(f"{path}: run {at}: time runs backwards")
+        found.append({name: list(column) for name, column in zip(wanted, columns)})
+    return found
+
+
+# Measures on waveforms
+
+def value_at(times, values, at):
+    slack = 1e-9 * (times[-1] - times[0])
+    if times[-1] < at <= times[-1] + slack:
+        return values[-1]
+    if not times[0] <= at <= times[-1]:
+        raise CharError(f"no value at {at * 1e9:.4g} ns; the run covers {times[0] * 1e9:.4g} to {times[-1] * 1e9:.4g} ns")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[high]
+    return values[low] + (values[high] - values[low]) * (at - times[low]) / (times[high] - times[low])
+
+
+def crossings(times, values, level, rising, since=-math.inf, until=math.inf):
+    """Times at which values cross level in the given sense, linearly interpolated."""
+    found = []
+    for at in range(len(times) - 1):
+        if times[at + 1] < since or times[at] > until:
+            continue
+        before, after = values[at] - level, values[at + 1] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            found.append(times[at] + (times[at + 1] - times[at]) * before / (before - after))
+    return found
+
+
+def settled(times, values, at, high, limits, what):
+    """The level of an output that must stand at a 1 (high) or 0 before at, clear of every output threshold."""
+    level, earlier = value_at(times, values, at), value_at(times, values, at - SETTLE_SPAN)
+    if abs(level - earlier) > SETTLE_DRIFT:
+        raise CharError(f"{what} has not settled: it moves {abs(level - earlier) * 1e3:.3g} mV in the {SETTLE_SPAN * 1e12:.0f} ps before "
+                        f"{at * 1e9:.4g} ns")
+    if high and level < limits.upper_volts + CLEARANCE:
+        raise CharError(f"{what} settles at {level:.4f} V, within {CLEARANCE * 1e3:.0f} mV of the threshold at "
+                        f"{limits.upper_volts:.4f} V or short of it")
+    if not high and level > limits.lower_volts - CLEARANCE:
+        raise CharError(f"{what} settles at {level:.4f} V, within {CLEARANCE * 1e3:.0f} mV of the threshold at "
+                        f"{limits.lower_volts:.4f} V or short of it")
+    return level
+
+
+def clearance(level, high, limits):
+    """How far a settled output lies beyond the outermost threshold on its side."""
+    return level - limits.upper_volts if high else limits.lower_volts - level
+
+
+def edge(times, values, event, window, rising, limits, what):
+    """(delay, table transition) of an output edge after an input event, by the library's thresholds."""
+    since, until = event - window[0], event + window[1]
+    marks = {}
+    for name, level in (("delay", limits.delay_volts), ("lower", limits.lower_volts), ("upper", limits.upper_volts)):
+        found = crossings(times, values, level, rising, since, until)
+        if not found:
+            raise CharError(f"{what} never crosses {level:.4f} V")
+        if found[-1] - found[0] > 1e-12:
+            raise CharError(f"{what} crosses {level:.4f} V {len(found)} times, {(found[-1] - found[0]) * 1e12:.3g} ps apart")
+        marks[name] = found[-1]
+    return marks["delay"] - event, abs(marks["upper"] - marks["lower"]) / limits.derate
+
+
+def charge(times, currents, since, until):
+    """What a source delivered between two times, less the current it carries at the end."""
+    standing = value_at(times, currents, until)
+    total, previous = 0.0, None
+    for at in range(len(times) - 1):
+        left, right = max(times[at], since), min(times[at + 1], until)
+        if right <= left:
+            continue
+        total += ((value_at(times, currents, left) + value_at(times, currents, right)) / 2 - standing) * (right - left)
+    return total
+
+
+def worst(values, what):
+    """The greatest of several values, each of which must be there."""
+    values = list(values)
+    if not values or any(value is None or not math.isfinite(value) for value in values):
+        raise CharError(f"{what}: a value is missing")
+    return max(values)
+
+
+# Results of each deck
+
+def delay_results(plan, folder, limits, log):
+    outputs = [pin for pair in plan.cell.outputs for pin in pair]
+    points = re.findall(r"(?m)^point (\d+) (\d+)$", log)
+    wanted = [(str(i), str(j)) for i in range(len(SLEWS)) for j in range(len(LOADS))]
+    if points != wanted:
+        raise CharError(f"{folder / 'run.log'}: the deck ran points {points[:3]}..., not the grid of {len(wanted)}")
+    blocks = read_waves(folder / "waves.txt", plan.probes, len(wanted))
+    tables, least = {}, math.inf
+    for (i, j), block in zip(((i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))), blocks):
+        times = block["time"]
+        ramp = limits.ramp_per_slew * SLEWS[i]
+        where = f"{plan.corner.name} {plan.cell.name} {plan.arc}, slew {SLEWS[i] * 1e12:g} ps, load {LOADS[j] * 1e15:g} fF"
+        for pin in outputs:
+            values = block[f"v({node(pin)})"]
+            moments = [(event.time - event.longest, f"before edge {at}") for at, event in enumerate(plan.events)] + [(plan.stop, "at the end")]
+            for at, (moment, when) in enumerate(moments):
+                high = settled_level(plan, pin, at)
+                level = settled(times, values, moment, high, limits, f"{pin} {when} ({where})")
+                least = min(least, clearance(level, high, limits))
+        energies = event_energies(plan, block, LOADS[j], ramp)
+        for measure in plan.measures:
+            event = plan.events[measure.event]
+            what = f"{measure.pin} {'rise' if measure.rising else 'fall'} after edge {measure.event} ({where})"
+            delay, slew = edge(times, block[f"v({node(measure.pin)})"], event.time, (ramp, ramp + SETTLE), measure.rising, limits, what)
+            key = (measure.pin, measure.rising)
+            tables.setdefault(key, {kind: [[None] * len(LOADS) for _ in SLEWS] for kind in ("delay", "slew", "energy")})
+            tables[key]["delay"][i][j] = delay
+            tables[key]["slew"][i][j] = slew
+            tables[key]["energy"][i][j] = energies[measure.event]
+    return tables, least
+
+
+def event_energies(plan, block, load, ramp):
+    """{event: what the supplies gave for it beyond their standing current, less the loads' C VDD^2 / 2, per switching output}.
+
+    The loads' share is what a power tool adds for a rail-to-rail net, so that the sum comes out right for a CML edge too.
+    The latch draws another standing current when closed, so the count starts just before the edge's own ramp."""
+    times, vdd, found = block["time"], plan.corner.vdd, {}
+    for at in sorted({measure.event for measure in plan.measures}):
+        event = plan.events[at]
+        until = plan.events[at + 1].time - plan.events[at + 1].longest if at + 1 < len(plan.events) else plan.stop
+        switching = sum(1 for measure in plan.measures if measure.event == at)
+        since = event.time - (ramp if isinstance(event.ramp, str) else event.ramp) - ENERGY_LEAD
+        drawn = sum(vdd * charge(times, block[f"i(vsense_{node(port)})"], since, until)
+                    for port in plan.cell.supplies if port in ("VDD", "VNW"))
+        found[at] = (drawn - switching * load * vdd ** 2 / 2) / switching
+    return found
+
+
+def output_start(plan, pin):
+    """An output's level at power-up, from its cell's function."""
+    true = pin in [pair[0] for pair in plan.cell.outputs]
+    if plan.cell.name == "upclat_buf_1":
+        level = plan.start["A"]
+    else:
+        level = plan.start["D"]
+    return level if true else 1 - level
+
+
+def settled_level(plan, pin, at):
+    """An output's level just before event at: its level at power-up, flipped by every measured edge before it."""
+    flips = sum(1 for measure in plan.measures if measure.pin == pin and measure.event < at)
+    start = output_start(plan, pin)
+    return start if flips % 2 == 0 else 1 - start
+
+
+def pins_results(plan, folder, limits, log):
+    """Pin capacitances (charge over swing), VBN's, and the cell's own static power in each state."""
+    if re.findall(r"(?m)^point (\d+)$", log) != ["0"]:
+        raise CharError(f"{folder / 'run.log'}: the deck did not run its one point")
+    block, = read_waves(folder / "waves.txt", plan.probes, 1)
+    times = block["time"]
+    where = f"{plan.corner.name} {plan.cell.name} pins"
+    charges = {pin: [] for pin in plan.cell.inputs}
+    for at, event in enumerate(plan.events):
+        until = plan.events[at + 1].time - plan.events[at + 1].longest if at + 1 < len(plan.events) else plan.steps[0]
+        for pin in event.pair:
+            charges[pin].append(abs(charge(times, block[f"i(v{node(pin)})"], event.time - event.longest, until)) / limits.input_swing)
+    up, down = plan.steps
+    moved = value_at(times, block["v(vbn_pin)"], down) - value_at(times, block["v(vbn_pin)"], up)
+    if abs(moved) < VBN_STEP / 2:
+        raise CharError(f"{where}: VBN moved {moved * 1e3:.3g} mV on a {VBN_STEP * 1e3:g} mV step")
+    vbn = abs(charge(times, block["i(vsense_vbn)"], up, down)) / abs(moved)
+    states, least, stored = [], math.inf, None
+    moments = [event.time - event.longest for event in plan.events] + [plan.steps[0]]
+    levels = dict(plan.start)
+    true, complement = plan.cell.outputs[0]
+    for at, moment in enumerate(moments):
+        state, output, stored = with_output(plan.cell, levels, stored)
+        for pin, high in ((true, output), (complement, 1 - output)):
+            level = settled(times, block[f"v({node(pin)})"], moment, high, limits, f"{pin} in state {when_text(state)} ({where})")
+            least = min(least, clearance(level, high, limits))
+        power = sum(plan.corner.vdd * value_at(times, block[f"i(vsense_{node(port)})"], moment)
+                    for port in plan.cell.supplies if port in ("VDD", "VNW"))
+        states.append((state, power))
+        if at < len(plan.events):
+            pin = plan.events[at].pair[0]
+            levels[pin] = 1 - levels[pin]
+    capacitance = {pin: worst(values, f"{where} {pin}") for pin, values in charges.items()}
+    return {"capacitance": capacitance | {"VBN": vbn}, "states": states, "charges": charges}, least
+
+
+def with_output(cell, levels, stored):
+    """(the state as leakage's when names it, the true output's level, what the latch stores), from the cell's function."""
+    if cell.name == "upclat_buf_1":
+        return dict(levels), levels["A"], None
+    if levels["CK"]:
+        stored = levels["D"]
+    if stored is None:
+        raise CharError(f"{cell.name}: the pins deck starts with the latch closed, so its state is unknown")
+    return dict(levels) | {"Q": stored}, stored, stored
+
+
+def constraint_results(plan, folder, log, judge):
+    """{(level, grid point): the least gap that passed}, after checking the deck's every verdict against the waveforms."""
+    runs = re.findall(r"(?m)^run (\w+) (\d+) ([01]) (\d+) gap (\S+) pass ([01])$", log)
+    results = re.findall(r"(?m)^result (\w+) (\d+) ([01]) lo (\S+) hi (\S+)$", log)
+    count = len(plan.grid_slews) * 2
+    if len(runs) != count * (BISECTION_STEPS + 2) or len(results) != count:
+        raise CharError(f"{folder / 'run.log'}: {len(runs)} runs and {len(results)} results, not {count * (BISECTION_STEPS + 2)} and {count}")
+    blocks = read_waves(folder / "waves.txt", plan.probes, len(runs))
+    verdicts = {}
+    for (kind, point, level, step, gap, passed), block in zip(runs, blocks):
+        key = (int(level), int(point))
+        mine = judge(block, int(level))
+        if mine != (passed == "1"):
+            raise CharError(f"{folder / 'run.log'}: {kind} point {point}, level {level}, run {step} (gap {gap}): the deck says "
+                            f"{'pass' if passed == '1' else 'fail'}, the waveforms say {'pass' if mine else 'fail'}")
+        verdicts.setdefault(key, []).append((float(gap), mine))
+    found = {}
+    for kind, point, level, low, high in results:
+        key = (int(level), int(point))
+        seen = verdicts[key]
+        if not seen[0][1] or seen[1][1]:
+            raise CharError(f"{folder / 'run.log'}: {kind} point {point}, level {level}: the bracket {seen[1][0] * 1e12:.4g} to "
+                            f"{seen[0][0] * 1e12:.4g} ps does not hold the limit")
+        least = min(gap for gap, passed in seen if passed)
+        if abs(least - float(high)) > 1e-15 + 1e-5 * abs(least):
+            raise CharError(f"{folder / 'run.log'}: {kind} point {point}, level {level}: the deck ends at {high}, the least gap that passed is {least}")
+        found[key] = least
+    return found
+
+
+def judge_block(block, race, q_levels, qn_levels, since, until):
+    """The waveform's verdict on one race, as judge_lines makes it in the deck."""
+    times, q, qn = block["time"], block["v(q)"], block["v(qn)"]
+    q_low, q_high = q_levels
+    qn_low, qn_high = qn_levels
+    q_swing, qn_swing = q_high - q_low, qn_high - qn_low
+    q_end, qn_end = value_at(times, q, until), value_at(times, qn, until)
+    if race.stake:
+        ok = q_end > q_high - TAKEN_SHARE * q_swing and qn_end < qn_low + TAKEN_SHARE * qn_swing
+    else:
+        ok = q_end < q_low + TAKEN_SHARE * q_swing and qn_end > qn_high - TAKEN_SHARE * qn_swing
+    if race.stands:
+        inside = [at for at, moment in enumerate(times) if since <= moment <= until]
+        q_part = [q[at] for at in inside] + [value_at(times, q, since), q_end]
+        qn_part = [qn[at] for at in inside] + [value_at(times, qn, since), qn_end]
+        if race.stake:
+            ok = ok and min(q_part) > q_high - GLITCH_SHARE * q_swing and max(qn_part) < qn_low + GLITCH_SHARE * qn_swing
+        else:
+            ok = ok and max(q_part) < q_low + GLITCH_SHARE * q_swing and min(qn_part) > qn_high - GLITCH_SHARE * qn_swing
+    return ok
+
+
+# The library
+
+@dataclass
+class Job:
+    corner: Corner
+    cell: Cell
+    arc: str
+    plan: Plan
+    folder: Path
+    limits: Thresholds
+
+
+def when_text(levels):
+    return " & ".join(name if level else f"!{name}" for name, level in levels.items())
+
+
+def leakage(states, what):
+    """{when: the mean static power of each distinct state}, and the cell's mean over them."""
+    grouped = {}
+    for levels, power in states:
+        if not math.isfinite(power) or power <= 0:
+            raise CharError(f"{what}: static power {power!r} W in state {when_text(levels)}")
+        grouped.setdefault(when_text(levels), []).append(power)
+    means = {when: sum(values) / len(values) for when, values in grouped.items()}
+    return means, sum(means.values()) / len(means)
+
+
+PS, FF, NW, FJ = 1e-12, 1e-15, 1e-9, 1e-15
+
+
+def library_text(corner, limits, cells):
+    """The Liberty text of one corner. cells: {name: results}."""
+    vdd = liberty.number(corner.vdd)
+    lines = [
+        f"/* Generated by `{COMMAND}` from the extracted netlists of {', '.join(cells)} and {FIXTURE_CELL}. Do not edit. */",
+        f"library ({LIBRARY}_{corner.name}) {{",
+        "  /* Inputs swing 0.37 V below VDD and their thresholds are shares of that swing. Output thresholds are",
+        "     shares of VDD: delay at VDD - 0.15 V, transitions between VDD - 0.24 V and VDD - 0.06 V. A table",
+        "     transition is the time between the transition thresholds over slew_derate_from_library (0.37/VDD),",
+        "     and an input ramp for a table transition S lasts S * 0.37/0.18 over the whole input swing. An",
+        "     output edge as steep as that ramp is tabled VDD/0.37 times longer, so tabled transitions grow",
+        "     along a chain of cells where the circuit's do not.",
+        "     VBN comes from upclat_bias_1 fed with 50 uA in every figure. Static power is the cell's own, from",
+        "     VDD and VNW, without the bias mirror and its reference. Internal energy is what the supplies give",
+        "     beyond their standing current, less C VDD^2 / 2 for each switching output, so it is mostly",
+        "     negative: a CML edge draws next to no net charge. */",
+        "  delay_model : table_lookup;",
+        '  time_unit : "1ps";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1uA";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  leakage_power_unit : "1nW";',
+        "  capacitive_load_unit (1, ff);",
+        "  nom_process : 1;",
+        f"  nom_temperature : {liberty.number(corner.temp)};",
+        f"  nom_voltage : {vdd};",
+        f"  voltage_map (VDD, {vdd});",
+        "  voltage_map (VSS, 0);",
+        f"  voltage_map (VNW, {vdd});",
+        "  voltage_map (VSUB, 0);",
+        *(f"  input_threshold_pct_{edge} : {liberty.number(limits.input_pct, 10)};" for edge in ("rise", "fall")),
+        *(f"  output_threshold_pct_{edge} : {liberty.number(limits.output_pct, 10)};" for edge in ("rise", "fall")),
+        *(f"  slew_lower_threshold_pct_{edge} : {liberty.number(limits.lower_pct, 10)};" for edge in ("rise", "fall")),
+        *(f"  slew_upper_threshold_pct_{edge} : {liberty.number(limits.upper_pct, 10)};" for edge in ("rise", "fall")),
+        f"  slew_derate_from_library : {liberty.number(limits.derate, 10)};",
+        f"  default_operating_conditions : {corner.name};",
+        f"  operating_conditions ({corner.name}) {{",
+        "    process : 1;",
+        f"    temperature : {liberty.number(corner.temp)};",
+        f"    voltage : {vdd};",
+        "  }",
+        "  lu_table_template (upclat_delay_5x5) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{", ".join(liberty.number(value / PS) for value in SLEWS)}");',
+        f'    index_2 ("{", ".join(liberty.number(value / FF) for value in LOADS)}");',
+        "  }",
+        "  lu_table_template (upclat_constraint_3x3) {",
+        "    variable_1 : related_pin_transition;",
+        "    variable_2 : constrained_pin_transition;",
+        f'    index_1 ("{", ".join(liberty.number(value / PS) for value in CONSTRAINT_SLEWS)}");',
+        f'    index_2 ("{", ".join(liberty.number(value / PS) for value in CONSTRAINT_SLEWS)}");',
+        "  }",
+        "  power_lut_template (upclat_energy_5x5) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{", ".join(liberty.number(value / PS) for value in SLEWS)}");',
+        f'    index_2 ("{", ".join(liberty.number(value / FF) for value in LOADS)}");',
+        "  }",
+        "  lu_table_template (upclat_pulse_3) {",
+        "    variable_1 : constrained_pin_transition;",
+        f'    index_1 ("{", ".join(liberty.number(value / PS) for value in CONSTRAINT_SLEWS)}");',
+        "  }",
+    ]
+    for name, results in cells.items():
+        lines += cell_lines(name, results)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def cell_lines(name, results):
+    cell = CELLS[name]
+    means, mean = results["leakage"]
+    lines = [f"  cell ({name}) {{", f"    area : {liberty.number(results['area'], 9)};", f"    cell_leakage_power : {liberty.number(mean / NW)};"]
+    for when, power in means.items():
+        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {liberty.number(power / NW)};", "    }"]
+    for port, kind in (("VDD", "primary_power"), ("VSS", "primary_ground"), ("VNW", "nwell"), ("VSUB", "pwell")):
+        lines += [f"    pg_pin ({port}) {{", f"      voltage_name : {port};", f"      pg_type : {kind};", "    }"]
+    if name == "upclat_latch_1":
+        lines += ['    latch ("IQ", "IQN") {', '      enable : "CK";', '      data_in : "D";', "    }"]
+    capacitance = results["capacitance"]
+    for pin in [*cell.inputs, "VBN"]:
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {liberty.number(capacitance[pin] / FF, 5)};"]
+        if pin != "VBN":
+            lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        if pin == "CK":
+            lines += ["      clock : true;"]
+        lines += constraint_lines(results, pin)
+        lines += ["    }"]
+    for true, complement in cell.outputs:
+        for pin in (true, complement):
+            function = {"Y": "A", "YN": "!A", "Q": "IQ", "QN": "IQN"}[pin]
+            lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+                      "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                      f"      max_capacitance : {liberty.number(LOADS[-1] / FF)};"]
+            for related, tables in results["arcs"].items():
+                lines += timing_lines(pin, related, tables, pin == true)
+            for related, tables in results["arcs"].items():
+                lines += energy_lines(pin, related, tables)
+            lines += ["    }"]
+    lines += ["  }"]
+    return lines
+
+
+def timing_lines(pin, related, tables, true):
+    rise, fall = tables[(pin, True)], tables[(pin, False)]
+    lines = ["      timing () {", f'        related_pin : "{related}";']
+    if related == "CK":
+        lines += ["        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+    else:
+        lines += [f"        timing_sense : {'positive_unate' if true else 'negative_unate'};", "        timing_type : combinational;"]
+    for kind, table in (("cell_rise", rise["delay"]), ("rise_transition", rise["slew"]), ("cell_fall", fall["delay"]), ("fall_transition", fall["slew"])):
+        lines += liberty.table_text(kind, "upclat_delay_5x5", [[value / PS for value in SLEWS], [value / FF for value in LOADS]],
+                                    [[value / PS for value in row] for row in table], 4)
+    lines += ["      }"]
+    return lines
+
+
+def energy_lines(pin, related, tables):
+    lines = ["      internal_power () {", f'        related_pin : "{related}";']
+    for kind, rising in (("rise_power", True), ("fall_power", False)):
+        lines += liberty.table_text(kind, "upclat_energy_5x5", [[value / PS for value in SLEWS], [value / FF for value in LOADS]],
+                                    [[value / FJ for value in row] for row in tables[(pin, rising)]["energy"]], 4)
+    return lines + ["      }"]
+
+
+def constraint_lines(results, pin):
+    if pin == "D":
+        lines = []
+        for kind in ("setup", "hold"):
+            found = results["constraints"][kind]
+            lines += ["      timing () {", '        related_pin : "CK";', f"        timing_type : {kind}_falling;"]
+            for level, table in ((1, "rise_constraint"), (0, "fall_constraint")):
+                rows = [[found[(level, 3 * i + j)] / PS for j in range(3)] for i in range(3)]
+                lines += liberty.table_text(table, "upclat_constraint_3x3", [[value / PS for value in CONSTRAINT_SLEWS]] * 2, rows, 4)
+            lines += ["      }"]
+        return lines
+    if pin == "CK":
+        found = results["constraints"]["pulse"]
+        row = [worst([found[(level, i)] for level in (0, 1)], f"pulse width at slew {CONSTRAINT_SLEWS[i] * 1e12:g} ps") / PS for i in range(3)]
+        return ["      timing () {", '        related_pin : "CK";', "        timing_type : min_pulse_width;",
+                *liberty.table_text("rise_constraint", "upclat_pulse_3", [[value / PS for value in CONSTRAINT_SLEWS]], row, 4), "      }"]
+    return []
+
+
+# Jobs
+
+def plans(corner, setup, cell):
+    limits = thresholds(corner, setup, cell.name)
+    if cell.name == "upclat_buf_1":
+        found = [delay_plan(cell, corner, limits, "A")]
+    else:
+        found = [delay_plan(cell, corner, limits, "D"), delay_plan(cell, corner, limits, "CK")]
+        found += [constraint_plan(cell, corner, limits, setup, kind) for kind in ("setup", "hold", "pulse")]
+    return found + [pins_plan(cell, corner, limits)], limits
+
+
+def finish(job, log, setup):
+    """The results of one deck."""
+    plan, folder, limits = job.plan, job.folder, job.limits
+    if plan.arc == "pins":
+        found, least = pins_results(plan, folder, limits, log)
+        return found, f"settled outputs {least * 1e3:.0f} mV or more beyond the thresholds"
+    if plan.arc in ("setup", "hold", "pulse"):
+        q_levels = output_levels(job.corner, setup, job.cell.name, "Q")
+        qn_levels = output_levels(job.corner, setup, job.cell.name, "QN")
+        def judge(block, level):
+            return judge_block(block, race_of(plan.arc, level), q_levels, qn_levels, plan.since, plan.stop - JUDGED_BEFORE_STOP)
+
+        found = constraint_results(plan, folder, log, judge)
+        return found, f"from {min(found.values()) * 1e12:.4g} to {max(found.values()) * 1e12:.4g} ps"
+    found, least = delay_results(plan, folder, limits, log)
+    return found, f"settled outputs {least * 1e3:.0f} mV or more beyond the thresholds"
+
+
+def run_job(job, setup, netlists, ports, init):
+    title = f"{job.cell.name} {job.arc} at {job.corner.name}, generated by {COMMAND}"
+    text = deck_text(job.plan, setup, netlists, ports, title)
+    log, seconds = run_deck(job.folder, text, init)
+    found, note = finish(job, log, setup)
+    return found, seconds, note
+
+
+def assemble(name, corner, limits, found, area):
+    """One cell's results at one corner, from its decks."""
+    pins = found["pins"]
+    results = {"area": area, "capacitance": pins["capacitance"], "leakage": leakage(pins["states"], f"{corner.name} {name}")}
+    if name == "upclat_buf_1":
+        results["arcs"] = {"A": found["A"]}
+    else:
+        results["arcs"] = {"D": found["D"], "CK": found["CK"]}
+        results["constraints"] = {kind: found[kind] for kind in ("setup", "hold", "pulse")}
+    return results
+
+
+def check_text(text, source):
+    """Read the library back and check every table's size."""
+    top = liberty.read(text, source)
+    sizes = {"upclat_delay_5x5": (len(SLEWS), len(LOADS)), "upclat_energy_5x5": (len(SLEWS), len(LOADS)),
+             "upclat_constraint_3x3": (3, 3), "upclat_pulse_3": (3,)}
+    for cell in top.all("cell"):
+        for pin in cell.all("pin"):
+            for timing in pin.all("timing") + pin.all("internal_power"):
+                for table in timing.groups:
+                    if liberty.table_shape(table) != sizes[table.name]:
+                        raise CharError(f"{source}: {cell.name} {pin.name} {table.kind} is not {sizes[table.name]}")
+    return top
+
+
+def two_core_estimate(seconds):
+    """The time that two workers would take, given each deck's time, longest first."""
+    workers = [0.0, 0.0]
+    for value in sorted(seconds, reverse=True):
+        workers[workers.index(min(workers))] += value
+    return max(workers)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Characterise the CML cells in ngspice and write Liberty for each corner.")
+    parser.add_argument("--config", default=str(CONFIG), help="signoff configuration that states corners, fixture, bias and levels")
+    parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the extracted netlists (signoff extract)")
+    parser.add_argument("--lef", default=str(LEFS), help="folder of the cells' LEF, for the area")
+    parser.add_argument("--work", default=str(WORK), help="folder of the decks and their runs")
+    parser.add_argument("--output", default=str(OUTPUT), help="folder of the libraries, one subfolder per corner")
+    parser.add_argument("--corner", action="append", help="characterise only this corner (repeatable)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once (default: one per core)")
+    args = parser.parse_args(argv)
+    try:
+        began = time.monotonic()
+        setup = read_setup(args.config)
+        corners = [corner for corner in setup.corners if not args.corner or corner.name in args.corner]
+        if args.corner and len(corners) != len(set(args.corner)):
+            raise CharError(f"{args.config}: no corner {', '.join(sorted(set(args.corner) - {corner.name for corner in corners}))}")
+        ports, areas = {}, {}
+        for name, cell in CELLS.items():
+            ports[name] = netlist_ports(Path(args.netlists, f"{name}.spice"), name)
+            if sorted(ports[name]) != sorted(cell.ports):
+                raise CharError(f"{args.netlists}/{name}.spice: ports {' '.join(ports[name])}, not {' '.join(cell.ports)}")
+            areas[name] = lef_area(Path(args.lef, f"{name}.lef"), name)
+        netlist_ports(Path(args.netlists, f"{FIXTURE_CELL}.spice"), FIXTURE_CELL)
+        init = spice_init(Path(args.work, "spice"))
+        jobs, limits = [], {}
+        for corner in corners:
+            for name, cell in CELLS.items():
+                found, limits[corner.name, name] = plans(corner, setup, cell)
+                jobs += [Job(corner, cell, plan.arc, plan, Path(args.work, corner.name, name, plan.arc), limits[corner.name, name]) for plan in found]
+        jobs.sort(key=lambda job: -job.plan.runs)
+        total = sum(job.plan.runs for job in jobs)
+        print(f"upclat.char: {len(jobs)} decks, {total} runs, {args.jobs} at once, in {args.work}", flush=True)
+        results, seconds, done = {}, {}, 0
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            futures = {pool.submit(run_job, job, setup, args.netlists, ports[job.cell.name], init): job for job in jobs}
+            failures = []
+            for future in concurrent.futures.as_completed(futures):
+                job = futures[future]
+                done += job.plan.runs
+                try:
+                    results[job.corner.name, job.cell.name, job.arc], seconds[job.folder], note = future.result()
+                except CharError as error:
+                    failures.append(str(error))
+                    print(f"upclat.char: [{done}/{total}] {job.corner.name} {job.cell.name} {job.arc}: failed", flush=True)
+                    continue
+                print(f"upclat.char: [{done}/{total}] {job.corner.name} {job.cell.name} {job.arc}: "
+                      f"{job.plan.runs} runs in {seconds[job.folder]:.1f} s, {note}", flush=True)
+            if failures:
+                raise CharError("\n".join(failures))
+        for corner in corners:
+            cells = {}
+            for name in CELLS:
+                found = {arc: value for (corner_name, cell_name, arc), value in results.items() if (corner_name, cell_name) == (corner.name, name)}
+                cells[name] = assemble(name, corner, limits[corner.name, name], found, areas[name])
+            corner_limits = limits[corner.name, next(iter(CELLS))]
+            if any(limits[corner.name, name] != corner_limits for name in CELLS):
+                raise CharError(f"the cells' input levels differ at {corner.name}, and one library holds one set of thresholds")
+            text = library_text(corner, corner_limits, cells)
+            path = Path(args.output, corner.name, f"{LIBRARY}.lib")
+            check_text(text, str(path))
+            write_atomic(path, text)
+            print(f"upclat.char: wrote {path}", flush=True)
+        elapsed = time.monotonic() - began
+        print(f"upclat.char: {elapsed:.0f} s in all; the decks took {sum(seconds.values()):.0f} s of ngspice, "
+              f"about {two_core_estimate(seconds.values()):.0f} s on two cores", flush=True)
+    except (CharError, liberty.LibertyError) as error:
+        for line in str(error).splitlines():
+            print(f"upclat.char: error: {line}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

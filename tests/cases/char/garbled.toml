@@ -1,0 +1,2 @@
+# characteriser test: a configuration that is no TOML
+name = "garbled

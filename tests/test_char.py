@@ -1,0 +1,368 @@
+# Characteriser tests
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from upclat import char, liberty  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "char"
+TYP = char.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+SLOW = char.Corner("slow_1p08V_125C", "ss", 1.08, 125, "wcs", "wcs")
+
+
+def limits(corner):
+    return char.Thresholds(corner.vdd, corner.vdd - 0.37, corner.vdd)
+
+
+def ramp_to(final, start=None, vdd=1.2, edge_at=1e-9, duration=100e-12, stop=3e-9, points=301):
+    """An output that moves in a straight line from start to final and then stands."""
+    start = vdd - 0.38 if start is None else start
+    times = [stop * at / (points - 1) for at in range(points)]
+    values = [start + (final - start) * min(max((moment - edge_at) / duration, 0), 1) for moment in times]
+    return times, values
+
+
+# Thresholds
+
+@pytest.mark.parametrize("corner, output, lower, upper", [
+    (TYP, 87.5, 80.0, 95.0),
+    (SLOW, 100 * 0.93 / 1.08, 100 * 0.84 / 1.08, 100 * 1.02 / 1.08),
+])
+def test_threshold_percentages(corner, output, lower, upper):
+    found = limits(corner)
+    assert found.output_pct == pytest.approx(output, abs=1e-9)
+    assert found.lower_pct == pytest.approx(lower, abs=1e-9)
+    assert found.upper_pct == pytest.approx(upper, abs=1e-9)
+    assert found.input_pct == pytest.approx(100 * 0.22 / 0.37, abs=1e-9)
+    assert found.derate == pytest.approx(0.37 / corner.vdd, abs=1e-12)
+    assert found.ramp_per_slew == pytest.approx(0.37 / 0.18, abs=1e-12)
+
+
+def test_slow_percentages_are_written_with_enough_digits():
+    text = char.library_text(SLOW, limits(SLOW), synthetic_cells())
+    top = liberty.read(text)
+    assert float(top.attributes["output_threshold_pct_rise"]) * 1.08 / 100 == pytest.approx(0.93, abs=1e-9)
+    assert float(top.attributes["slew_lower_threshold_pct_fall"]) * 1.08 / 100 == pytest.approx(0.84, abs=1e-9)
+    assert float(top.attributes["slew_upper_threshold_pct_rise"]) * 1.08 / 100 == pytest.approx(1.02, abs=1e-9)
+    assert float(top.attributes["input_threshold_pct_fall"]) * 0.37 / 100 == pytest.approx(0.22, abs=1e-9)
+
+
+def test_input_edge_crosses_its_threshold_at_the_event():
+    found = limits(TYP)
+    ramp = found.ramp_per_slew * 100e-12
+    for rising in (True, False):
+        start = 1e-9 - found.before(rising) * ramp
+        share = (1e-9 - start) / ramp
+        volts = found.input_low + found.input_swing * (share if rising else 1 - share)
+        assert volts == pytest.approx(found.delay_volts, abs=1e-12)
+
+
+def test_levels():
+    assert char.volts("vdd - 0.37", 1.2) == pytest.approx(0.83)
+    assert char.volts("vdd", 1.08) == pytest.approx(1.08)
+    assert char.volts("0", 1.2) == 0
+    assert char.volts("vdd + 0.1", 1.0) == pytest.approx(1.1)
+    for text in ("nokit", "vdd 0.3", "", "vdd - - 1"):
+        with pytest.raises(char.CharError):
+            char.volts(text, 1.2)
+
+
+# Settled outputs and edges (design review V1)
+
+def test_output_10_mv_short_of_upper_threshold_fails():
+    found = limits(TYP)
+    times, values = ramp_to(found.upper_volts - 0.010)
+    with pytest.raises(char.CharError, match="within 20 mV"):
+        char.settled(times, values, times[-1], True, found, "Y")
+    with pytest.raises(char.CharError, match="never crosses"):
+        char.edge(times, values, 1e-9, (0.5e-9, 1.5e-9), True, found, "Y")
+
+
+def test_output_clearing_upper_threshold_by_25_mv_passes():
+    found = limits(TYP)
+    times, values = ramp_to(found.upper_volts + 0.025)
+    assert char.settled(times, values, times[-1], True, found, "Y") == pytest.approx(found.upper_volts + 0.025)
+    char.edge(times, values, 1e-9, (0.5e-9, 1.5e-9), True, found, "Y")
+
+
+def test_output_10_mv_beyond_a_threshold_fails():
+    found = limits(TYP)
+    times, values = ramp_to(found.upper_volts + 0.010)
+    with pytest.raises(char.CharError, match="within 20 mV"):
+        char.settled(times, values, times[-1], True, found, "Y")
+
+
+def test_falling_output_short_of_lower_threshold_fails_and_clear_one_passes():
+    found = limits(SLOW)
+    times, values = ramp_to(found.lower_volts + 0.010, start=found.vdd, vdd=found.vdd)
+    with pytest.raises(char.CharError, match="within 20 mV"):
+        char.settled(times, values, times[-1], False, found, "YN")
+    times, values = ramp_to(found.lower_volts - 0.025, start=found.vdd, vdd=found.vdd)
+    assert char.settled(times, values, times[-1], False, found, "YN") == pytest.approx(found.lower_volts - 0.025)
+
+
+def test_output_still_moving_fails():
+    found = limits(TYP)
+    times, values = ramp_to(1.2, duration=2.2e-9, stop=3e-9)
+    with pytest.raises(char.CharError, match="not settled"):
+        char.settled(times, values, 2.9e-9, True, found, "Y")
+
+
+def test_edge_by_hand():
+    """A straight 0.38 V output edge of 100 ps: the delay and slew thresholds fall at known times."""
+    found = limits(TYP)
+    times, values = ramp_to(1.2, start=0.82, edge_at=1e-9, duration=100e-12, points=3001)
+    delay, slew = char.edge(times, values, 0.98e-9, (0.5e-9, 1.5e-9), True, found, "Y")
+    # 0.82 V to 1.05 V is 0.23 of 0.38 V, so the delay threshold is crossed 60.53 ps into the edge
+    assert delay == pytest.approx(20e-12 + 100e-12 * 0.23 / 0.38, abs=0.05e-12)
+    # 0.96 V to 1.14 V is 0.18 V of the 0.38 V edge, over the derate 0.37/1.2
+    assert slew == pytest.approx(100e-12 * 0.18 / 0.38 / (0.37 / 1.2), abs=0.05e-12)
+
+
+def test_edge_that_crosses_twice_fails():
+    found = limits(TYP)
+    times = [at * 1e-12 for at in range(3001)]
+    values = [0.82 + 0.38 * min(max((moment - 1e-9) / 100e-12, 0), 1) for moment in times]
+    values = [value - (0.2 if 1.3e-9 < moment < 1.4e-9 else 0) for moment, value in zip(times, values)]
+    with pytest.raises(char.CharError, match="times"):
+        char.edge(times, values, 1e-9, (0.5e-9, 1.5e-9), True, found, "Y")
+
+
+def test_value_outside_the_run_fails():
+    with pytest.raises(char.CharError, match="no value"):
+        char.value_at([0.0, 1e-9], [0.0, 1.0], 2e-9)
+
+
+# Deck output
+
+def test_waves_read_back():
+    blocks = char.read_waves(CASES / "waves_good.txt", ["v(q)", "v(qn)"], 2)
+    assert [block["v(q)"][-1] for block in blocks] == [1.2, 0.82]
+
+
+@pytest.mark.parametrize("name, runs, message", [
+    ("missing.txt", 1, "no waveforms"),
+    ("waves_garbled.txt", 2, "not a row of numbers"),
+    ("waves_short_row.txt", 1, "numbers where"),
+    ("waves_wrong_columns.txt", 1, "columns"),
+    ("waves_backwards.txt", 1, "backwards"),
+])
+def test_missing_or_garbled_waves_fail(name, runs, message):
+    with pytest.raises(char.CharError, match=message):
+        char.read_waves(CASES / name, ["v(q)", "v(qn)"], runs)
+
+
+def test_waves_with_a_run_missing_fail():
+    with pytest.raises(char.CharError, match="2 runs where the deck makes 3"):
+        char.read_waves(CASES / "waves_good.txt", ["v(q)", "v(qn)"], 3)
+
+
+def ngspice_folder(tmp_path, deck):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    return tmp_path / "run", init, (CASES / deck).read_text()
+
+
+def test_deck_runs_to_its_end(tmp_path):
+    folder, init, text = ngspice_folder(tmp_path, "deck_good.sp")
+    log, _ = char.run_deck(folder, text, init)
+    block, = char.read_waves(folder / "waves.txt", ["v(b)"], 1)
+    assert block["v(b)"][-1] > 0.9
+
+
+@pytest.mark.parametrize("deck, message", [("deck_error.sp", "ngspice failed"), ("deck_stops.sp", "stopped before the end")])
+def test_failing_deck_fails(tmp_path, deck, message):
+    folder, init, text = ngspice_folder(tmp_path, deck)
+    with pytest.raises(char.CharError, match=message):
+        char.run_deck(folder, text, init)
+
+
+def test_delay_deck_with_points_missing_fails(tmp_path):
+    plan = char.delay_plan(char.CELLS["upclat_buf_1"], TYP, limits(TYP), "A")
+    log = "\n".join(f"point {i} {j}" for i in range(5) for j in range(5) if (i, j) != (4, 4))
+    with pytest.raises(char.CharError, match="not the grid"):
+        char.delay_results(plan, tmp_path, limits(TYP), log)
+
+
+def test_deck_refuses_a_redirection():
+    plan = char.pins_plan(char.CELLS["upclat_buf_1"], TYP, limits(TYP))
+    plan.control.append("let x = (a > 1)")
+    setup = char.Setup([TYP], "Iref VDD IREF 50u", {"VBN": "open"}, {})
+    with pytest.raises(char.CharError, match="redirection"):
+        char.deck_text(plan, setup, CASES, char.CELLS["upclat_buf_1"].ports, "test")
+
+
+# Worst, least and mean of several values
+
+@pytest.mark.parametrize("values", [(5e-15, 8e-15, 6e-15), (8e-15, 5e-15, 6e-15)])
+def test_worst_takes_the_greatest_in_either_order(values):
+    assert char.worst(values, "A") == 8e-15
+
+
+def test_worst_with_a_value_missing_fails():
+    with pytest.raises(char.CharError, match="missing"):
+        char.worst([5e-15, None], "A")
+
+
+@pytest.mark.parametrize("levels", [(90e-12, 120e-12), (120e-12, 90e-12)])
+def test_pulse_width_serves_either_level(levels):
+    results = {"constraints": {"pulse": {(level, at): levels[level] + at * 1e-12 for level in (0, 1) for at in range(3)}}}
+    text = "\n".join(char.constraint_lines(results, "CK"))
+    assert '"120, 121, 122"' in text
+
+
+def write_runs(folder, runs):
+    """A constraint log and waves for one grid point at both levels: each run (gap, passes)."""
+    lines, blocks = [], []
+    for level in (1, 0):
+        for count, (gap, passed) in enumerate(runs):
+            lines.append(f"run setup 0 {level} {count} gap {gap:g} pass {int(passed)}")
+            blocks.append(f" time v(q) v(qn)\n 0 0.8 1.2\n 1e-09 {1.2 if passed else 0.8} 1.2\n")
+        least = min(gap for gap, passed in runs if passed)
+        most = max(gap for gap, passed in runs if not passed)
+        lines.append(f"result setup 0 {level} lo {most:g} hi {least:g}")
+    (folder / "waves.txt").write_text("".join(blocks))
+    return "\n".join(lines)
+
+
+def constraint_case(runs, tmp_path):
+    plan = char.Plan(char.CELLS["upclat_latch_1"], TYP, "setup", {})
+    plan.probes, plan.grid_slews = ["v(q)", "v(qn)"], [(50e-12, 50e-12)]
+    log = write_runs(tmp_path, runs)
+    return char.constraint_results(plan, tmp_path, log, lambda block, level: block["v(q)"][-1] > 1.0)
+
+
+BISECTION = [(300e-12, True), (-300e-12, False), (0.0, False), (150e-12, True), (75e-12, True),
+             (37.5e-12, False), (56.25e-12, True), (46.875e-12, False)]
+
+
+def test_constraint_takes_the_least_gap_that_passed(tmp_path):
+    assert constraint_case(BISECTION, tmp_path) == {(1, 0): 56.25e-12, (0, 0): 56.25e-12}
+
+
+def test_constraint_takes_the_least_gap_in_another_order(tmp_path):
+    runs = BISECTION[:2] + BISECTION[2:][::-1]
+    assert constraint_case(runs, tmp_path) == {(1, 0): 56.25e-12, (0, 0): 56.25e-12}
+
+
+def test_constraint_with_a_bracket_that_fails_at_its_passing_end_fails(tmp_path):
+    runs = [(300e-12, False)] + BISECTION[1:]
+    runs[3] = (150e-12, True)
+    with pytest.raises(char.CharError, match="bracket"):
+        constraint_case([(gap, passed) for gap, passed in runs], tmp_path)
+
+
+def test_constraint_verdict_against_the_waves_fails(tmp_path):
+    plan = char.Plan(char.CELLS["upclat_latch_1"], TYP, "setup", {})
+    plan.probes, plan.grid_slews = ["v(q)", "v(qn)"], [(50e-12, 50e-12)]
+    log = write_runs(tmp_path, BISECTION).replace("run setup 0 1 4 gap 7.5e-11 pass 1", "run setup 0 1 4 gap 7.5e-11 pass 0")
+    with pytest.raises(char.CharError, match="the deck says fail, the waveforms say pass"):
+        char.constraint_results(plan, tmp_path, log, lambda block, level: block["v(q)"][-1] > 1.0)
+
+
+def test_leakage_is_the_mean_of_its_states():
+    states = [({"A": 0}, 2.0e-4), ({"A": 1}, 2.2e-4), ({"A": 0}, 2.0e-4)]
+    means, mean = char.leakage(states, "buf")
+    assert means == {"!A": 2.0e-4, "A": 2.2e-4}
+    assert mean == pytest.approx(2.1e-4)
+
+
+def test_leakage_without_power_fails():
+    with pytest.raises(char.CharError, match="static power"):
+        char.leakage([({"A": 0}, 0.0)], "buf")
+
+
+# Liberty
+
+def synthetic_tables(pins):
+    grid = [[(1 + at) * 1e-12 * (1 + other) for other in range(5)] for at in range(5)]
+    return {(pin, rising): {"delay": grid, "slew": grid, "energy": [[-1e-15] * 5] * 5} for pin in pins for rising in (True, False)}
+
+
+def synthetic_cells():
+    constraint = {(level, at): 10e-12 for level in (0, 1) for at in range(9)}
+    pulse = {(level, at): 90e-12 for level in (0, 1) for at in range(3)}
+    return {
+        "upclat_buf_1": {"area": 135.4752, "capacitance": {"A": 7e-15, "AN": 7e-15, "VBN": 70e-15},
+                         "leakage": ({"!A": 2.4e-4, "A": 2.4e-4}, 2.4e-4), "arcs": {"A": synthetic_tables(("Y", "YN"))}},
+        "upclat_latch_1": {"area": 266.112, "capacitance": {"D": 8e-15, "DN": 8e-15, "CK": 8e-15, "CKN": 6e-15, "VBN": 80e-15},
+                           "leakage": ({"D & CK & Q": 2.3e-4}, 2.3e-4),
+                           "arcs": {"D": synthetic_tables(("Q", "QN")), "CK": synthetic_tables(("Q", "QN"))},
+                           "constraints": {"setup": constraint, "hold": constraint, "pulse": pulse}},
+    }
+
+
+def test_library_reads_back_with_its_table_sizes():
+    text = char.library_text(TYP, limits(TYP), synthetic_cells())
+    top = char.check_text(text, "typ")
+    assert top.kind == "library" and top.name == "upclat_typ_1p20V_25C"
+    latch = top.one("cell", "upclat_latch_1")
+    shapes = {}
+    for pin in latch.all("pin"):
+        for group in pin.all("timing") + pin.all("internal_power"):
+            for table in group.groups:
+                shapes.setdefault(table.name, set()).add(liberty.table_shape(table))
+    assert shapes == {"upclat_delay_5x5": {(5, 5)}, "upclat_energy_5x5": {(5, 5)}, "upclat_constraint_3x3": {(3, 3)}, "upclat_pulse_3": {(3,)}}
+    assert latch.one("latch").attributes == {"enable": "CK", "data_in": "D"}
+    buffer = top.one("cell", "upclat_buf_1")
+    assert float(buffer.attributes["area"]) == pytest.approx(135.4752)
+    assert buffer.one("pin", "YN").attributes["function"] == "!A"
+    assert {pin.name: pin.attributes["pg_type"] for pin in buffer.all("pg_pin")} == {
+        "VDD": "primary_power", "VSS": "primary_ground", "VNW": "nwell", "VSUB": "pwell"}
+    assert "timing" not in [group.kind for group in buffer.one("pin", "VBN").groups]
+
+
+def test_garbled_liberty_fails_with_its_line():
+    with pytest.raises(liberty.LibertyError, match="line"):
+        liberty.read((CASES / "garbled.lib").read_text(), "garbled.lib")
+
+
+def test_table_with_values_missing_fails():
+    text = char.library_text(TYP, limits(TYP), synthetic_cells()).replace('"1, 2, 3, 4, 5"', '"1, 2, 3, 4"', 1)
+    with pytest.raises(liberty.LibertyError, match="values for a table of 25"):
+        char.check_text(text, "typ")
+
+
+# Configuration and views
+
+def test_setup_from_the_project_configuration(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    setup = char.read_setup()
+    corners = {corner.name: corner for corner in setup.corners}
+    assert corners["typ_1p20V_25C"].vdd == 1.2 and corners["typ_1p20V_25C"].process == "tt"
+    assert (corners["slow_1p08V_125C"].vdd, corners["slow_1p08V_125C"].res, corners["slow_1p08V_125C"].cap) == (1.08, "wcs", "wcs")
+    assert setup.levels["upclat_buf_1"]["A"] == ["vdd - 0.37", "vdd"]
+
+
+@pytest.mark.parametrize("name, message", [("no_corner.toml", "no \\[\\[corner\\]\\]"), ("garbled.toml", "garbled.toml"), ("missing.toml", "cannot read")])
+def test_bad_configuration_fails(name, message):
+    with pytest.raises(char.CharError, match=message):
+        char.read_setup(CASES / name)
+
+
+def test_netlist_ports_follow_continued_lines():
+    assert char.netlist_ports(CASES / "netlist.spice", "upclat_buf_1") == char.CELLS["upclat_buf_1"].ports
+    with pytest.raises(char.CharError, match="no .subckt"):
+        char.netlist_ports(CASES / "netlist.spice", "upclat_latch_1")
+
+
+def test_area_from_the_committed_lef():
+    assert char.lef_area(ROOT / "lef" / "upclat_buf_1.lef", "upclat_buf_1") == pytest.approx(13.44 * 10.08)
+
+
+def test_latch_state_follows_the_clock():
+    latch = char.CELLS["upclat_latch_1"]
+    state, output, stored = char.with_output(latch, {"D": 1, "CK": 1}, None)
+    assert (state, output) == ({"D": 1, "CK": 1, "Q": 1}, 1)
+    state, output, stored = char.with_output(latch, {"D": 0, "CK": 0}, stored)
+    assert (state, output) == ({"D": 0, "CK": 0, "Q": 1}, 1)
+    with pytest.raises(char.CharError, match="closed"):
+        char.with_output(latch, {"D": 0, "CK": 0}, None)
