@@ -146,7 +146,12 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        lies within 20 mV of a threshold.
      - A characteriser unit test on a waveform that stops short of a threshold,
        which must fail.
-     - Not built yet. The characteriser does not exist.
+     - Built. ``tests/test_char.py`` holds a waveform that settles 10 mV short
+       of a threshold, which fails, and one that clears it by 25 mV, which
+       passes, at both edges and corners. In its runs the characteriser found
+       the closest settled output 49 mV from a threshold (slow corner,
+       latch). signoff's ``arcs`` passed 115 of 115 items on the Liberty of
+       both corners.
    * - V2
      - xschem writes a ``** sch_path:`` line with the schematic's absolute path,
        so the committed CDL differs on any other clone and the ``rebuilt`` check
@@ -190,7 +195,10 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        the stand-in bias, steps of at most 0.5 ps, one thread) in 3.0 to
        3.3 s over three runs, 0.3 s of it loading the models. The stage
        budgets stay as planned until the characteriser times its own decks,
-       because its transients hold one cell each.
+       because its transients hold one cell each. The characteriser has
+       since timed its own: 61 s on 8 cores for the buffer and the latch at
+       both corners (383 s of ngspice in 16 decks), and 191 s when held to
+       two cores with ``taskset``, against the 12 minutes planned.
    * - B1
      - pdngen ran before placement and drew Metal2 straps over rows whose cells
        use Metal2. It makes vias only between its own shapes and the router

@@ -127,6 +127,7 @@ stages, printing the elapsed time of each.
 | Kit LVS of every cell | `make kit-lvs` |
 | Second extraction of every cell with klayout-pex | `make kpex` |
 | Routed block in OpenROAD | `make block` |
+| Characterisation and models | `make lib models` |
 | Kit DRC of the row template tiles | `make template-drc` |
 | One slow-corner transient of the extracted buffer | `signoff sim signoff/upclat.toml buf --corner slow_1p08V_125C` |
 | Sign-off | `signoff run signoff/upclat.toml` |
@@ -167,6 +168,8 @@ the cell name.
 | Second extraction | `make kpex` | `build/kpex/CELL.spice`, after klayout-pex's own LVS matches the CDL; `CELL.miss` for a listed miss (`KPEX_MISSES`) |
 | Template DRC | `make template-drc` | `build/template/drc/`, fails on any marker |
 | Committed views | `make update` | copies of the CDL in `cdl/` and of the LEF in `lef/` |
+| Characterisation | `make lib` (`python -m upclat.char`) | `build/lib/CORNER/upclat.lib` for the buffer and the latch, committed under `lib/` |
+| Models | `make models` (`python -m upclat.verilog`) | `build/verilog/CELL.v` from the typical Liberty, with specify delays, committed under `verilog/` |
 | Pictures | `make pictures` | `build/pictures/CELL.png`, each layout in the kit's layer colours |
 | Sign-off | `signoff run signoff/upclat.toml` | `build/signoff/upclat/report.json` |
 
@@ -232,6 +235,30 @@ rebuilds and requires the named check to fail.
 | `tail_node_contacts` | removes every contact of the source regions that join the buffer's pair to its tail | `lvs` |
 | `latch_d_swapped` | swaps D and DN at the latch's data pair in the schematic, the CDL and the layout's pins | `logic` |
 
+## Liberty for CML
+
+`python -m upclat.char` characterises the very netlists that `signoff extract`
+writes, at both corners, with VBN from the extracted `upclat_bias_1` fed with
+50 uA. It writes one ngspice deck for each cell, corner and arc, which loops
+over its grid inside the deck, and runs the decks in parallel with one thread
+each, each in its own folder under `build/char/`. Delay and transition tables
+are 5 input transitions by 5 loads; setup, hold and pulse width are 3 by 3
+and found by bisection with 6 steps. A run on 8 cores takes about a minute.
+
+The thresholds follow the 300 mV swing floor. An output's delay point is
+VDD − 0.15 V and its transition points VDD − 0.24 V and VDD − 0.06 V, each
+written as a percentage of that corner's VDD. signoff reads an input's
+thresholds as shares of its stated swing (VDD − 0.37 V to VDD), so the input
+threshold is written as the share that also falls at VDD − 0.15 V. The
+characteriser fails when a settled output lies within 20 mV of a threshold,
+and whenever a measure fails or a deck's output is missing or garbled.
+
+Note that a table transition stands for a slower input ramp than the output
+edge that produced it, by VDD/0.37 (3.2 at the typical corner), because the
+input's and the output's transition thresholds are read on different scales.
+Static timing through a chain of CML cells therefore overstates transitions
+and delays. This is listed in `signoff/pending`.
+
 ## Layout scripts
 
 A cell's layout script in `layout/cells/` calls `Upclat.build("CELL")` with a
@@ -277,7 +304,8 @@ and the wiring. The macros in `layout/macros/` provide these calls.
 | `block/` | the routed block: its Verilog, the OpenROAD script, the GDS streamer and the rail budget |
 | `cdl/` | committed CDL, generated from the schematics |
 | `lef/` | committed LEF of every cell and of `CmlSite` |
-| `verilog/` | behavioural models used by the logic check of `signoff`, written by hand until the Verilog generator exists |
+| `verilog/` | behavioural models: those of the buffer and the latch generated from the typical Liberty, the others (no logic) written by hand |
+| `lib/` | committed Liberty, one file a corner |
 | `benches/` | ngspice benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest tests, the template DRC script, the stage timer, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
