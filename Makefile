@@ -138,25 +138,6 @@ build/template/tiles.gds: tests/cases/template_tiles.lym $(MACROS) $(TEMPLATE)
 	@mkdir -p $(@D)
 	$(KLAYOUT) -n sg13g2 -zz -r tests/cases/template_tiles.lym -rd output=$@ -rd template=$(TEMPLATE)
 
-# Tests, the kit's checks and sign-off, each stage timed
-test:
-	tests/stage.sh "views" $(MAKE) views
-	tests/stage.sh "unit tests" $(PYTHON) -m pytest -q tests
-	tests/stage.sh "kit LVS" $(MAKE) kit-lvs
-	tests/stage.sh "second extraction (kpex)" $(MAKE) kpex
-	tests/stage.sh "template DRC" $(MAKE) template-drc
-	tests/stage.sh "routed block" $(MAKE) block
-	tests/stage.sh "characterisation" $(MAKE) lib models
-	tests/stage.sh "slow-corner transient of the extracted buffer" $(SIGNOFF) sim signoff/upclat.toml buf --corner slow_1p08V_125C
-	@echo "=== open items (signoff/pending)"
-	@cat signoff/pending
-	tests/stage.sh "signoff run" $(SIGNOFF) run signoff/upclat.toml
-	tests/stage.sh "spec on the second extraction" $(SIGNOFF) run signoff/upclat.toml -D variant=-kpex \
-		-D extracted=build/kpex/{cell}.spice --only spec
-
-clean:
-	rm -rf build
-
 # Routed block in OpenROAD, timed, and its rail-current budget from the benches' tail currents
 OPENROAD ?= openroad
 BLOCK_INPUTS := block/route.tcl block/stream_gds.py block/upclat_block.v lef/CmlSite.lef $(CELLS:%=lef/%.lef) $(GDS)
@@ -177,11 +158,13 @@ build/block/rails.md: build/block/upclat_block.gds block/rails.py
 	$(PYTHON) block/rails.py build/block/upclat_block.def $(CELLS:%=--lef lef/%.lef) \
 		--values build/block/sim/spec/values.csv --output $@
 
-# Liberty of the buffer and the latch at each corner, characterised on the netlists that signoff extracts
+# Liberty at each corner, characterised on the netlists that signoff extracts: timing of the buffer and the latch,
+# area and pins of the tail current cell and the bias mirror
 CHAR_CELLS := upclat_buf_1 upclat_latch_1
 CHAR_CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(CHAR_CORNERS:%=build/lib/%/upclat.lib)
-CHAR_NETLISTS := $(CHAR_CELLS:%=build/extracted/%.spice) build/extracted/upclat_bias_1.spice
+ANALOG_CELLS := upclat_tail_1 upclat_bias_1
+CHAR_NETLISTS := $(CHAR_CELLS:%=build/extracted/%.spice) $(ANALOG_CELLS:%=build/extracted/%.spice)
 
 .PHONY: lib models
 
@@ -197,6 +180,25 @@ build/verilog/.built: lib/typ_1p20V_25C/upclat.lib python/upclat/verilog.py pyth
 
 models: build/verilog/.built
 
-$(LIBS) &: $(CHAR_NETLISTS) $(CHAR_CELLS:%=lef/%.lef) python/upclat/char.py python/upclat/liberty.py python/upclat/files.py \
+$(LIBS) &: $(CHAR_NETLISTS) $(CHAR_CELLS:%=lef/%.lef) $(ANALOG_CELLS:%=lef/%.lef) $(ANALOG_CELLS:%=cdl/%.cdl) python/upclat/char.py python/upclat/liberty.py python/upclat/files.py \
 		signoff/upclat.toml signoff/upclat.limits.toml
 	$(PYTHON) -m upclat.char --jobs $(JOBS)
+
+# Tests, the kit's checks and sign-off, each stage timed
+test:
+	tests/stage.sh "views" $(MAKE) views
+	tests/stage.sh "unit tests" $(PYTHON) -m pytest -q tests
+	tests/stage.sh "kit LVS" $(MAKE) kit-lvs
+	tests/stage.sh "second extraction (kpex)" $(MAKE) kpex
+	tests/stage.sh "template DRC" $(MAKE) template-drc
+	tests/stage.sh "routed block" $(MAKE) block
+	tests/stage.sh "characterisation" $(MAKE) lib models
+	tests/stage.sh "slow-corner transient of the extracted buffer" $(SIGNOFF) sim signoff/upclat.toml buf --corner slow_1p08V_125C
+	@echo "=== open items (signoff/pending)"
+	@cat signoff/pending
+	tests/stage.sh "signoff run" $(SIGNOFF) run signoff/upclat.toml
+	tests/stage.sh "spec on the second extraction" $(SIGNOFF) run signoff/upclat.toml -D variant=-kpex \
+		-D extracted=build/kpex/{cell}.spice --only spec
+
+clean:
+	rm -rf build

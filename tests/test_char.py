@@ -366,3 +366,147 @@ def test_latch_state_follows_the_clock():
     assert (state, output) == ({"D": 0, "CK": 0, "Q": 1}, 1)
     with pytest.raises(char.CharError, match="closed"):
         char.with_output(latch, {"D": 0, "CK": 0}, None)
+
+
+# Cells with no logic: pins from the CDL, inputs at their operating point
+
+TAIL = char.ANALOG["upclat_tail_1"]
+TAIL_DIRECTIONS = {"IIN": "input", "OUT": "output", "VBN": "inout"}
+
+
+def test_directions_from_the_committed_cdl():
+    assert char.pin_directions(ROOT / "cdl" / "upclat_tail_1.cdl", "upclat_tail_1") == (TAIL_DIRECTIONS, TAIL.ports)
+    directions, _ = char.pin_directions(ROOT / "cdl" / "upclat_bias_1.cdl", "upclat_bias_1")
+    assert directions == {"IREF": "input", "VBN": "output"}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_pininfo.cdl", "has no \\*.PININFO"),
+    ("garbled_pininfo.cdl", "line 3: 'OUT:X' is no PIN:I"),
+    ("missing.cdl", "no CDL of upclat_tail_1"),
+])
+def test_missing_or_garbled_pininfo_fails(name, message):
+    with pytest.raises(char.CharError, match=message):
+        char.pin_directions(CASES / name, "upclat_tail_1")
+
+
+def tail_plan(corner=TYP):
+    return char.analog_plan(TAIL, corner, TAIL_DIRECTIONS)
+
+
+def test_analog_log_reads_back(tmp_path):
+    found = char.analog_results(tail_plan(), tmp_path, (CASES / "analog_good.log").read_text())
+    assert found == {"IIN": (0.467871, 0.000477477, 7.75817e-14)}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("analog_no_signal.log", "0 signal lines of IIN"),
+    ("analog_garbled.log", "the signal line of IIN reads"),
+    ("analog_twice.log", "2 operating lines of IIN"),
+])
+def test_missing_or_garbled_analog_log_fails(tmp_path, name, message):
+    with pytest.raises(char.CharError, match=message):
+        char.analog_results(tail_plan(), tmp_path, (CASES / name).read_text())
+
+
+def analog_log(volts=0.47, conductance=4.8e-4, capacitance=7.8e-14):
+    return f"operating IIN {volts:g}\nsignal IIN {conductance:g} {capacitance:g}\ndeck done\n"
+
+
+@pytest.mark.parametrize("corner, figures, message", [
+    (TYP, {"volts": -0.001}, "outside 0 to 1.2 V"),
+    (TYP, {"volts": 1.201}, "outside 0 to 1.2 V"),
+    (SLOW, {"volts": 1.081}, "outside 0 to 1.08 V"),
+    (TYP, {"conductance": -1e-9}, "conductance"),
+    (TYP, {"capacitance": -1e-18}, "capacitance"),
+    (TYP, {"capacitance": float("nan")}, "not 2 numbers"),
+])
+def test_operating_point_just_past_a_limit_fails(tmp_path, corner, figures, message):
+    with pytest.raises(char.CharError, match=message):
+        char.analog_results(tail_plan(corner), tmp_path, analog_log(**figures))
+
+
+@pytest.mark.parametrize("corner, figures", [
+    (TYP, {"volts": 0.001}), (TYP, {"volts": 1.199}), (SLOW, {"volts": 1.079}),
+    (TYP, {"conductance": 1e-9}), (TYP, {"capacitance": 1e-18}),
+])
+def test_operating_point_just_inside_its_limits_passes(tmp_path, corner, figures):
+    assert set(char.analog_results(tail_plan(corner), tmp_path, analog_log(**figures))) == {"IIN"}
+
+
+def test_bias_mirror_deck_has_no_fixture_and_the_tail_deck_has():
+    setup = char.Setup([TYP], "Iref VDD IREF 50u\nXbias IREF VBN VDD VSS VDD VSS upclat_bias_1", {"VBN": "open"}, {})
+    tail = char.analog_deck(tail_plan(), setup, CASES, TAIL.ports, "test")
+    assert "Xbias IREF VBN" in tail and "upclat_bias_1.spice" in tail
+    assert "vheld_out out 0 0.6" in tail and "ireference_iin vdd iin 5e-05" in tail
+    bias = char.ANALOG["upclat_bias_1"]
+    plan = char.analog_plan(bias, TYP, {"IREF": "input", "VBN": "output"})
+    text = char.analog_deck(plan, setup, CASES, bias.ports, "test")
+    assert "Xbias" not in text and text.count(".include \"") == 1
+    assert "ireference_iref vdd iref 5e-05" in text
+
+
+def run_tail(tmp_path, case):
+    """The characteriser's deck on a tail netlist from the cases, at the typical corner, VBN from a plain source."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    shutil.copy(CASES / case, netlists / "upclat_tail_1.spice")
+    setup = char.Setup([TYP], "Vbias VBN 0 0.5", {"VBN": "open", "VNW": "vdd", "VSUB": "0"}, {})
+    plan = tail_plan()
+    text = char.analog_deck(plan, setup, netlists, TAIL.ports, f"upclat_tail_1 pins, {case}")
+    log, _ = char.run_deck(tmp_path / "run", text, char.spice_init(tmp_path / "init"))
+    return char.analog_results(plan, tmp_path / "run", log)
+
+
+def test_input_capacitance_against_a_hand_figure(tmp_path, capsys):
+    # Hand figure: five units of W 4 um, L 0.5 um have their gates on IIN, each saturated (2/3 of the oxide
+    # capacitance). sg13g2_lv_nmos has an oxide of 2.2404 nm at relative permittivity 3.9, 15.4 fF/um2.
+    oxide = 3.9 * 8.8541878128e-12 / 2.2404e-9
+    hand = 2 / 3 * oxide * 5 * 4e-6 * 0.5e-6
+    with capsys.disabled():
+        print(f"\nchar: ngspice AC at 1 MHz on tail_plain.spice, hand figure {hand * 1e15:.1f} fF", flush=True)
+        found = run_tail(tmp_path, "tail_plain.spice")
+        volts, conductance, capacitance = found["IIN"]
+        print(f"char: IIN {capacitance * 1e15:.1f} fF at {volts:.3f} V, {conductance * 1e3:.3g} mS", flush=True)
+    assert hand / 2 < capacitance < hand * 2
+    assert 0.3 < volts < 0.7
+
+
+def test_tail_without_its_diode_fails(tmp_path):
+    with pytest.raises(char.CharError, match="V with 50 uA into it, outside 0 to 1.2 V, so no diode takes the reference"):
+        run_tail(tmp_path, "tail_no_diode.spice")
+
+
+def analog_cells():
+    return {
+        "upclat_tail_1": {"area": 82.2528, "directions": TAIL_DIRECTIONS, "inputs": {"IIN": (0.468, 4.77e-4, 77.5817e-15)}},
+        "upclat_bias_1": {"area": 319.3344, "directions": {"IREF": "input", "VBN": "output"},
+                          "inputs": {"IREF": (0.468, 4.78e-4, 1.27018e-12)}},
+    }
+
+
+def test_analog_cells_in_the_library():
+    text = char.library_text(TYP, limits(TYP), synthetic_cells() | analog_cells())
+    top = char.check_text(text, "typ")
+    assert text.splitlines()[0].count("upclat_bias_1") == 1
+    tail = top.one("cell", "upclat_tail_1")
+    assert float(tail.attributes["area"]) == pytest.approx(82.2528)
+    assert {pin.name: pin.attributes["pg_type"] for pin in tail.all("pg_pin")} == {
+        "VDD": "primary_power", "VSS": "primary_ground", "VNW": "nwell", "VSUB": "pwell"}
+    assert {pin.name: pin.attributes["direction"] for pin in tail.all("pin")} == TAIL_DIRECTIONS
+    assert float(tail.one("pin", "IIN").attributes["capacitance"]) == pytest.approx(77.582)
+    for pin in tail.all("pin"):
+        assert "function" not in pin.attributes and not pin.groups
+        assert ("capacitance" in pin.attributes) == (pin.name == "IIN")
+    bias = top.one("cell", "upclat_bias_1")
+    assert float(bias.one("pin", "IREF").attributes["capacitance"]) == pytest.approx(1270.2)
+    assert bias.one("pin", "VBN").attributes["direction"] == "output"
+    words = " ".join(text.split())
+    assert "IIN 77.582 fF (the pin at 0.468 V, conductance 0.477 mS)" in words and "VBN open" in words
+
+
+def test_comment_keeps_a_number_with_its_unit():
+    lines = char.comment_lines("word " * 20 + "at 0.468 V, then 2 kOhm", "  ", width=60)
+    assert all(len(line) <= 60 for line in lines)
+    assert any("0.468 V," in line for line in lines) and any("2 kOhm" in line for line in lines)

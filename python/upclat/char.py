@@ -20,6 +20,7 @@ COMMAND = "python -m upclat.char"
 CONFIG = Path("signoff/upclat.toml")
 NETLISTS = Path("build/extracted")
 LEFS = Path("lef")
+CDLS = Path("cdl")
 WORK = Path("build/char")
 OUTPUT = Path("build/lib")
 LIBRARY = "upclat"
@@ -62,6 +63,10 @@ VBN_STEP = 0.02
 TAKEN_SHARE = 0.3
 GLITCH_SHARE = 0.5
 JUDGED_BEFORE_STOP = 1e-12
+
+# Analog cells: each input takes the reference into its diode-connected unit and is measured at this frequency
+REFERENCE = 50e-6
+SIGNAL = 1e6
 
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
 ERRORS = re.compile(
@@ -254,6 +259,32 @@ CELLS = {
 }
 
 
+SUPPLIES = ("VDD", "VSS", "VNW", "VSUB")
+
+
+@dataclass(frozen=True)
+class AnalogCell:
+    """A cell with no logic: its Liberty entry holds area and pins, and each input's capacitance at its operating point."""
+
+    name: str
+    ports: tuple
+    held: tuple       # (output, volts) held by a source while the inputs are measured
+    about: str        # what the cell is, for its comment in the library
+    remark: str       # what the comment adds after the figures
+
+
+ANALOG = {
+    "upclat_tail_1": AnalogCell("upclat_tail_1", ("IIN", "OUT", "VBN", "VDD", "VSS", "VNW", "VSUB"), (("OUT", 0.60),),
+                                "A 1:4 NMOS current mirror.", "OUT is held where the tail bench reads its current, and VBN "
+                                "only carries the bias track through the cell."),
+    "upclat_bias_1": AnalogCell("upclat_bias_1", ("IREF", "VBN", "VDD", "VSS", "VNW", "VSUB"), (),
+                                "The bias mirror.", "At 1 MHz this includes the decoupling capacitor on VBN in full, behind "
+                                "the 2 kOhm filter resistor."),
+}
+
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+
+
 def netlist_ports(path, cell):
     """The port order of the cell's .subckt line in an extracted netlist."""
     try:
@@ -276,6 +307,30 @@ def lef_area(path, cell):
     if not match:
         raise CharError(f"{path}: no SIZE of MACRO {cell}")
     return float(match[1]) * float(match[2])
+
+
+def pin_directions(path, cell):
+    """{pin: input, output or inout} of the cell's signal pins, from its CDL's *.PININFO, and every port it names."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise CharError(f"{path}: no CDL of {cell}") from None
+    inside, found = False, {}
+    for line_number, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0].upper() == "*.PININFO":
+            for word in words[1:]:
+                pin, _, kind = word.partition(":")
+                if not pin or kind.upper() not in DIRECTIONS:
+                    raise CharError(f"{path}: line {line_number}: {word!r} is no PIN:I, PIN:O or PIN:B")
+                found[pin] = DIRECTIONS[kind.upper()]
+    if not found:
+        raise CharError(f"{path}: .subckt {cell} has no *.PININFO")
+    return {pin: kind for pin, kind in found.items() if pin not in SUPPLIES}, tuple(found)
 
 
 # Decks
@@ -389,11 +444,10 @@ def circuit_lines(plan, setup, netlists, ports):
     if cell.name != FIXTURE_CELL:
         lines.append(f'.include "{Path(netlists, FIXTURE_CELL + ".spice").resolve()}"')
     lines.append(f"xdut {' '.join(nets)} {cell.name}")
-    fixed = {"VDD": "vdd", "VSS": "0"} | {port: str(level) for port, level in setup.bias.items()}
     for port in cell.supplies:
-        level = volts(fixed.get(port, "vdd" if port in ("VDD", "VNW") else "0"), corner.vdd)
-        lines += [f"v{node(port)} {node(port)} 0 {number(level)}", f"vsense_{node(port)} {node(port)} {node(port)}_pin 0"]
-    if fixed.get("VBN", "open") != "open":
+        lines += [f"v{node(port)} {node(port)} 0 {number(supply_volts(port, setup, corner))}",
+                  f"vsense_{node(port)} {node(port)} {node(port)}_pin 0"]
+    if str(setup.bias.get("VBN", "open")) != "open":
         raise CharError("signoff/upclat.toml biases VBN; the characteriser takes it from the fixture")
     lines.append("vsense_vbn vbn_pin vbn pwl(0 0 1 0)" if plan.vbn_step else "vsense_vbn vbn_pin vbn 0")
     lines.append(setup.fixture.strip())
@@ -406,11 +460,20 @@ def circuit_lines(plan, setup, netlists, ports):
     return lines
 
 
-def deck_text(plan, setup, netlists, ports, title):
-    corner = plan.corner
-    for line in plan.control:
+def supply_volts(port, setup, corner):
+    fixed = {"VDD": "vdd", "VSS": "0"} | {name: str(level) for name, level in setup.bias.items()}
+    return volts(fixed.get(port, "vdd" if port in ("VDD", "VNW") else "0"), corner.vdd)
+
+
+def check_control(lines):
+    for line in lines:
         if re.search(r"[<>]", line):
             raise CharError(f"deck line {line!r} holds < or >, which ngspice's control language takes as a redirection")
+
+
+def deck_text(plan, setup, netlists, ports, title):
+    corner = plan.corner
+    check_control(plan.control)
     return "\n".join([
         f"* {title}",
         *model_lines(corner),
@@ -514,6 +577,99 @@ def pins_plan(cell, corner, limits):
         "destroy all",
     ]
     return plan
+
+
+# Analog cells: the inputs' small-signal capacitance at the operating point
+
+@dataclass
+class AnalogPlan:
+    cell: AnalogCell
+    corner: Corner
+    directions: dict
+    arc: str = "pins"
+    runs: int = 0
+    control: list = field(default_factory=list)
+
+    @property
+    def inputs(self):
+        return [pin for pin, kind in self.directions.items() if kind == "input"]
+
+
+def analog_plan(cell, corner, directions):
+    """One operating point, then an AC run for each input with its own AC source alone."""
+    plan = AnalogPlan(cell, corner, directions)
+    if not plan.inputs:
+        raise CharError(f"{cell.name}: no input pin to measure")
+    plan.runs = len(plan.inputs)
+    control = ["op"]
+    for pin in plan.inputs:
+        control += [f"let {node(pin)}_op = v({node(pin)})", f'echo "operating {pin} $&{node(pin)}_op"']
+    for pin in plan.inputs:
+        control += [
+            f"alter @iac_{node(pin)}[acmag] = 1",
+            f"ac lin 1 {number(SIGNAL)} {number(SIGNAL)}",
+            f"let admittance = 1 / v({node(pin)})",
+            "let conductance = real(admittance)",
+            f"let capacitance = imag(admittance) / (2 * pi * {number(SIGNAL)})",
+            f'echo "signal {pin} $&conductance $&capacitance"',
+            "destroy all",
+            f"alter @iac_{node(pin)}[acmag] = 0",
+        ]
+    plan.control = control
+    return plan
+
+
+def analog_deck(plan, setup, netlists, ports, title):
+    """The cell with its supplies, the reference into each input with an AC source beside it, and the held outputs.
+
+    VBN comes from the fixture, as in every other deck, unless the cell is the fixture's own bias mirror."""
+    cell, corner = plan.cell, plan.corner
+    check_control(plan.control)
+    lines = [f"* {title}", *model_lines(corner), f".temp {number(corner.temp)}", f".param vdd={number(corner.vdd)}",
+             f'.include "{Path(netlists, cell.name + ".spice").resolve()}"']
+    fixture = cell.name != FIXTURE_CELL
+    if fixture and re.search(rf"(?i)\b{FIXTURE_CELL}\b", setup.fixture):
+        lines.append(f'.include "{Path(netlists, FIXTURE_CELL + ".spice").resolve()}"')
+    lines.append(f"xdut {' '.join(node(port) for port in ports)} {cell.name}")
+    for port in ports:
+        if port in SUPPLIES:
+            lines.append(f"v{node(port)} {node(port)} 0 {number(supply_volts(port, setup, corner))}")
+    if fixture:
+        lines.append(setup.fixture.strip())
+    for pin in plan.inputs:
+        lines += [f"ireference_{node(pin)} vdd {node(pin)} {number(REFERENCE)}", f"iac_{node(pin)} 0 {node(pin)} dc 0 ac 0"]
+    for pin, level in cell.held:
+        lines.append(f"vheld_{node(pin)} {node(pin)} 0 {number(level)}")
+    return "\n".join([*lines, f".option {OPTIONS}", ".control", *plan.control, 'echo "deck done"', "quit", ".endc", ".end", ""])
+
+
+def analog_results(plan, folder, log):
+    """{input: (volts, conductance, capacitance)} at the operating point, each read once from the deck's log."""
+    where, vdd, found = folder / "run.log", plan.corner.vdd, {}
+    for pin in plan.inputs:
+        figures = []
+        for kind, count in (("operating", 1), ("signal", 2)):
+            lines = re.findall(rf"(?m)^{kind} {re.escape(pin)}\b(.*)$", log)
+            if len(lines) != 1:
+                raise CharError(f"{where}: {len(lines)} {kind} lines of {pin}, not one")
+            words = lines[0].split()
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                values = []
+            if len(values) != count or not all(map(math.isfinite, values)):
+                raise CharError(f"{where}: the {kind} line of {pin} reads {lines[0].strip()[:60]!r}, not {count} number{'s' * (count > 1)}")
+            figures += values
+        volts, conductance, capacitance = figures
+        what = f"{plan.corner.name} {plan.cell.name} {pin}"
+        if not 0 < volts < vdd:
+            raise CharError(f"{what}: {volts:.4g} V with {REFERENCE * 1e6:g} uA into it, outside 0 to {vdd:g} V, so no diode takes the reference")
+        if conductance <= 0:
+            raise CharError(f"{what}: small-signal conductance {conductance:.4g} S, where a diode-connected unit gives a positive one")
+        if capacitance <= 0:
+            raise CharError(f"{what}: small-signal capacitance {capacitance:.4g} F at {SIGNAL / 1e6:g} MHz, not positive")
+        found[pin] = (volts, conductance, capacitance)
+    return found
 
 
 # Constraints: setup and hold of D against the falling clock, and the clock's high pulse
@@ -1061,8 +1217,9 @@ PS, FF, NW, FJ = 1e-12, 1e-15, 1e-9, 1e-15
 def library_text(corner, limits, cells):
     """The Liberty text of one corner. cells: {name: results}."""
     vdd = liberty.number(corner.vdd)
+    names = list(dict.fromkeys([*cells, FIXTURE_CELL]))
     lines = [
-        f"/* Generated by `{COMMAND}` from the extracted netlists of {', '.join(cells)} and {FIXTURE_CELL}. Do not edit. */",
+        f"/* Generated by `{COMMAND}` from the extracted netlists of {', '.join(names[:-1])} and {names[-1]}. Do not edit. */",
         f"library ({LIBRARY}_{corner.name}) {{",
         "  /* Inputs swing 0.37 V below VDD and their thresholds are shares of that swing. Output thresholds are",
         "     shares of VDD: delay at VDD - 0.15 V, transitions between VDD - 0.24 V and VDD - 0.06 V. A table",
@@ -1123,7 +1280,7 @@ def library_text(corner, limits, cells):
         "  }",
     ]
     for name, results in cells.items():
-        lines += cell_lines(name, results)
+        lines += analog_lines(name, results) if name in ANALOG else cell_lines(name, results)
     lines += ["}", ""]
     return "\n".join(lines)
 
@@ -1160,6 +1317,47 @@ def cell_lines(name, results):
             lines += ["    }"]
     lines += ["  }"]
     return lines
+
+
+def analog_lines(name, results):
+    """A cell with no logic: area, supplies, and pins in the CDL's directions, with no function and no arc."""
+    cell, inputs = ANALOG[name], results["inputs"]
+    held = dict(cell.held)
+    setting = [f"{REFERENCE * 1e6:g} uA into the diode-connected unit on {pin}" for pin in inputs]
+    setting += [f"{pin} held at {held[pin]:.2f} V" if pin in held else f"{pin} open"
+                for pin, direction in results["directions"].items() if direction == "output"]
+    figures = [f"{pin} {liberty.number(capacitance / FF, 5)} fF (the pin at {volts:.3f} V, conductance {conductance * 1e3:.3g} mS)"
+               for pin, (volts, conductance, capacitance) in inputs.items()]
+    about = (f"{cell.about} It has no logic, so no pin has a function and the cell has no timing arc. An input's capacitance is "
+             f"Im(Y) / (2 pi f) of the pin's small-signal admittance Y at {SIGNAL / 1e6:g} MHz, on the extracted netlist with "
+             f"{' and '.join(setting)}: {', '.join(figures)}. {cell.remark}")
+    lines = [f"  cell ({name}) {{", *comment_lines(about, "    "), f"    area : {liberty.number(results['area'], 9)};"]
+    for port, kind in (("VDD", "primary_power"), ("VSS", "primary_ground"), ("VNW", "nwell"), ("VSUB", "pwell")):
+        lines += [f"    pg_pin ({port}) {{", f"      voltage_name : {port};", f"      pg_type : {kind};", "    }"]
+    for pin, direction in results["directions"].items():
+        lines += [f"    pin ({pin}) {{", f"      direction : {direction};"]
+        if pin in inputs:
+            lines.append(f"      capacitance : {liberty.number(inputs[pin][2] / FF, 5)};")
+        if pin != "VBN":
+            lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        lines += ["    }"]
+    return lines + ["  }"]
+
+
+def comment_lines(text, pad, width=110):
+    """A Liberty comment, wrapped, with no break between a number and its unit."""
+    lines, line = [], ""
+    for word in re.findall(r"\d[\d.]* [munpfkMG]?(?:V|F|A|S|Hz|Ohm)\b\S*|\S+", text):
+        if line and len(pad) + len(line) + len(word) + 4 > width:
+            lines.append(line)
+            line = word
+        else:
+            line = f"{line} {word}" if line else word
+    lines.append(line)
+    lines[0] = f"/* {lines[0]}"
+    lines[1:] = [f"   {line}" for line in lines[1:]]
+    lines[-1] += " */"
+    return [pad + line for line in lines]
 
 
 def timing_lines(pin, related, tables, true):
@@ -1218,6 +1416,9 @@ def plans(corner, setup, cell):
 def finish(job, log, setup):
     """The results of one deck."""
     plan, folder, limits = job.plan, job.folder, job.limits
+    if isinstance(plan, AnalogPlan):
+        found = analog_results(plan, folder, log)
+        return found, ", ".join(f"{pin} {capacitance / FF:.4g} fF at {volts:.3f} V" for pin, (volts, _, capacitance) in found.items())
     if plan.arc == "pins":
         found, least = pins_results(plan, folder, limits, log)
         return found, f"settled outputs {least * 1e3:.0f} mV or more beyond the thresholds"
@@ -1235,7 +1436,7 @@ def finish(job, log, setup):
 
 def run_job(job, setup, netlists, ports, init):
     title = f"{job.cell.name} {job.arc} at {job.corner.name}, generated by {COMMAND}"
-    text = deck_text(job.plan, setup, netlists, ports, title)
+    text = (analog_deck if isinstance(job.plan, AnalogPlan) else deck_text)(job.plan, setup, netlists, ports, title)
     log, seconds = run_deck(job.folder, text, init)
     found, note = finish(job, log, setup)
     return found, seconds, note
@@ -1280,6 +1481,7 @@ def main(argv=None):
     parser.add_argument("--config", default=str(CONFIG), help="signoff configuration that states corners, fixture, bias and levels")
     parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the extracted netlists (signoff extract)")
     parser.add_argument("--lef", default=str(LEFS), help="folder of the cells' LEF, for the area")
+    parser.add_argument("--cdl", default=str(CDLS), help="folder of the cells' CDL, for the directions of the analog cells' pins")
     parser.add_argument("--work", default=str(WORK), help="folder of the decks and their runs")
     parser.add_argument("--output", default=str(OUTPUT), help="folder of the libraries, one subfolder per corner")
     parser.add_argument("--corner", action="append", help="characterise only this corner (repeatable)")
@@ -1297,6 +1499,18 @@ def main(argv=None):
             if sorted(ports[name]) != sorted(cell.ports):
                 raise CharError(f"{args.netlists}/{name}.spice: ports {' '.join(ports[name])}, not {' '.join(cell.ports)}")
             areas[name] = lef_area(Path(args.lef, f"{name}.lef"), name)
+        directions = {}
+        for name, cell in ANALOG.items():
+            ports[name] = netlist_ports(Path(args.netlists, f"{name}.spice"), name)
+            cdl = Path(args.cdl, f"{name}.cdl")
+            directions[name], named = pin_directions(cdl, name)
+            for what, found in ((f"{args.netlists}/{name}.spice", ports[name]), (f"{cdl}, its *.PININFO,", named)):
+                if sorted(found) != sorted(cell.ports):
+                    raise CharError(f"{what} names the ports {' '.join(found)}, not {' '.join(cell.ports)}")
+            held = [pin for pin, _ in cell.held if directions[name].get(pin) != "output"]
+            if held:
+                raise CharError(f"{cdl}: {' '.join(held)} of {name} is no output, so the characteriser can't hold it")
+            areas[name] = lef_area(Path(args.lef, f"{name}.lef"), name)
         netlist_ports(Path(args.netlists, f"{FIXTURE_CELL}.spice"), FIXTURE_CELL)
         init = spice_init(Path(args.work, "spice"))
         jobs, limits = [], {}
@@ -1304,6 +1518,9 @@ def main(argv=None):
             for name, cell in CELLS.items():
                 found, limits[corner.name, name] = plans(corner, setup, cell)
                 jobs += [Job(corner, cell, plan.arc, plan, Path(args.work, corner.name, name, plan.arc), limits[corner.name, name]) for plan in found]
+            for name, cell in ANALOG.items():
+                plan = analog_plan(cell, corner, directions[name])
+                jobs.append(Job(corner, cell, plan.arc, plan, Path(args.work, corner.name, name, plan.arc), None))
         jobs.sort(key=lambda job: -job.plan.runs)
         total = sum(job.plan.runs for job in jobs)
         print(f"upclat.char: {len(jobs)} decks, {total} runs, {args.jobs} at once, in {args.work}", flush=True)
@@ -1329,6 +1546,8 @@ def main(argv=None):
             for name in CELLS:
                 found = {arc: value for (corner_name, cell_name, arc), value in results.items() if (corner_name, cell_name) == (corner.name, name)}
                 cells[name] = assemble(name, corner, limits[corner.name, name], found, areas[name])
+            for name in ANALOG:
+                cells[name] = {"area": areas[name], "directions": directions[name], "inputs": results[corner.name, name, "pins"]}
             corner_limits = limits[corner.name, next(iter(CELLS))]
             if any(limits[corner.name, name] != corner_limits for name in CELLS):
                 raise CharError(f"the cells' input levels differ at {corner.name}, and one library holds one set of thresholds")

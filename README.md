@@ -168,7 +168,7 @@ the cell name.
 | Second extraction | `make kpex` | `build/kpex/CELL.spice`, after klayout-pex's own LVS matches the CDL; `CELL.miss` for a listed miss (`KPEX_MISSES`) |
 | Template DRC | `make template-drc` | `build/template/drc/`, fails on any marker |
 | Committed views | `make update` | copies of the CDL in `cdl/` and of the LEF in `lef/` |
-| Characterisation | `make lib` (`python -m upclat.char`) | `build/lib/CORNER/upclat.lib` for the buffer and the latch, committed under `lib/` |
+| Characterisation | `make lib` (`python -m upclat.char`) | `build/lib/CORNER/upclat.lib`: timing of the buffer and the latch, area and pins (with each input's capacitance at 50 uA) of the tail current cell and the bias mirror, committed under `lib/` |
 | Models | `make models` (`python -m upclat.verilog`) | `build/verilog/CELL.v` from the typical Liberty, with specify delays, committed under `verilog/` |
 | Pictures | `make pictures` | `build/pictures/CELL.png`, each layout in the kit's layer colours |
 | Sign-off | `signoff run signoff/upclat.toml` | `build/signoff/upclat/report.json` |
