@@ -174,7 +174,7 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
 	$(SIGNOFF) extract signoff/upclat.toml $*
 
 # Behavioural models with specify delays from the typical Liberty, committed under verilog/
-build/verilog/.built: lib/typ_1p20V_25C/upclat.lib python/upclat/verilog.py python/upclat/files.py
+build/verilog/.built: lib/typ_1p20V_25C/upclat.lib python/upclat/verilog.py python/upclat/liberty.py python/upclat/files.py
 	$(PYTHON) -m upclat.verilog $< build/verilog --cells $(CHAR_CELLS)
 	@touch $@
 

@@ -509,7 +509,8 @@ def test_refuses_bad_liberty_and_writes_nothing(tmp_path, capsys, old, new, mess
     ("library (x) {\n  /* open\n}\n", "line 2: comment that is never closed"),
     ('library (x) {\n  time_unit : "1ps";\n  capacitive_load_unit (1, ff);\n}\n', "the library holds no cell"),
     ("library (x) {\n}\nlibrary (y) {\n}\n", "line 3: text after the end of the library"),
-], ids=["empty", "unclosed cell", "unclosed string", "unclosed comment", "no cell", "two libraries"])
+    ('library (x) {\n  time_unit : "1ps";\n  time_unit : "1ns";\n}\n', "line 3: time_unit of library (x) is given twice, first on line 2"),
+], ids=["empty", "unclosed cell", "unclosed string", "unclosed comment", "no cell", "two libraries", "attribute twice"])
 def test_refuses_garbled_liberty(tmp_path, capsys, text, message):
     liberty = tmp_path / "garbled.lib"
     liberty.write_text(text)

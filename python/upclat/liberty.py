@@ -9,6 +9,13 @@ class LibertyError(Exception):
 
 
 @dataclass
+class Attribute:
+    name: str
+    value: object
+    line: int
+
+
+@dataclass
 class Group:
     kind: str
     names: list = field(default_factory=list)
@@ -16,6 +23,7 @@ class Group:
     complex: list = field(default_factory=list)
     groups: list = field(default_factory=list)
     line: int = 0
+    lines: dict = field(default_factory=dict)
 
     @property
     def name(self):
@@ -24,6 +32,8 @@ class Group:
     def all(self, kind):
         return [group for group in self.groups if group.kind == kind]
 
+    children = all
+
     def one(self, kind, name=None):
         found = [group for group in self.all(kind) if name is None or group.name == name]
         if len(found) != 1:
@@ -31,14 +41,26 @@ class Group:
             raise LibertyError(f"{self.kind} ({self.name}) has {len(found)} groups {what}, not one")
         return found[0]
 
+    def attribute(self, name):
+        """The attribute with its line: a simple one's value is its text, a complex one's its list of words.
+        Of a complex attribute given more than once, the first is taken."""
+        found = [attribute for attribute in self.complex if attribute.name == name]
+        if name in self.attributes:
+            found.append(Attribute(name, self.attributes[name], self.lines[name]))
+        return min(found, key=lambda attribute: attribute.line, default=None)
+
+    def get(self, name, default=None):
+        found = self.attribute(name)
+        return default if found is None else found.value
+
     def values(self, key):
         """The numbers of a complex attribute such as index_1 or values, as one flat list."""
-        for name, words in self.complex:
-            if name == key:
+        for found in self.complex:
+            if found.name == key:
                 try:
-                    return [float(number) for word in words for number in word.replace(",", " ").split()]
+                    return [float(number) for word in found.value for number in word.replace(",", " ").split()]
                 except ValueError:
-                    raise LibertyError(f"line {self.line}: {key} of {self.kind} ({self.name}) holds something that is no number") from None
+                    raise LibertyError(f"line {found.line}: {key} of {self.kind} ({self.name}) holds something that is no number") from None
         raise LibertyError(f"line {self.line}: {self.kind} ({self.name}) has no {key}")
 
 
@@ -70,93 +92,150 @@ def table_text(kind, template, indices, rows, indent, digits=5):
 
 # Reading
 
-TOKEN = re.compile(r'/\*.*?\*/|//[^\n]*|"(?:[^"\\]|\\.)*"|\\\n|[(){}:;,]|[^\s(){}:;,"]+|\n', re.S)
+TOKEN = re.compile(r"""
+    (?P<space>[ \t\r\f]+|\\\r?\n)
+  | (?P<newline>\n)
+  | (?P<comment>/\*.*?\*/|//[^\n]*)
+  | (?P<open>/\*)
+  | (?P<string>"(?:[^"\\\n]|\\.|\\\r?\n)*")
+  | (?P<punctuation>[(){}:;,])
+  | (?P<word>[^\s(){}:;,"\\]+)
+""", re.VERBOSE | re.DOTALL)
 
 
 def read(text, source="Liberty"):
-    """The top group of a Liberty text. Raises LibertyError naming the line of anything it can't read."""
-    tokens, line = [], 1
-    for match in TOKEN.finditer(text):
-        word = match[0]
-        if word.startswith(("/*", "//")) or word == "\\\n":
-            line += word.count("\n")
-            continue
-        if word == "\n":
-            line += 1
-            continue
-        tokens.append((word, line))
-        line += word.count("\n")
-    gaps = TOKEN.sub("", text).strip()
-    if gaps:
-        raise LibertyError(f"{source}: cannot read {gaps[:40]!r}")
-    top, at = _group(tokens, 0, source)
-    if at != len(tokens):
-        raise LibertyError(f"{source}: line {tokens[at][1]}: text after the end of {top.kind} ({top.name})")
-    return top
+    """The library group of a Liberty text. Raises LibertyError naming the line of anything it can't read."""
+    return Reader(text, source).library()
 
 
-def _group(tokens, at, source):
-    def fail(message):
-        where = tokens[at][1] if at < len(tokens) else (tokens[-1][1] if tokens else 1)
-        raise LibertyError(f"{source}: line {where}: {message}")
+def tokens(text, source):
+    """(kind, text, line) of every token; strings lose their quotes and line continuations."""
+    found, line, at = [], 1, 0
+    while at < len(text):
+        match = TOKEN.match(text, at)
+        if not match:
+            snippet = text[at:at + 20].split("\n")[0]
+            if text[at] == '"':
+                raise LibertyError(f"{source}, line {line}: string that is never closed: {snippet}")
+            raise LibertyError(f"{source}, line {line}: cannot read {snippet!r}")
+        kind = match.lastgroup
+        if kind == "open":
+            raise LibertyError(f"{source}, line {line}: comment that is never closed")
+        if kind == "string":
+            found.append(("string", re.sub(r"\\\r?\n", "", match.group()[1:-1]), line))
+        elif kind in ("punctuation", "word"):
+            found.append((kind, match.group(), line))
+        line += match.group().count("\n")
+        at = match.end()
+    return found
 
-    if at >= len(tokens):
-        fail("the text ends where a group should start")
-    kind, line = tokens[at]
-    names, at = _arguments(tokens, at + 1, fail)
-    if at >= len(tokens) or tokens[at][0] != "{":
-        fail(f"{kind} has no {{")
-    group = Group(kind, names, line=line)
-    at += 1
-    while True:
-        if at >= len(tokens):
-            fail(f"{kind} ({group.name}) is not closed")
-        word = tokens[at][0]
-        if word == "}":
-            return group, at + 1
-        following = tokens[at + 1][0] if at + 1 < len(tokens) else ""
-        if following == ":":
-            end = at + 2
-            while end < len(tokens) and tokens[end][0] not in (";", "}"):
-                end += 1
-            if end >= len(tokens) or tokens[end][0] != ";" or end == at + 2:
-                at = min(end, len(tokens) - 1)
-                fail(f"the attribute {word} is not ended by ;")
-            group.attributes[word] = " ".join(token.strip('"') for token, _ in tokens[at + 2:end])
-            at = end + 1
-        elif following == "(":
-            arguments, end = _arguments(tokens, at + 1, fail)
-            if end < len(tokens) and tokens[end][0] == "{":
-                child, at = _group(tokens, at, source)
-                group.groups.append(child)
-            elif end < len(tokens) and tokens[end][0] == ";":
-                group.complex.append((word, arguments))
-                at = end + 1
+
+class Reader:
+    def __init__(self, text, source):
+        self.source = source
+        self.tokens = tokens(text, source)
+        self.at = 0
+
+    def fail(self, line, problem):
+        raise LibertyError(f"{self.source}, line {line}: {problem}")
+
+    def peek(self):
+        if self.at < len(self.tokens):
+            return self.tokens[self.at]
+        last = self.tokens[-1][2] if self.tokens else 1
+        return ("end", "", last)
+
+    def take(self):
+        token = self.peek()
+        self.at += 1
+        return token
+
+    def expect(self, text, context):
+        kind, found, line = self.take()
+        if found != text or kind != "punctuation":
+            self.fail(line, f"expected '{text}' {context}, found {found or 'the end of the file'!r}")
+
+    def arguments(self, name, line):
+        words = []
+        while True:
+            kind, text, at = self.take()
+            if kind == "punctuation" and text == ")" and not words:
+                return words
+            if kind not in ("word", "string"):
+                self.fail(at, f"expected an argument of {name}, found {text or 'the end of the file'!r}")
+            words.append(text)
+            kind, text, at = self.take()
+            if text == ")" and kind == "punctuation":
+                return words
+            if text != "," or kind != "punctuation":
+                self.fail(at, f"expected ',' or ')' in the arguments of {name} (line {line}), found {text or 'the end of the file'!r}")
+
+    def ended(self, name, line):
+        """Take the ';' after an attribute; a line break may stand in for it."""
+        kind, text, at = self.peek()
+        if kind == "punctuation" and text == ";":
+            self.take()
+        elif at == line and kind != "end" and text != "}":
+            self.fail(at, f"expected ';' after {name}, found {text!r}")
+
+    def statements(self, parent):
+        while True:
+            kind, text, line = self.take()
+            if kind == "punctuation" and text == "}":
+                return
+            if kind == "end":
+                self.fail(parent.line, f"group {parent.kind} ({', '.join(parent.names)}) is never closed")
+            if kind == "punctuation" and text == ";":
+                continue
+            if kind != "word":
+                self.fail(line, f"expected an attribute or group name, found {text!r}")
+            self.statement(parent, text, line)
+
+    def statement(self, parent, name, line):
+        kind, text, at = self.take()
+        if kind == "punctuation" and text == ":":
+            words = []
+            while self.peek()[0] in ("word", "string") and self.peek()[2] == at:
+                words.append(self.take()[1])
+            if not words:
+                self.fail(at, f"attribute {name} has no value")
+            # Refuse a repeated simple attribute rather than pick one of its values
+            if name in parent.attributes:
+                self.fail(line, f"{name} of {parent.kind} ({parent.name}) is given twice, first on line {parent.lines[name]}")
+            parent.attributes[name] = " ".join(words)
+            parent.lines[name] = line
+            self.ended(name, at)
+        elif kind == "punctuation" and text == "(":
+            words = self.arguments(name, line)
+            if self.peek()[:2] == ("punctuation", "{"):
+                self.take()
+                group = Group(name, words, line=line)
+                self.statements(group)
+                parent.groups.append(group)
             else:
-                at = end
-                fail(f"{word} (...) is followed by neither {{ nor ;")
+                parent.complex.append(Attribute(name, words, line))
+                self.ended(name, self.tokens[self.at - 1][2])
         else:
-            at += 1
-            fail(f"unexpected {word!r} in {kind} ({group.name})")
+            self.fail(at, f"expected ':' or '(' after {name}, found {text or 'the end of the file'!r}")
 
-
-def _arguments(tokens, at, fail):
-    if at >= len(tokens) or tokens[at][0] != "(":
-        fail("a ( is missing")
-    words, at = [], at + 1
-    while at < len(tokens) and tokens[at][0] != ")":
-        if tokens[at][0] != ",":
-            words.append(tokens[at][0].strip('"'))
-        at += 1
-    if at >= len(tokens):
-        fail("a ) is missing")
-    return words, at + 1
+    def library(self):
+        kind, text, line = self.take()
+        if kind != "word" or text != "library":
+            self.fail(line, f"expected a library group, found {text or 'nothing'!r}")
+        self.expect("(", "after library")
+        group = Group("library", self.arguments("library", line), line=line)
+        self.expect("{", "to open the library")
+        self.statements(group)
+        kind, text, at = self.peek()
+        if kind != "end":
+            self.fail(at, f"text after the end of the library: {text!r}")
+        return group
 
 
 def table_shape(group):
     """(rows, columns) of a table group, checked against its values."""
     first = group.values("index_1")
-    second = group.values("index_2") if any(name == "index_2" for name, _ in group.complex) else None
+    second = group.values("index_2") if any(found.name == "index_2" for found in group.complex) else None
     values = group.values("values")
     wanted = len(first) * (len(second) if second else 1)
     if len(values) != wanted:

@@ -5,11 +5,12 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
 from .files import write_atomic
+from .liberty import Group, LibertyError, read
 
 COMMAND = "python -m upclat.verilog"
 DEFAULT_LOAD = "upclat_buf_1/A"
@@ -29,172 +30,7 @@ CHECK_TYPES = {"setup_rising": ("setup", "posedge"), "setup_falling": ("setup", 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
-class LibertyError(Exception):
-    """A Liberty file that cannot be read or modelled, with the file and line it concerns."""
-
-
-# Liberty syntax
-
-@dataclass
-class Attribute:
-    name: str
-    value: object
-    line: int
-
-
-@dataclass
-class Group:
-    kind: str
-    args: list
-    line: int
-    attributes: list = field(default_factory=list)
-    groups: list = field(default_factory=list)
-
-    def attribute(self, name):
-        return next((attribute for attribute in self.attributes if attribute.name == name), None)
-
-    def get(self, name, default=None):
-        found = self.attribute(name)
-        return default if found is None else found.value
-
-    def children(self, kind):
-        return [group for group in self.groups if group.kind == kind]
-
-    @property
-    def name(self):
-        return self.args[0] if self.args else ""
-
-
-TOKEN = re.compile(r'''
-    (?P<space>[ \t\r\f]+|\\\r?\n)
-  | (?P<newline>\n)
-  | (?P<comment>/\*.*?\*/|//[^\n]*)
-  | (?P<open>/\*)
-  | (?P<string>"(?:[^"\\\n]|\\.|\\\r?\n)*")
-  | (?P<punctuation>[(){}:;,])
-  | (?P<word>[^\s(){}:;,"\\]+)
-''', re.VERBOSE | re.DOTALL)
-
-
-def tokens(text, path):
-    """(kind, text, line) of every token; strings lose their quotes and line continuations."""
-    found, line, at = [], 1, 0
-    while at < len(text):
-        match = TOKEN.match(text, at)
-        if not match:
-            snippet = text[at:at + 20].split("\n")[0]
-            if text[at] == '"':
-                raise LibertyError(f"{path}, line {line}: string that is never closed: {snippet}")
-            raise LibertyError(f"{path}, line {line}: cannot read {snippet!r}")
-        kind = match.lastgroup
-        if kind == "open":
-            raise LibertyError(f"{path}, line {line}: comment that is never closed")
-        if kind == "string":
-            found.append(("string", re.sub(r"\\\r?\n", "", match.group()[1:-1]), line))
-        elif kind in ("punctuation", "word"):
-            found.append((kind, match.group(), line))
-        line += match.group().count("\n")
-        at = match.end()
-    return found
-
-
-class Parser:
-    def __init__(self, path, text):
-        self.path = path
-        self.tokens = tokens(text, path)
-        self.at = 0
-
-    def fail(self, line, problem):
-        raise LibertyError(f"{self.path}, line {line}: {problem}")
-
-    def peek(self):
-        if self.at < len(self.tokens):
-            return self.tokens[self.at]
-        last = self.tokens[-1][2] if self.tokens else 1
-        return ("end", "", last)
-
-    def take(self):
-        token = self.peek()
-        self.at += 1
-        return token
-
-    def expect(self, text, context):
-        kind, found, line = self.take()
-        if found != text or kind != "punctuation":
-            self.fail(line, f"expected '{text}' {context}, found {found or 'the end of the file'!r}")
-
-    def arguments(self, name, line):
-        args = []
-        while True:
-            kind, text, at = self.take()
-            if kind == "punctuation" and text == ")" and not args:
-                return args
-            if kind not in ("word", "string"):
-                self.fail(at, f"expected an argument of {name}, found {text or 'the end of the file'!r}")
-            args.append(text)
-            kind, text, at = self.take()
-            if text == ")" and kind == "punctuation":
-                return args
-            if text != "," or kind != "punctuation":
-                self.fail(at, f"expected ',' or ')' in the arguments of {name} (line {line}), found {text or 'the end of the file'!r}")
-
-    def ended(self, name, line):
-        """Take the ';' after an attribute; a line break may stand in for it."""
-        kind, text, at = self.peek()
-        if kind == "punctuation" and text == ";":
-            self.take()
-        elif at == line and kind != "end" and text != "}":
-            self.fail(at, f"expected ';' after {name}, found {text!r}")
-
-    def statements(self, parent):
-        while True:
-            kind, text, line = self.take()
-            if kind == "punctuation" and text == "}":
-                return
-            if kind == "end":
-                self.fail(parent.line, f"group {parent.kind} ({', '.join(parent.args)}) is never closed")
-            if kind == "punctuation" and text == ";":
-                continue
-            if kind != "word":
-                self.fail(line, f"expected an attribute or group name, found {text!r}")
-            self.statement(parent, text, line)
-
-    def statement(self, parent, name, line):
-        kind, text, at = self.take()
-        if kind == "punctuation" and text == ":":
-            words = []
-            while self.peek()[0] in ("word", "string") and self.peek()[2] == at:
-                words.append(self.take()[1])
-            if not words:
-                self.fail(at, f"attribute {name} has no value")
-            parent.attributes.append(Attribute(name, " ".join(words), line))
-            self.ended(name, at)
-        elif kind == "punctuation" and text == "(":
-            args = self.arguments(name, line)
-            if self.peek()[:2] == ("punctuation", "{"):
-                self.take()
-                group = Group(name, args, line)
-                self.statements(group)
-                parent.groups.append(group)
-            else:
-                parent.attributes.append(Attribute(name, args, line))
-                self.ended(name, self.tokens[self.at - 1][2])
-        else:
-            self.fail(at, f"expected ':' or '(' after {name}, found {text or 'the end of the file'!r}")
-
-    def library(self):
-        kind, text, line = self.take()
-        if kind != "word" or text != "library":
-            self.fail(line, f"expected a library group, found {text or 'nothing'!r}")
-        self.expect("(", "after library")
-        group = Group("library", self.arguments("library", line), line)
-        self.expect("{", "to open the library")
-        self.statements(group)
-        kind, text, at = self.peek()
-        if kind != "end":
-            self.fail(at, f"text after the end of the library: {text!r}")
-        return group
-
+# Liberty file
 
 def read_liberty(path):
     path = Path(path)
@@ -207,7 +43,7 @@ def read_liberty(path):
     except UnicodeDecodeError as error:
         line = data[:error.start].count(b"\n") + 1
         raise LibertyError(f"{path}, line {line}: the file is not UTF-8 text") from None
-    return Parser(path, text).library()
+    return read(text, path)
 
 
 # Boolean functions
@@ -522,8 +358,8 @@ class Cell:
     def read_pins(self):
         pins = {}
         for group in self.group.children("pin"):
-            if len(group.args) != 1 or not IDENTIFIER.fullmatch(group.name):
-                self.fail(group.line, f"pin ({', '.join(group.args)}) of {self.name} is no single Verilog identifier")
+            if len(group.names) != 1 or not IDENTIFIER.fullmatch(group.name):
+                self.fail(group.line, f"pin ({', '.join(group.names)}) of {self.name} is no single Verilog identifier")
             direction = group.get("direction")
             if direction not in ("input", "output", "inout"):
                 self.fail(group.line, f"pin {group.name} of {self.name} has direction {direction!r}, not input, output or inout")
@@ -563,7 +399,7 @@ class Cell:
         return tree
 
     def read_state(self, group):
-        names = [name for name in group.args if name]
+        names = [name for name in group.names if name]
         if not 1 <= len(names) <= 2 or not all(IDENTIFIER.fullmatch(name) for name in names):
             self.fail(group.line, f"{group.kind} of {self.name} needs one or two state names")
         if clash := [name for name in names if name in self.pins]:
