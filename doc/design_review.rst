@@ -285,4 +285,9 @@ rule for each.
      - ``upclat.verilog`` starts the divider's state at a known value,
        selectable as 0 or 1, and a Verilog test checks that two dividers in a
        chain divide by four from either start.
-     - Not built yet, listed in ``signoff/pending``.
+     - Partly built. ``upclat.verilog`` gives a cell whose next state follows
+       its own state a ``START`` parameter (0 or 1), and
+       ``tests/test_verilog.py`` runs two dividers of a test library in a
+       chain with Icarus Verilog and sees them divide by four from either
+       start. ``upclat_div2_1`` itself is not built yet, listed in
+       ``signoff/pending``.
