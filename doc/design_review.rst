@@ -184,21 +184,21 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        inside one deck, the macro run has its own budget line, and the budget
        is measured at the first landing.
      - The stage timings printed by every CI run.
-     - ``make test`` prints the elapsed time of each stage, among them one
-       slow-corner transient of the extracted buffer and the whole
-       ``signoff run``. The characteriser is not built yet. The ``.ci/run`` of commit df313fc
-       on a clean clone with an empty HOME, on an 8-core machine, took 79 s:
-       install 11 s, views 10 s, unit tests 12 s, kit LVS 9 s, template DRC
-       21 s, one slow-corner transient of the extracted buffer (``signoff
-       sim``, with extraction) 4 s and the whole ``signoff run`` 12 s.
-       ngspice alone ran that transient (3.1 ns, four extracted buffers and
-       the stand-in bias, steps of at most 0.5 ps, one thread) in 3.0 to
-       3.3 s over three runs, 0.3 s of it loading the models. The stage
-       budgets stay as planned until the characteriser times its own decks,
-       because its transients hold one cell each. The characteriser has
-       since timed its own: 61 s on 8 cores for the buffer and the latch at
-       both corners (383 s of ngspice in 16 decks), and 191 s when held to
-       two cores with ``taskset``, against the 12 minutes planned.
+     - ``make test`` prints the elapsed time of each stage. The first landing,
+       the ``.ci/run`` of commit df313fc (two cells), took 79 s on an 8-core
+       machine. By hand, ngspice alone ran one slow-corner transient of the
+       extracted buffer bench (3.1 ns, four buffers, steps of at most 0.5 ps,
+       one thread) in 3.0 to 3.3 s over three runs, 0.3 s of it loading the
+       models. The ``.ci/run`` of commit 9217057 on a clean clone with an
+       empty HOME, with seven cells, the second extraction, the routed block
+       and the characterisation, took 374 s on the same machine: install
+       44 s, views 44 s, unit tests 28 s, kit LVS 32 s, klayout-pex 48 s,
+       template DRC 23 s, routed block 13 s, characterisation 77 s, the
+       slow-corner transient 6 s, ``signoff run`` 42 s and the spec on the
+       second extraction 17 s. The characteriser's decks took 383 s of
+       ngspice and 191 s when the run was held to two cores with
+       ``taskset``, against the 12 minutes planned. The plan's 57 minutes on
+       2 cores are not measured on 2 cores as a whole.
    * - B1
      - pdngen ran before placement and drew Metal2 straps over rows whose cells
        use Metal2. It makes vias only between its own shapes and the router
