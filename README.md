@@ -46,6 +46,24 @@ that the latch must keep. The bias mirror joins IREF to VBN through a 2 kOhm
 `rppd`, which with the decoupling capacitor filters the kickback of the row's
 tail gates. No DC current flows in it, so VBN equals the diode's gate voltage.
 
+## Figures
+
+These come from the `.ci/run` of commit 9217057 on a clean clone (extracted
+cells, VBN from `upclat_bias_1` at 50 uA, fan-out of two buffers) and from the
+kit's LEF. The full tables are in `doc/reports/central_cells.md`.
+
+| Cell | Area | Delay, typical / slow | Supply current, typical / slow |
+|---|---|---|---|
+| `upclat_buf_1` | 135.5 um2 | 35.0 / 38.8 ps (A to Y) | 196 / 184 uA (236 uW at 1.20 V) |
+| `upclat_latch_1` | 266.1 um2 | 133 / 149 ps (CK to Q) | 193 / 178 uA |
+| kit `sg13g2_buf_1` | 7.3 um2 | | |
+| kit `sg13g2_dfrbp_1` | 52.6 um2 | divides up to 3.0 / 1.5 GHz | 58.7 / 47.1 uW at 1 GHz |
+
+A CML cell is many times the kit's cell in area and draws its tail current
+whatever the rate. It pays for that with a small swing, a differential output
+and a rate at which the kit's flip-flop no longer divides. The latch misses
+its 55 ps clock-to-Q limit; `signoff/pending` gives the attempts.
+
 The ports have the same meaning in every cell.
 
 | Port | Direction | Use |
@@ -55,7 +73,7 @@ The ports have the same meaning in every cell.
 | Y, YN, Q, QN | output | differential output, true and inverted halves |
 | IIN, OUT | input, output | reference and output of the tail current cell |
 | IREF | input | 50 uA reference current into the bias mirror |
-| VBN | input (inout in the spacer and end caps) | bias track, drives every tail gate |
+| VBN | input (output of the bias mirror, inout in the tail cell, spacer and end caps) | bias track, drives every tail gate |
 | VDD | inout | supply, 1.20 V typical |
 | VSS | inout | ground |
 | VNW | inout | outer guard ring (NWell band) |
