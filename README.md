@@ -60,9 +60,10 @@ kit's LEF. The full tables are in `doc/reports/central_cells.md`.
 | kit `sg13g2_dfrbp_1` | 52.6 um2 | divides up to 3.0 / 1.5 GHz | 58.7 / 47.1 uW at 1 GHz |
 
 A CML cell is many times the kit's cell in area and draws its tail current
-whatever the rate. It pays for that with a small swing, a differential output
-and a rate at which the kit's flip-flop no longer divides. The latch misses
-its 55 ps clock-to-Q limit; `signoff/pending` gives the attempts.
+whatever the rate, in return for a small differential swing. Whether a CML
+divider beats the 1.5 GHz at which the kit's flip-flop stops dividing at the
+slow corner waits for `upclat_div2_1`. The latch misses its 55 ps clock-to-Q
+limit, and `signoff/pending` gives the attempts.
 
 The ports have the same meaning in every cell.
 
