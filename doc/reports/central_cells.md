@@ -79,5 +79,6 @@ same run. Its rows are stretch rows, printed but not gating.
 
 A CML gate draws its tail current whatever its rate, about 0.2 mA from 1.2 V,
 or 240 uW for each buffer or latch, so a CML divide-by-2 of two latches and
-its clock buffer will draw about 0.7 mW. Its value lies above the 1.5 GHz at
-which the kit's flip-flop stops dividing at the slow corner.
+its clock buffer would draw about 0.7 mW. That is worth paying only where it
+divides above the 1.5 GHz at which the kit's flip-flop stops at the slow
+corner; the CML divider is not built yet.
