@@ -197,8 +197,12 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        slow-corner transient 6 s, ``signoff run`` 42 s and the spec on the
        second extraction 17 s. The characteriser's decks took 383 s of
        ngspice and 191 s when the run was held to two cores with
-       ``taskset``, against the 12 minutes planned. The plan's 57 minutes on
-       2 cores are not measured on 2 cores as a whole.
+       ``taskset``, against the 12 minutes planned. The ``.ci/run`` of
+       commit 22b6e8c held to two cores with ``taskset -c 0,1`` took 611 s
+       against the 57 minutes planned: install 41 s, views 44 s, unit tests
+       31 s, kit LVS 29 s, klayout-pex 52 s, template DRC 63 s, routed block
+       14 s, characterisation 227 s, the slow-corner transient 6 s,
+       ``signoff run`` 80 s and the spec on the second extraction 24 s.
    * - B1
      - pdngen ran before placement and drew Metal2 straps over rows whose cells
        use Metal2. It makes vias only between its own shapes and the router
