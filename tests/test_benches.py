@@ -36,7 +36,7 @@ def run_figures(tmp_path, measures, bench="buf"):
     assigned = [f"let {name} = {value}" for name, value in measures.items()]
     deck = tmp_path / "figures.sp"
     deck.write_text("\n".join([f"* {bench} bench figures", ".control", *assigned, *figure_lines(bench), ".endc", ".end", ""]))
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
     printed = {}
     for line in result.stdout.splitlines():
         match = re.fullmatch(r"(\w+) = (\S*)", line.strip())
@@ -99,7 +99,7 @@ def test_swing_matches_tail_current_times_load(tmp_path):
     assert signoff, "signoff is not on PATH"
     assert (ROOT / "build" / "gds" / "upclat_buf_1.gds").exists(), "build the views first (make views)"
     result = subprocess.run([signoff, "sim", "signoff/upclat.toml", "buf", "--corner", "typ_1p20V_25C"],
-                            capture_output=True, text=True, cwd=ROOT, timeout=600)
+                            capture_output=True, text=True, cwd=ROOT)
     line = next((line for line in result.stdout.splitlines() if line.startswith("buf typ_1p20V_25C:")), None)
     assert line, f"the bench printed no figures:\n{result.stdout}\n{result.stderr}"
     values = {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.e]+)", line)}

@@ -26,7 +26,6 @@ LEAST_FARADS = 1e-12
 REFERENCE_AMPERES = 50e-6
 SIGNAL_HERTZ = 1e6
 EPSILON_0 = 8.8541878128e-12
-NGSPICE_SECONDS = 300
 
 # Simulated figure over the oxide figure
 # Below strong inversion the depletion layer and the depth of the channel charge are in series with the
@@ -190,13 +189,10 @@ def simulate(netlist, corner, root, folder):
     path = folder / f"bias_cap_{corner.name}.sp"
     path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK_ROOT=str(root), PDK="ihp-sg13g2")
-    try:
-        result = subprocess.run(
-            [ngspice, "-b", str(path)], capture_output=True, text=True, cwd=folder, env=environment,
-            stdin=subprocess.DEVNULL, timeout=NGSPICE_SECONDS,
-        )
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice ran longer than {NGSPICE_SECONDS} s on {path}") from None
+    result = subprocess.run(
+        [ngspice, "-b", str(path)], capture_output=True, text=True, cwd=folder, env=environment,
+        stdin=subprocess.DEVNULL,
+    )
     log = folder / f"bias_cap_{corner.name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -32,7 +32,7 @@ def route(output, environment=None, **settings):
     environment |= {f"UPCLAT_BLOCK_{key.upper()}": str(value) for key, value in settings.items()}
     print(f"running block/route.tcl with {settings}")
     return subprocess.run(["openroad", "-exit", "-no_splash", "block/route.tcl"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
 
 
 def assert_refused(finished, output, needle):

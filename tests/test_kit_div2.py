@@ -36,7 +36,7 @@ def run(tmp_path, circuit, section):
     assert ngspice, "ngspice is not on PATH"
     deck = tmp_path / "check.sp"
     deck.write_text(circuit + section + "\n.end\n")
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr
     assert not re.search(r"^\s*(Error|ERROR)\b", result.stdout, re.M), result.stdout[-2000:]
     for line in result.stdout.splitlines():

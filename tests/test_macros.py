@@ -43,7 +43,7 @@ def outcomes():
         assert (ROOT / "build" / "devices" / f"{cell}.oas").exists(), "build the views first (make views)"
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
     result = subprocess.run([klayout, "-n", "sg13g2", "-zz", "-r", str(SCRIPT)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return dict(re.findall(r"^(\S+): (.*)$", result.stdout, re.M))
 

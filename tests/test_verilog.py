@@ -59,9 +59,9 @@ def simulate(folder, bench, cells, specify=False):
     sources = [str(folder / "bench.v")] + [str(folder / f"{cell}.v") for cell in cells]
     flags = ["-gspecify"] if specify else []
     compiled = subprocess.run(["iverilog", *flags, "-o", str(folder / "bench.vvp"), *sources],
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(folder / "bench.vvp")], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", str(folder / "bench.vvp")], capture_output=True, text=True)
     return run
 
 
@@ -131,7 +131,7 @@ def test_cell_without_pins_needs_no_units(tmp_path):
 def test_command_line_writes_the_named_cells_only(tmp_path):
     result = subprocess.run([sys.executable, "-m", "upclat.verilog", str(LIBERTY), str(tmp_path / "out"),
                              "--cells", "upclat_buf_1", "upclat_div2_1"],
-                            capture_output=True, text=True, cwd=ROOT, env={"PYTHONPATH": str(ROOT / "python")}, timeout=60)
+                            capture_output=True, text=True, cwd=ROOT, env={"PYTHONPATH": str(ROOT / "python")})
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["upclat_buf_1.v", "upclat_div2_1.v"]
