@@ -25,12 +25,16 @@ REFERENCE_UA = 50.0
 CELL_ROWS = {
     "upclat_buf_1": ("buf_itail", 1, 0.0),
     "upclat_latch_1": ("latch_itail", 1, 0.0),
+    "upclat_and2_1": ("and2_itail", 1, 0.0),
+    "upclat_xor2_1": ("xor2_itail", 1, 0.0),
+    "upclat_mux2_1": ("mux2_itail", 1, 0.0),
     "upclat_dff_1": ("latch_itail", 2, 0.0),
     "upclat_div2_1": ("div2_idd", 1, 0.0),
     "upclat_tail_1": ("tail_iout", 1, REFERENCE_UA),
 }
 FIXED_CURRENTS = {"upclat_bias_1": REFERENCE_UA}
 NO_CURRENT = {"upclat_spacer_1", "upclat_endcap_tie", "upclat_endcap"}
+
 
 
 class BudgetError(Exception):
@@ -240,7 +244,8 @@ def longest(stretches):
 
 def report(found):
     lines = ["| Cell | Current (mA) |", "|---|---|"]
-    lines += [f"| {cell} | {current / 1000:.3f} |" for cell, current in sorted(found.currents.items()) if current]
+    lines += [f"| {cell} | {current / 1000:.3f} |"
+              for cell, current in sorted(found.currents.items()) if current]
     lines += ["", "| Row bottom (um) | Cells that draw current | Current (mA) |", "|---|---|---|"]
     lines += [f"| {y:.2f} | {', '.join(names)} | {current:.3f} |" for y, (names, current) in found.rows.items()]
     lines += ["", "| Band | y (um) | Stretch (um) | Length (um) | Fed at | Current (mA) |", "|---|---|---|---|---|---|"]

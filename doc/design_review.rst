@@ -268,7 +268,18 @@ rule for each.
      - A gate's ``delay_ps`` is the greatest over every input, output edge and
        sensitising state, and ``swing_mv`` and ``tail_node_mv`` the least over
        the same set.
-     - Not built yet, listed in ``signoff/pending``.
+     - Held, and fixed. ``benches/and2.sp``, ``xor2.sp`` and ``mux2.sp`` turn
+       every input over in both directions in every state of the others, and
+       ``benches/gates.py`` takes the greatest delay and the least swing and
+       tail node over the sensitising cases, naming the case. A sensitising
+       case that does not switch, or a non-sensitising case that does, voids
+       every figure.
+       ``tests/test_gates.py`` holds the selection with unequal values in both
+       orders and with such cases. In each gate the lower input gives the
+       figure (for example 80.63 ps for the MUX2's S at the slow corner against
+       57.57 ps for its A), so a bench of the upper inputs alone would have
+       read 23 ps less. The three ``delay_ps`` rows miss their 50 ps
+       limit and stay in ``signoff/pending`` with three attempts each.
    * - S3
      - The hold row reads the stored difference after 5 ns, which a latch whose
        hold loop gain is below 2 can still meet. Such a latch has no margin for

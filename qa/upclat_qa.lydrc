@@ -31,8 +31,9 @@ module UpclatQA
 
   Marker = Struct.new(:rule, :box, :text)
   CdlDevice = Struct.new(:name, :model, :drain, :gate, :source, :bulk, :width, :length, :fingers) do
+    # A dummy has its gate and an outer diffusion on the body; a device held off by its gate alone is active
     def dummy?
-      gate == bulk
+      gate == bulk && (source == bulk || drain == bulk)
     end
 
     def finger_width
@@ -41,7 +42,7 @@ module UpclatQA
   end
   Finger = Struct.new(:id, :model, :gate, :ends, :bulk, :box, :area, :centre, :width, :length, :device) do
     def dummy
-      gate == bulk
+      gate == bulk && ends.include?(bulk)
     end
   end
 

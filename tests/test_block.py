@@ -1,6 +1,7 @@
-# Routed block: build refusals, GDS stream and rail budget
+# Routed block: its logic, build refusals, GDS stream and rail budget
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+import tomllib
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "block"))
@@ -19,6 +21,12 @@ CASES = ROOT / "tests" / "cases" / "block"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 TECH_LEF = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 OUTPUTS = ["upclat_block.odb", "upclat_block.def", "upclat_block.gds"]
+BLOCK_VERILOG = ROOT / "block" / "upclat_block.v"
+MODELS = ROOT / "verilog"
+PLACED_BY_THE_FLOW = {"upclat_spacer_1", "upclat_endcap_tie", "upclat_endcap"}
+
+# The bench's periods after the first two, each with four comparisons
+BENCH_CHECKS = 176
 
 
 def route(output, environment=None, **settings):
@@ -44,6 +52,148 @@ def assert_refused(finished, output, needle):
     assert not [name for name in OUTPUTS if (output / name).exists()], "a failed build left results behind"
 
 
+# Logic
+
+def instances(verilog):
+    """Each instance of the block's Verilog as (cell, name, {pin: net})."""
+    text = re.sub(r"//[^\n]*", "", Path(verilog).read_text())
+    found = []
+    for cell, name, body in re.findall(r"^\s*(\w+)\s+(\w+)\s*\((.*?)\);", text, re.M | re.S):
+        if cell in ("module", "input", "output", "wire"):
+            continue
+        found.append((cell, name, dict(re.findall(r"\.(\w+)\(\s*(\w*)\s*\)", body))))
+    return found
+
+
+def route_cells():
+    text = (ROOT / "block" / "route.tcl").read_text()
+    listed = re.search(r"^set cells \{([^}]*)\}", text, re.M)
+    assert listed, "block/route.tcl has no cells list"
+    return set(listed[1].split())
+
+
+def test_block_uses_every_row_cell():
+    library = tomllib.loads((ROOT / "signoff" / "upclat.toml").read_text())["library"]["cells"]
+    assert route_cells() == set(library), "block/route.tcl must read the LEF of every cell of the library"
+    used = {cell for cell, _, _ in instances(BLOCK_VERILOG)}
+    print(f"the block uses {', '.join(sorted(used))}")
+    assert set(library) - PLACED_BY_THE_FLOW - used == set()
+
+
+def names_differing_in_case(text):
+    """Port and net names of a block that differ only in case, which the LVS of the routed check takes as one."""
+    keyword = r"(?:input|output|inout|wire)\b"
+    names = set()
+    for declared in re.findall(rf"\b{keyword}\s+(\w+(?:\s*,\s*(?!{keyword})\w+)*)", re.sub(r"//[^\n]*", "", text)):
+        names |= {name.strip() for name in declared.split(",")}
+    folded = {}
+    for name in sorted(names):
+        folded.setdefault(name.lower(), []).append(name)
+    return sorted(tuple(group) for group in folded.values() if len(group) > 1)
+
+
+def test_no_names_differ_in_case():
+    text = BLOCK_VERILOG.read_text()
+    assert names_differing_in_case(text) == []
+
+    # The lock detect's output once had the output port's name in lower case, and LVS joined the two nets
+    assert "wire mismatch, mismatch_n;" in text
+    assert names_differing_in_case(text.replace("mismatch", "lock")) == [("LOCK", "lock")]
+
+
+def test_every_cell_on_the_bias_track():
+    for cell, name, pins in instances(BLOCK_VERILOG):
+        assert pins.get("VBN") == "VBN", f"{name} ({cell}) has VBN on {pins.get('VBN')!r}"
+
+
+def simulate(verilog, models, folder):
+    """Run the block bench on a block's Verilog with the cells' models from a folder, and return what it printed."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            pytest.fail(f"{tool} is not on the PATH, so the block's logic cannot be simulated")
+
+    # The bench holds the bias mirror's stand-in, since that cell has no model
+    cells = sorted({cell for cell, _, _ in instances(verilog)} - {"upclat_bias_1"})
+    sources = [Path(models) / f"{cell}.v" for cell in cells]
+    if missing := [str(path) for path in sources if not path.is_file()]:
+        raise AssertionError(f"no model of the block's cells: {', '.join(missing)}")
+    print(f"simulating {verilog} with the models of {', '.join(cells)}")
+    compiled = Path(folder) / "block_bench.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(compiled), str(CASES / "block_bench.v"),
+                            str(verilog), *map(str, sources)], capture_output=True, text=True)
+    if built.returncode != 0:
+        raise AssertionError(f"iverilog failed: {built.stdout + built.stderr}")
+    finished = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
+    if finished.returncode != 0:
+        raise AssertionError(f"vvp failed: {finished.stdout + finished.stderr}")
+    return finished.stdout
+
+
+def verdict(printed):
+    """The bench's verdict: True on a pass with every check run, False on a failure; garbled output fails."""
+    found = re.findall(r"^block bench: (PASS|FAIL), (?:\d+ of )?(\d+) checks$", printed, re.M)
+    if len(found) != 1:
+        raise AssertionError(f"the block bench gave {len(found)} verdicts: {printed[-2000:]}")
+    result, checks = found[0]
+    if int(checks) != BENCH_CHECKS:
+        raise AssertionError(f"the block bench ran {checks} checks, not {BENCH_CHECKS}")
+    return result == "PASS"
+
+
+def test_block_function(tmp_path):
+    printed = simulate(BLOCK_VERILOG, MODELS, tmp_path)
+    print(printed)
+    assert verdict(printed), printed
+
+
+# Each miswiring must fail the bench
+@pytest.mark.parametrize("old, new", [
+    (".A(half_rate), .AN(half_rate_n), .B(quarter_rate), .BN(quarter_rate_n)",
+     ".A(quarter_rate), .AN(quarter_rate_n), .B(half_rate), .BN(half_rate_n)"),
+    (".CK(gated_clock_n), .CKN(gated_clock)", ".CK(gated_clock), .CKN(gated_clock_n)"),
+    (".B(EN), .BN(ENN)", ".B(ENN), .BN(EN)"),
+    (".A(retimed), .AN(retimed_n), .B(selected)", ".A(half_rate), .AN(half_rate_n), .B(selected)"),
+    (".A(mismatch), .AN(mismatch_n)", ".A(mismatch), .AN(mismatch)"),
+], ids=["select swapped", "latch on the other phase", "enable inverted", "lock from the divider", "one half of a pair"])
+def test_bench_fails_miswired_block(tmp_path, old, new):
+    text = BLOCK_VERILOG.read_text()
+    assert text.count(old) == 1, f"the block no longer holds {old}"
+    miswired = tmp_path / "miswired.v"
+    miswired.write_text(text.replace(old, new))
+    assert not verdict(simulate(miswired, MODELS, tmp_path))
+
+
+def test_bench_refuses_missing_model(tmp_path):
+    models = tmp_path / "models"
+    shutil.copytree(MODELS, models)
+    (models / "upclat_div2_1.v").unlink()
+    with pytest.raises(AssertionError, match=f"no model of the block's cells: .*{models}/upclat_div2_1.v"):
+        simulate(BLOCK_VERILOG, models, tmp_path)
+
+
+def test_bench_refuses_garbled_model(tmp_path):
+    models = tmp_path / "models"
+    shutil.copytree(MODELS, models)
+    (models / "upclat_buf_1.v").write_text("module upclat_buf_1 (A, AN\n")
+    with pytest.raises(AssertionError, match="iverilog failed"):
+        simulate(BLOCK_VERILOG, models, tmp_path)
+
+
+@pytest.mark.parametrize("printed, needle", [
+    ("block bench: 2 periods with EN 1 and SEL 0\n", "gave 0 verdicts"),
+    ("block bench: PASS, 175 checks\n", "ran 175 checks, not 176"),
+    ("block bench: PASS, 176 checks\nblock bench: PASS, 176 checks\n", "gave 2 verdicts"),
+], ids=["cut off", "checks missing", "two verdicts"])
+def test_verdict_refuses_garbled_output(printed, needle):
+    with pytest.raises(AssertionError, match=needle):
+        verdict(printed)
+
+
+def test_verdict_reads_pass_and_fail():
+    assert verdict("block bench: PASS, 176 checks\n")
+    assert not verdict("block bench: FAIL, 3 of 176 checks\n")
+
+
 # Build refusals
 
 def test_refuses_missing_cell_lef(tmp_path):
@@ -66,7 +216,7 @@ def test_refuses_cell_without_lef(tmp_path):
     output = tmp_path / "block"
     verilog = CASES / "unknown_cell.v"
     assert_refused(route(output, verilog=verilog), output,
-                   f"{verilog} line 12: cell upclat_and2_1 of instance gate has no LEF")
+                   f"{verilog} line 12: cell upclat_nocell_1 of instance gate has no LEF")
 
 
 def test_refuses_router_violations(tmp_path):
@@ -171,6 +321,17 @@ def test_budget_of_case():
     assert rails.check(found) == []
 
 
+# Each gate takes the greater of its corners, whichever comes first in the file
+def test_gates_take_their_bench_rows():
+    found = case_budget()
+    assert found.currents["upclat_and2_1"] == pytest.approx(199.0)
+    assert found.currents["upclat_xor2_1"] == pytest.approx(198.0)
+    assert found.currents["upclat_mux2_1"] == pytest.approx(197.2)
+    text = "\n".join(rails.report(found))
+    assert "| upclat_mux2_1 | 0.197 |" in text
+    assert "| upclat_buf_1 | 0.196 |" in text
+
+
 def test_report_names_longest_stretches():
     text = "\n".join(rails.report(case_budget()))
     assert "longest stretch between two straps: 25.00 um, VSS at y = 0.00, 10.00 to 35.00, 0.453 mA" in text
@@ -195,7 +356,8 @@ def test_greatest_corner_current_either_order(tmp_path, order):
     rows = ["buf_itail,typ,150,uA,layout", "buf_itail,slow,151,uA,layout"][::order]
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\n" + "\n".join(rows + [
-        "latch_itail,typ,100,uA,layout", "tail_iout,typ,100,uA,layout", "div2_idd,typ,300,uA,layout"]) + "\n")
+        "latch_itail,typ,100,uA,layout", "and2_itail,typ,100,uA,layout", "xor2_itail,typ,100,uA,layout",
+        "mux2_itail,typ,100,uA,layout", "tail_iout,typ,100,uA,layout", "div2_idd,typ,300,uA,layout"]) + "\n")
     assert rails.read_currents(values)["upclat_buf_1"] == 151
 
 

@@ -1,6 +1,10 @@
 # Characteriser tests
 
+import dataclasses
+import itertools
+import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -190,7 +194,7 @@ def test_failing_deck_fails(tmp_path, deck, message):
 
 
 def test_delay_deck_with_points_missing_fails(tmp_path):
-    plan = char.delay_plan(char.CELLS["upclat_buf_1"], TYP, limits(TYP), project_setup(), "A")
+    plan = char.delay_plan(char.CELLS["upclat_buf_1"], TYP, limits(TYP), project_setup(), char.DelayArc("A"))
     log = "\n".join(f"point {i} {j}" for i in range(5) for j in range(5) if (i, j) != (4, 4))
     with pytest.raises(char.CharError, match="not the grid"):
         char.delay_results(plan, tmp_path, limits(TYP), log)
@@ -443,6 +447,18 @@ def test_netlist_ports_follow_continued_lines():
         char.netlist_ports(CASES / "netlist.spice", "upclat_latch_1")
 
 
+def test_netlists_come_from_the_folder_named(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    shutil.copy(CASES / "netlist.spice", tmp_path / "upclat_buf_1.spice")
+    arguments = ["--netlists", str(tmp_path), "--work", str(tmp_path / "work"), "--output", str(tmp_path / "lib")]
+    assert char.main(arguments) == 1
+    assert f"{tmp_path}/upclat_and2_1.spice: no extracted netlist" in capsys.readouterr().err
+    shutil.copy(CASES / "upclat_xor2_1.spice", tmp_path / "upclat_and2_1.spice")
+    assert char.main(arguments) == 1
+    assert f"{tmp_path}/upclat_and2_1.spice: holds no .subckt upclat_and2_1" in capsys.readouterr().err
+    assert not (tmp_path / "work").exists() and not (tmp_path / "lib").exists()
+
+
 def test_area_from_the_committed_lef():
     assert char.lef_area(ROOT / "lef" / "upclat_buf_1.lef", "upclat_buf_1") == pytest.approx(13.44 * 10.08)
 
@@ -565,10 +581,10 @@ def test_flop_holds_its_output_at_the_input_levels():
 
 def test_delay_deck_measures_the_edges_that_turn_the_output_over():
     setup = project_setup()
-    plan = char.delay_plan(char.CELLS["upclat_div2_1"], TYP, limits(TYP), setup, "CK")
+    plan = char.delay_plan(char.CELLS["upclat_div2_1"], TYP, limits(TYP), setup, char.DelayArc("CK"))
     assert [(measure.pin, measure.event, measure.rising) for measure in plan.measures] == [
         ("Q", 0, True), ("QN", 0, False), ("Q", 2, False), ("QN", 2, True)]
-    plan = char.delay_plan(char.CELLS["upclat_dff_1"], TYP, limits(TYP), setup, "CK")
+    plan = char.delay_plan(char.CELLS["upclat_dff_1"], TYP, limits(TYP), setup, char.DelayArc("CK"))
     assert [measure.event for measure in plan.measures] == [0, 0, 3, 3]
     with pytest.raises(char.CharError, match="edge 0 turns the output over, and it is no table edge"):
         char.switching(plan, [False, False, False, True])
@@ -598,6 +614,187 @@ def test_divider_pins_deck_toggles_from_its_start(tmp_path, capsys):
     assert [state for state, _ in found["states"]] == [{"CK": 0, "Q": 0}, {"CK": 1, "Q": 1}, {"CK": 0, "Q": 1},
                                                        {"CK": 1, "Q": 0}, {"CK": 0, "Q": 0}]
     assert least > char.CLEARANCE
+
+
+# Gates: functions, side states, the pins deck's tour and their Liberty
+
+AND2, XOR2, MUX2 = (char.CELLS[name] for name in ("upclat_and2_1", "upclat_xor2_1", "upclat_mux2_1"))
+
+
+@pytest.mark.parametrize("cell, outputs", [
+    (AND2, {(0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 1}),
+    (XOR2, {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+])
+def test_two_input_gate_functions(cell, outputs):
+    assert {(a, b): char.output_of(cell, {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)} == outputs
+
+
+def test_mux_takes_b_while_s_is_high():
+    for a, b, s in itertools.product((0, 1), repeat=3):
+        assert char.output_of(MUX2, {"A": a, "B": b, "S": s}) == (b if s else a)
+
+
+@pytest.mark.parametrize("cell, arcs", [
+    (char.CELLS["upclat_buf_1"], [("A", True)]),
+    (AND2, [("A_B1", True), ("B_A1", True)]),
+    (XOR2, [("A_B0", True), ("A_B1", False), ("B_A0", True), ("B_A1", False)]),
+    (MUX2, [("A_B0_S0", True), ("A_B1_S0", True), ("B_A0_S1", True), ("B_A1_S1", True), ("S_A0_B1", True), ("S_A1_B0", False)]),
+])
+def test_gate_arcs_are_its_sensitising_side_states(cell, arcs):
+    assert [(arc.name, arc.rises) for arc in char.delay_arcs(cell)] == arcs
+
+
+@pytest.mark.parametrize("function, message", [
+    ("A", "does not depend on B, so B has no arc"),
+    ("A&C", "names C, which is no input pair's true pin"),
+    ("A&", "a missing operand"),
+    (None, "nothing"),
+])
+def test_gate_with_a_bad_function_fails(function, message):
+    cell = dataclasses.replace(AND2, function=function)
+    with pytest.raises(char.CharError, match=message):
+        char.delay_arcs(cell)
+
+
+@pytest.mark.parametrize("names", [["A"], ["A", "B"], ["A", "B", "S"], ["S", "A", "B"]])
+def test_tour_turns_each_input_once_each_way_in_every_side_state(names):
+    levels, seen = dict.fromkeys(names, 0), []
+    for pin in char.tour(names):
+        seen.append((pin, levels[pin], tuple(sorted((name, level) for name, level in levels.items() if name != pin))))
+        levels[pin] = 1 - levels[pin]
+    assert levels == dict.fromkeys(names, 0)
+    assert len(seen) == len(set(seen)) == len(names) * 2 ** len(names)
+
+
+def test_buffer_decks_are_those_it_always_had():
+    buffer = char.CELLS["upclat_buf_1"]
+    assert char.pins_steps(buffer) == ({"A": 0}, ["A", "A"])
+    assert char.delay_steps(buffer, char.DelayArc("A")) == ({"A": 0}, [(("A", "AN"), char.TABLE), (("A", "AN"), char.TABLE)])
+
+
+@pytest.mark.parametrize("cell, arc, start, rises", [
+    (XOR2, "A_B1", {"A": 0, "B": 1}, [False, True]),
+    (XOR2, "B_A0", {"A": 0, "B": 0}, [True, False]),
+    (MUX2, "S_A1_B0", {"A": 1, "B": 0, "S": 0}, [False, True]),
+])
+def test_gate_delay_deck_stands_in_its_side_state(cell, arc, start, rises):
+    found = next(found for found in char.delay_arcs(cell) if found.name == arc)
+    plan = char.delay_plan(cell, TYP, limits(TYP), project_setup(), found)
+    assert plan.start == start and plan.name == arc and plan.ic == []
+    assert [(measure.pin, measure.event, measure.rising) for measure in plan.measures] == [
+        ("Y", 0, rises[0]), ("YN", 0, not rises[0]), ("Y", 1, rises[1]), ("YN", 1, not rises[1])]
+
+
+def test_gate_pins_deck_visits_every_state():
+    plan = char.pins_plan(MUX2, TYP, limits(TYP), project_setup())
+    states = {tuple(levels.values()) for levels, _ in char.walk(plan)}
+    assert len(plan.events) == 24 and states == set(itertools.product((0, 1), repeat=3))
+
+
+def gate_cells():
+    cells = synthetic_cells()
+    for name, cell in (("upclat_and2_1", AND2), ("upclat_xor2_1", XOR2), ("upclat_mux2_1", MUX2)):
+        inputs = {pin: 8e-15 for pin in cell.inputs}
+        states = {char.when_text(dict(zip((pair[0] for pair in cell.pairs), levels))): 2.4e-4
+                  for levels in itertools.product((0, 1), repeat=len(cell.pairs))}
+        cells[name] = {"area": 200.0, "capacitance": inputs | {"VBN": 70e-15}, "leakage": (states, 2.4e-4),
+                       "arcs": {arc.name: synthetic_tables(("Y", "YN")) for arc in char.delay_arcs(cell)}}
+    return cells
+
+
+def timing_of(cell, pin):
+    """{(related pin, when): (timing_sense, sdf_cond)} of an output in a library read back."""
+    return {(group.attributes["related_pin"], group.attributes.get("when")): (group.attributes["timing_sense"], group.attributes.get("sdf_cond"))
+            for group in cell.one("pin", pin).all("timing")}
+
+
+def test_gates_in_the_library():
+    top = char.check_text(char.library_text(TYP, limits(TYP), gate_cells()), "typ")
+    gate = top.one("cell", "upclat_and2_1")
+    assert [(pin.name, pin.attributes.get("function")) for pin in gate.all("pin")] == [
+        ("A", None), ("AN", None), ("B", None), ("BN", None), ("VBN", None), ("Y", "A&B"), ("YN", "!(A&B)")]
+    assert timing_of(gate, "Y") == {("A", "B"): ("positive_unate", "B"), ("B", "A"): ("positive_unate", "A")}
+    assert timing_of(gate, "YN") == {("A", "B"): ("negative_unate", "B"), ("B", "A"): ("negative_unate", "A")}
+    assert [group.attributes["when"] for group in gate.one("pin", "Y").all("internal_power")] == ["B", "A"]
+    assert {group.attributes["when"] for group in gate.all("leakage_power")} == {"!A & !B", "!A & B", "A & !B", "A & B"}
+    assert timing_of(top.one("cell", "upclat_xor2_1"), "Y") == {
+        ("A", "!B"): ("positive_unate", "~B"), ("A", "B"): ("negative_unate", "B"),
+        ("B", "!A"): ("positive_unate", "~A"), ("B", "A"): ("negative_unate", "A")}
+    mux = top.one("cell", "upclat_mux2_1")
+    assert mux.one("pin", "YN").attributes["function"] == "!((S&B)|(!S&A))"
+    assert timing_of(mux, "Y") == {
+        ("A", "!B & !S"): ("positive_unate", "~B & ~S"), ("A", "B & !S"): ("positive_unate", "B & ~S"),
+        ("B", "!A & S"): ("positive_unate", "~A & S"), ("B", "A & S"): ("positive_unate", "A & S"),
+        ("S", "!A & B"): ("positive_unate", "~A & B"), ("S", "A & !B"): ("negative_unate", "A & ~B")}
+    buffer = top.one("cell", "upclat_buf_1")
+    assert timing_of(buffer, "Y") == {("A", None): ("positive_unate", None)} and buffer.one("pin", "YN").attributes["function"] == "!A"
+
+
+def test_gate_with_an_arc_missing_fails():
+    cells = gate_cells()
+    del cells["upclat_xor2_1"]["arcs"]["B_A1"]
+    with pytest.raises(char.CharError, match="upclat_xor2_1: no tables of the arc B_A1"):
+        char.library_text(TYP, limits(TYP), cells)
+
+
+def opensta_reads(tmp_path, text):
+    """What OpenSTA prints as it reads a library, with the count of its cells."""
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    library = tmp_path / "upclat.lib"
+    library.write_text(text)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0
+    return run.stdout + run.stderr
+
+
+def test_opensta_reads_the_gates_with_no_warning(tmp_path):
+    said = opensta_reads(tmp_path, char.library_text(TYP, limits(TYP), gate_cells()))
+    assert "cells 7" in said and not re.search(r"(?i)warning|error", said)
+
+
+def test_opensta_warns_of_a_when_on_no_pin(tmp_path):
+    text = char.library_text(TYP, limits(TYP), gate_cells()).replace('when : "B";', 'when : "C";', 1)
+    assert "when references unknown port C" in opensta_reads(tmp_path, text)
+
+
+def gate_setup():
+    setup = project_setup()
+    gate = {pin: ["vdd - 0.37", "vdd"] for pin in XOR2.inputs} | {pin: ["vdd - 0.30", "vdd - 0.03"] for pin in ("Y", "YN")}
+    setup.levels["upclat_xor2_1"] = gate
+    return setup
+
+
+def run_gate_pins(tmp_path, cell):
+    """The pins deck of a gate on the XOR's schematic netlist at the typical corner."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    setup = gate_setup()
+    found = char.thresholds(TYP, setup, "upclat_xor2_1")
+    plan = char.pins_plan(cell, TYP, found, setup)
+    text = char.deck_text(plan, setup, CASES, XOR2.ports, "upclat_xor2_1 pins, test")
+    log, _ = char.run_deck(tmp_path / "run", text, char.spice_init(tmp_path / "init"))
+    return char.pins_results(plan, tmp_path / "run", found, log)
+
+
+def test_xor_pins_deck_settles_in_every_state(tmp_path, capsys):
+    with capsys.disabled():
+        print("\nchar: ngspice pins deck of upclat_xor2_1 (schematic) at the typical corner", flush=True)
+        found, least = run_gate_pins(tmp_path, XOR2)
+        figures = ", ".join(f"{pin} {value / 1e-15:.1f} fF" for pin, value in found["capacitance"].items())
+        print(f"char: {figures}, outputs {least * 1e3:.0f} mV clear of the thresholds", flush=True)
+    states = [state for state, _ in found["states"]]
+    assert len(states) == 9 and {tuple(state.values()) for state in states} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert all(len(found["charges"][pin]) == 4 for pin in XOR2.inputs)
+    assert least > char.CLEARANCE
+
+
+def test_xor_netlist_read_as_an_and_fails(tmp_path, capsys):
+    with capsys.disabled():
+        print("\nchar: ngspice pins deck of upclat_xor2_1 (schematic) with the function A&B, which must fail", flush=True)
+        with pytest.raises(char.CharError, match="Y in state A & !B .*settles at"):
+            run_gate_pins(tmp_path, dataclasses.replace(XOR2, function="A&B"))
 
 
 # Cells with no logic: pins from the CDL, inputs at their operating point

@@ -34,6 +34,13 @@ EXPECTED = {
     "mirror_odd_output": "multiple of four output fingers",
     "mirror_one_dummy": "needs two dummies",
     "mirror_no_reference": "no reference finger of MM9",
+    "gate_and2_frame": "ok 22.56 19.44",
+    "latch_compact_frame": "ok 26.4 23.28",
+    "gate_below_vsub": "lower row goes to a pin or VDD",
+    "gate_above_vdd": "upper row goes to a pin, VSUB or :cross",
+    "gate_join_with_pin": "has no pin of its own",
+    "gate_join_to_tie": "needs a pin on the second pair's lower row",
+    "gate_cross_without_pin": "needs a pin on the first pair's lower row",
 }
 
 
@@ -42,7 +49,7 @@ def outcomes():
     """Run every macro case once in KLayout and return {case: what it printed}."""
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
-    for cell in ("upclat_buf_1", "upclat_tail_1"):
+    for cell in ("upclat_buf_1", "upclat_tail_1", "upclat_latch_1", "upclat_and2_1"):
         assert (ROOT / "build" / "devices" / f"{cell}.oas").exists(), "build the views first (make views)"
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
     result = subprocess.run([klayout, "-n", "sg13g2", "-zz", "-r", str(SCRIPT)], cwd=ROOT, env=environment,

@@ -110,6 +110,11 @@ def runs(tmp_path_factory):
     assert tail.exists(), "build the views first (make views)"
     jobs["tail"] = (tail, ROOT / "cdl" / "upclat_tail_1.cdl", False)
 
+    # The AND gate, whose second upper pair has one device held off by its gate on VSUB
+    and2 = ROOT / "build" / "gds" / "upclat_and2_1.gds"
+    assert and2.exists(), "build the views first (make views)"
+    jobs["and2"] = (and2, ROOT / "cdl" / "upclat_and2_1.cdl", False)
+
     for case in jobs:
         (folder / case).mkdir()
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -251,3 +256,11 @@ def test_tail_cell_centroids(runs):
     run = runs["tail"]
     assert run.centroids()["MM1/MM2"][-2:] == (0.0, 0.0)
     assert not [rule for rule, _ in run.markers if rule.startswith("pair.")]
+
+
+def test_device_held_off_by_its_gate_is_in_a_pair(runs):
+    run = runs["and2"]
+    assert run.status == 0, run.output
+    assert "3 pairs and 0 mirrors" in run.output
+    assert run.centroids()["MM3/MM4"][-2:] == (0.0, 0.0)
+    assert not run.markers

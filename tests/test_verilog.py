@@ -1,5 +1,6 @@
 # Verilog generator tests
 
+import itertools
 import re
 import shutil
 import subprocess
@@ -480,6 +481,131 @@ def test_characterised_dividers_divide_by_four(characterised, starts):
     bench = CHAIN_BENCH.replace("START_FIRST", str(starts[0])).replace("START_SECOND", str(starts[1]))
     rows = printed(simulate(characterised, bench, ["upclat_div2_1"], specify=True))
     assert [(int(row[1][0]), int(row[2][0])) for row in rows] == divided(*starts, 12)
+
+
+# Gates from the characteriser's Liberty: one timing group for each side state, with its when and sdf_cond
+
+GATES = ["upclat_and2_1", "upclat_xor2_1", "upclat_mux2_1"]
+
+# The delay at the first grid point of each arc's tables; the models take the middle slew and the load of two buffer
+# inputs (14 fF, nearest 15 fF), 40 ps further on
+GATE_DELAYS = {"A_B1": 60e-12, "B_A1": 70e-12, "A_B0": 50e-12, "B_A0": 60e-12,
+               "A_B0_S0": 61e-12, "A_B1_S0": 62e-12, "B_A0_S1": 63e-12, "B_A1_S1": 64e-12, "S_A0_B1": 65e-12, "S_A1_B0": 66e-12}
+
+
+@pytest.fixture(scope="module")
+def gates(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gates")
+    cells = {"upclat_buf_1": {"area": 135.4752, "capacitance": {"A": 7e-15, "AN": 7e-15, "VBN": 70e-15},
+                              "leakage": ({"A": 2.4e-4}, 2.4e-4), "arcs": {"A": characterised_tables(("Y", "YN"), 60e-12)}}}
+    for name in GATES:
+        cell = char.CELLS[name]
+        delays = dict(GATE_DELAYS)
+        if name == "upclat_xor2_1":
+            delays |= {"A_B1": 80e-12, "B_A1": 90e-12}
+        cells[name] = {"area": 200.0, "capacitance": {pin: 8e-15 for pin in cell.inputs} | {"VBN": 70e-15},
+                       "leakage": ({"A": 2.4e-4}, 2.4e-4),
+                       "arcs": {arc.name: characterised_tables(("Y", "YN"), delays[arc.name]) for arc in char.delay_arcs(cell)}}
+    path = folder / "upclat.lib"
+    path.write_text(char.library_text(char.Corner("typ_1p20V_25C", "tt", 1.2, 25), char.Thresholds(1.2, 0.83, 1.2), cells))
+    assert verilog.main([str(path), str(folder), "--cells", *GATES]) == 0
+    return folder
+
+
+def test_gate_functions_guard_every_pair(gates):
+    mux = (gates / "upclat_mux2_1.v").read_text()
+    print(mux)
+    assert "module upclat_mux2_1 (A, AN, B, BN, S, SN, VBN, Y, YN);" in mux
+    assert "assign Y = A_differs && B_differs && S_differs ? (S & B) | (~S & A) : 1'bx;" in mux
+    assert "assign YN = A_differs && B_differs && S_differs ? ~((S & B) | (~S & A)) : 1'bx;" in mux
+    assert "assign Y = A_differs && B_differs ? A ^ B : 1'bx;" in (gates / "upclat_xor2_1.v").read_text()
+
+
+@pytest.mark.parametrize("cell, lines", [
+    ("upclat_and2_1", ["if (B) (A => Y) = (0.1, 0.1);", "if (A) (B => Y) = (0.11, 0.11);", "if (B) (A => YN) = (0.1, 0.1);"]),
+    ("upclat_xor2_1", ["if (~B) (A => Y) = (0.09, 0.09);", "if (B) (A => Y) = (0.12, 0.12);",
+                       "if (~A) (B => Y) = (0.1, 0.1);", "if (A) (B => Y) = (0.13, 0.13);"]),
+    ("upclat_mux2_1", ["if (~B & ~S) (A => Y) = (0.101, 0.101);", "if (B & ~S) (A => Y) = (0.102, 0.102);",
+                       "if (~A & S) (B => Y) = (0.103, 0.103);", "if (A & S) (B => Y) = (0.104, 0.104);",
+                       "if (~A & B) (S => Y) = (0.105, 0.105);", "if (A & ~B) (S => Y) = (0.106, 0.106);"]),
+])
+def test_gate_paths_hold_each_side_state(gates, cell, lines):
+    text = (gates / f"{cell}.v").read_text()
+    for line in lines:
+        assert f"    {line}" in text
+    assert text.count(" => Y) = ") == len(char.delay_arcs(char.CELLS[cell])) == text.count(" => YN) = ")
+
+
+def test_gate_conditions_are_the_sdf_conditions(gates):
+    library = verilog.read_liberty(gates / "upclat.lib")
+    for cell in library.children("cell"):
+        if cell.name not in GATES:
+            continue
+        text = (gates / f"{cell.name}.v").read_text()
+        for pin in cell.children("pin"):
+            for timing in pin.children("timing"):
+                condition = timing.get("sdf_cond")
+                print(f"{cell.name} {timing.get('related_pin')} to {pin.name}: when {timing.get('when')}, sdf_cond {condition}")
+                assert f"if ({condition}) ({timing.get('related_pin')} => {pin.name})" in text
+
+
+@pytest.mark.parametrize("function, expression", [
+    ("!A & B & !C", "~A & B & ~C"), ("A ^ B ^ C", "A ^ B ^ C"), ("A & (B | C)", "A & (B | C)"), ("(A | B) & C", "(A | B) & C"),
+    ("(S&B)|(!S&A)", "(S & B) | (~S & A)"), ("!(A & B) & C", "~(A & B) & C"),
+], ids=["and chain", "xor chain", "or inside and", "or first", "mux", "inverted and"])
+def test_expression_brackets_only_a_change_of_operator(function, expression):
+    assert verilog.verilog_expression(verilog.parse_function(function, "test")) == expression
+
+
+def gate_bench(cell, pins, rows):
+    """A bench that sets the gate's pairs to each row of levels (x for a pair at balance) and prints its outputs."""
+    declared = ", ".join(f"{pin} = 1'b0, {pin}N = 1'b1" for pin in pins)
+    connected = ", ".join(f".{pin}({pin}), .{pin}N({pin}N)" for pin in pins)
+    steps = []
+    for row in rows:
+        settings = " ".join(f"{pin} = 1'b{level}; {pin}N = 1'b{level if level == 'x' else 1 - int(level)};" for pin, level in zip(pins, row))
+        steps.append(f"    {settings} #1 $display(\"@ {row} %b%b\", Y, YN);")
+    return "\n".join(["`timescale 1ns/1ps", "module bench;", f"  reg {declared};", "  wire Y, YN;",
+                      f"  {cell} dut ({connected}, .Y(Y), .YN(YN), .VBN(1'b1));", "  initial begin", *steps, "    $finish;",
+                      "  end", "endmodule", ""])
+
+
+@pytest.mark.parametrize("specify", [False, True], ids=["zero delay", "specify"])
+@pytest.mark.parametrize("cell", GATES)
+def test_gate_follows_its_function_and_is_unknown_at_balance(gates, cell, specify):
+    pins = [pair[0] for pair in char.CELLS[cell].pairs]
+    rows = ["".join(levels) for levels in itertools.product("01", repeat=len(pins))]
+    rows += [row[:at] + "x" + row[at + 1:] for row in rows[:2] for at in range(len(pins))]
+    found = printed(simulate(gates, gate_bench(cell, pins, rows), [cell], specify))
+    print(found)
+    for row, outputs in ((row[1], row[2]) for row in found):
+        if "x" in row:
+            assert outputs == "xx", row
+        else:
+            level = char.output_of(char.CELLS[cell], {pin: int(level) for pin, level in zip(pins, row)})
+            assert outputs == f"{level}{1 - level}", row
+
+
+def test_xor_delay_from_a_follows_the_side_state(gates):
+    bench = """`timescale 1ns/1ps
+module bench;
+  reg A = 1'b0, AN = 1'b1, B = 1'b0, BN = 1'b1;
+  wire Y, YN;
+  upclat_xor2_1 dut (.A(A), .AN(AN), .B(B), .BN(BN), .Y(Y), .YN(YN), .VBN(1'b1));
+  always @(Y) $display("@ %0.3f Y %b", $realtime, Y);
+  initial begin
+    #1 A = 1; AN = 0;
+    #1 A = 0; AN = 1;
+    #1 B = 1; BN = 0;
+    #1 A = 1; AN = 0;
+    #1 $finish;
+  end
+endmodule
+"""
+    rows = printed(simulate(gates, bench, ["upclat_xor2_1"], specify=True))
+    print(rows)
+    # B low: 0.09 ns each way; B high: 0.12 ns, and B itself turns Y over after 0.1 ns with A low
+    assert rows[-4:] == [["@", "1.090", "Y", "1"], ["@", "2.090", "Y", "0"], ["@", "3.100", "Y", "1"], ["@", "4.120", "Y", "0"]]
 
 
 # A bench like signoff's logic check: in IEEE 1800 the inputs, set where they are declared, make no event at time 0

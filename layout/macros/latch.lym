@@ -136,14 +136,18 @@ module Upclat
              "CK" => [CK_X, 2.50, 4.00], "CKN" => [CKN_X, 4.90, ABOVE_ROW + 0.145],
              "Q" => [Q_X, Q_BUS - 0.145, ABOVE_ROW + 0.145], "QN" => [QN_X, QN_BUS - 0.145, BELOW_ROW + 0.145] }
 
-    attr_reader :frame, :tail, :clock, :data, :hold, :bodies, :low_via, :high_via
+    # Gap from the hold pair's last column to the Q joint's track
+    HOLD_TO_Q = 0.55
+
+    attr_reader :frame, :tail, :clock, :data, :hold, :bodies, :low_via, :high_via, :shift
 
     # Map roles to devices and to pin nets
     # A role left out of pins is an inner node with no pin. Spans move a pin along its track, reach runs an inner
     # input's gate bus out to where its pin would be, and q_metal is the layer of the joint from Q's gate row to its bus.
     # With stacked, each strap joins its column with two Via1 one above the other, centred on its via row.
+    # With compact, the Q joint, the loads and the cell's right side follow the hold pair's width.
     def initialize(devices: {}, pins: PINS.keys.to_h { |role| [role, role] }, spans: {}, reach: [], x0: 0.0,
-                   mirror: false, via_rows: [LOW_VIA, HIGH_VIA], stacked: false, q_metal: "Metal2")
+                   mirror: false, via_rows: [LOW_VIA, HIGH_VIA], stacked: false, q_metal: "Metal2", compact: false)
       unknown = devices.keys - DEVICES
       raise "a latch has no device role #{unknown.join(', ')}" unless unknown.empty?
       unknown = (pins.keys + spans.keys + reach) - PINS.keys
@@ -153,8 +157,37 @@ module Upclat
       @devices = DEVICES.to_h { |role| [role, devices.fetch(role, role)] }
       @pins, @spans, @reach, @x0, @mirror, @q_metal = pins, spans, reach, x0, mirror, q_metal
       @low_via, @high_via = via_rows
-      @stacked = stacked
+      @stacked, @compact = stacked, compact
+      @shift = 0.0
       @bodies = {}
+    end
+
+    def q_x
+      Q_X + @shift
+    end
+
+    def load_x(role)
+      LOADS.fetch(role) + @shift
+    end
+
+    def load_jog
+      LOAD_JOG + @shift
+    end
+
+    def width
+      WIDTH + @shift
+    end
+
+    # Move the Q joint to the first vertical track HOLD_TO_Q past the hold pair's last column
+    def compact_shift(d)
+      return 0.0 unless @compact
+      device = name("MM4")
+      columns = 2 * d.finger_count(device) + 2
+      pitch = d.finger_size(d.finger(device, 0))[0] - SHARED_OVERLAP
+      last = HOLD_X + COLUMN_OFFSET + columns * pitch
+      track = d.template["tracks"]["vertical"]
+      steps = ((last + HOLD_TO_Q - track["offset"]) / track["pitch"] - 1e-6).ceil
+      track["offset"] + steps * track["pitch"] - Q_X
     end
 
     def name(role)
@@ -167,14 +200,15 @@ module Upclat
     end
 
     def arrange(d)
-      @frame = Frame.new(d, @x0, WIDTH, @mirror)
+      @shift = compact_shift(d)
+      @frame = Frame.new(d, @x0, width, @mirror)
       f = @frame
       @tail = f.finger_row((0...d.finger_count(name("MM7"))).map { |k| [name("MM7"), k] }, TAIL_X, TAIL_Y)
       @clock = f.abba_pair(name("MM5"), name("MM6"), [name("MM12"), name("MM13")], CLOCK_X, PAIR_Y)
       @data = f.abba_pair(name("MM1"), name("MM2"), [name("MM8"), name("MM9")], DATA_X, PAIR_Y)
       @hold = f.abba_pair(name("MM4"), name("MM3"), [name("MM10"), name("MM11")], HOLD_X, PAIR_Y)
       %w[RR1 RR2].each do |role|
-        @bodies[role] = f.place_resistor(name(role), LOADS[role], QN_BUS + Upclat::RESISTOR_HEAD)
+        @bodies[role] = f.place_resistor(name(role), load_x(role), QN_BUS + Upclat::RESISTOR_HEAD)
       end
     end
 
@@ -183,8 +217,57 @@ module Upclat
       net = @pins[role]
       return unless net
       x, bottom, top = PINS[role]
+      x = q_x if role == "Q"
       bottom, top = @spans.fetch(role, [bottom, top])
       @frame.signal_pin(net, x, bottom, top)
+    end
+
+    # Join a pair column to a bus over Metal2
+    def strap(x, from, to)
+      @stacked ? @frame.via1_stack(x, from) : @frame.via1(x, from)
+      @frame.metal2_strap(x, from, to)
+      @frame.via1(x, to, vertical: false)
+    end
+
+    # Draw a horizontal Metal1 bus
+    def bus(left, right, y)
+      @frame.box("Metal1", left, y - BUS_HALF, right, y + BUS_HALF)
+    end
+
+    # Contact a pair's gates in the rows below and above its Activ
+    def gate_rows(pair, roles)
+      roles.below.each { |k| @frame.poly_contact(pair.gates[k], BELOW_ROW) }
+      roles.above.each { |k| @frame.poly_contact(pair.gates[k], ABOVE_ROW) }
+    end
+
+    # Run a gate row's bus from its far gate out to its pin, or to its near gate for an inner node
+    def gate_bus(role, near, far, y)
+      if @pins[role] || @reach.include?(role)
+        x = PINS[role][0]
+        x < far ? bus(x - 0.145, far, y) : bus(far, x + 0.145, y)
+      else
+        bus(*[near, far].minmax, y)
+      end
+      if @pins[role]
+        @frame.via1(PINS[role][0], y, vertical: false)
+        pin(role)
+      end
+    end
+
+    # Tie a pair's dummies to the VSUB bands over Metal2
+    def dummy_ties(pair)
+      f = @frame
+      first, last = pair.columns.first, pair.columns.last
+      f.box("Metal1", first - 0.145, ABOVE_ROW - BUS_HALF, pair.gates.first + 0.13, ABOVE_ROW + BUS_HALF)
+      f.box("Metal1", first - 0.08, pair.top, first + 0.08, ABOVE_ROW)
+      f.via1(first, ABOVE_ROW, vertical: false)
+      f.metal2_strap(first, ABOVE_ROW, @upper_sub)
+      f.via1(first, @upper_sub, vertical: false)
+      f.box("Metal1", pair.gates.last - 0.13, BELOW_ROW - BUS_HALF, last + 0.145, BELOW_ROW + BUS_HALF)
+      f.box("Metal1", last - 0.08, BELOW_ROW, last + 0.08, pair.bottom)
+      f.via1(last, BELOW_ROW, vertical: false)
+      f.metal2_strap(last, @lower_sub, BELOW_ROW)
+      f.via1(last, @lower_sub, vertical: false)
     end
 
     def wire(d)
@@ -192,21 +275,10 @@ module Upclat
       low_via, high_via = @low_via, @high_via
       vdd_y = f.template["rails"]["VDD"]["y"]
       rings = f.template["rings"]["bands"]
-      upper_sub = rings.find { |band| band["name"] == "inner_upper" }["metal1"].sum / 2
-      lower_sub = rings.find { |band| band["name"] == "inner_lower" }["metal1"].sum / 2
+      @upper_sub = rings.find { |band| band["name"] == "inner_upper" }["metal1"].sum / 2
+      @lower_sub = rings.find { |band| band["name"] == "inner_lower" }["metal1"].sum / 2
+      upper_sub, lower_sub = @upper_sub, @lower_sub
       tail, clock, data, hold, bodies = @tail, @clock, @data, @hold, @bodies
-
-      # Join a pair column to a bus over Metal2
-      strap = lambda do |x, from, to|
-        @stacked ? f.via1_stack(x, from) : f.via1(x, from)
-        f.metal2_strap(x, from, to)
-        f.via1(x, to, vertical: false)
-      end
-
-      # Draw a horizontal Metal1 bus
-      bus = lambda do |left, right, y|
-        f.box("Metal1", left, y - BUS_HALF, right, y + BUS_HALF)
-      end
 
       # Drop tail sources to VSS
       tail.columns.each_with_index.select { |_, k| k.even? }.each do |x, _|
@@ -220,88 +292,82 @@ module Upclat
       end
       clock_roles = Upclat.pair_roles(clock)
       clock_sources = clock_roles.sources.map { |k| clock.columns[k] }
-      bus.call(tail.columns[1] - 0.08, clock_sources.last + 0.145, TAIL_BUS)
-      clock_sources.each { |x| strap.call(x, low_via, TAIL_BUS) }
+      bus(tail.columns[1] - 0.08, clock_sources.last + 0.145, TAIL_BUS)
+      clock_sources.each { |x| strap(x, low_via, TAIL_BUS) }
 
       # Tie tail gates to the bias track
       half_length = tail.length / 2
       f.box("GatPoly", tail.gates.first - half_length, VBN_ROW - 0.15, tail.gates.last + half_length, VBN_ROW + 0.15)
       tail.gates.each { |x| f.poly_contact(x, VBN_ROW) }
-      bus.call(VBN_X - 0.145, tail.gates.last + 0.13, VBN_ROW)
+      bus(VBN_X - 0.145, tail.gates.last + 0.13, VBN_ROW)
       f.via1(VBN_X, VBN_ROW, vertical: false)
       bias_y = f.template["bias_track"]["y"]
       f.metal2_strap(VBN_X, bias_y, VBN_ROW)
       f.via2(VBN_X, bias_y)
 
-      # Contact a pair's gates in the rows below and above its Activ
-      gate_rows = lambda do |pair, roles|
-        roles.below.each { |k| f.poly_contact(pair.gates[k], BELOW_ROW) }
-        roles.above.each { |k| f.poly_contact(pair.gates[k], ABOVE_ROW) }
-      end
-
-      # Run a gate row's bus from its far gate out to its pin, or to its near gate for an inner node
-      gate_bus = lambda do |role, near, far, y|
-        if @pins[role] || @reach.include?(role)
-          x = PINS[role][0]
-          x < far ? bus.call(x - 0.145, far, y) : bus.call(far, x + 0.145, y)
-        else
-          bus.call(*[near, far].minmax, y)
-        end
-        if @pins[role]
-          f.via1(PINS[role][0], y, vertical: false)
-          pin(role)
-        end
-      end
-
       # Wire the clock pair: CK below to the left, CKN above to the right
-      gate_rows.call(clock, clock_roles)
-      gate_bus.call("CK", clock.gates[1] - 0.13, clock.gates[clock_roles.last_a] + 0.13, BELOW_ROW)
-      gate_bus.call("CKN", clock.gates[clock_roles.above.last] + 0.13, clock.gates[clock_roles.above[1]] - 0.13, ABOVE_ROW)
+      gate_rows(clock, clock_roles)
+      gate_bus("CK", clock.gates[1] - 0.13, clock.gates[clock_roles.last_a] + 0.13, BELOW_ROW)
+      gate_bus("CKN", clock.gates[clock_roles.above.last] + 0.13, clock.gates[clock_roles.above[1]] - 0.13, ABOVE_ROW)
 
       # Tie the clock pair's dummies to the VSUB bands over Metal1
       left, right = clock.columns.first, clock.columns.last
-      bus.call(left - 0.08, clock.gates.first + 0.13, ABOVE_ROW)
+      bus(left - 0.08, clock.gates.first + 0.13, ABOVE_ROW)
       f.box("Metal1", left - 0.08, clock.top, left + 0.08, upper_sub)
-      bus.call(clock.gates.last - 0.13, right + 0.08, BELOW_ROW)
+      bus(clock.gates.last - 0.13, right + 0.08, BELOW_ROW)
       f.box("Metal1", right - 0.08, lower_sub, right + 0.08, clock.bottom)
 
       # Lift clock drains to the DP and HP buses
-      clock_roles.a_drains.each { |k| strap.call(clock.columns[k], high_via, DP_BUS) }
-      clock_roles.b_drains.each { |k| strap.call(clock.columns[k], high_via, HP_BUS) }
+      clock_roles.a_drains.each { |k| strap(clock.columns[k], high_via, DP_BUS) }
+      clock_roles.b_drains.each { |k| strap(clock.columns[k], high_via, HP_BUS) }
       data_roles = Upclat.pair_roles(data)
       hold_roles = Upclat.pair_roles(hold)
       data_sources = data_roles.sources.map { |k| data.columns[k] }
       hold_sources = hold_roles.sources.map { |k| hold.columns[k] }
-      bus.call(clock.columns[clock_roles.a_drains.first] - 0.145, data_sources.last + 0.145, DP_BUS)
-      bus.call(clock.columns[clock_roles.b_drains.first] - 0.145, hold_sources.last + 0.145, HP_BUS)
-
-      # Tie a pair's dummies to the VSUB bands over Metal2
-      dummy_ties = lambda do |pair|
-        first, last = pair.columns.first, pair.columns.last
-        f.box("Metal1", first - 0.145, ABOVE_ROW - BUS_HALF, pair.gates.first + 0.13, ABOVE_ROW + BUS_HALF)
-        f.box("Metal1", first - 0.08, pair.top, first + 0.08, ABOVE_ROW)
-        f.via1(first, ABOVE_ROW, vertical: false)
-        f.metal2_strap(first, ABOVE_ROW, upper_sub)
-        f.via1(first, upper_sub, vertical: false)
-        f.box("Metal1", pair.gates.last - 0.13, BELOW_ROW - BUS_HALF, last + 0.145, BELOW_ROW + BUS_HALF)
-        f.box("Metal1", last - 0.08, BELOW_ROW, last + 0.08, pair.bottom)
-        f.via1(last, BELOW_ROW, vertical: false)
-        f.metal2_strap(last, lower_sub, BELOW_ROW)
-        f.via1(last, lower_sub, vertical: false)
-      end
+      bus(clock.columns[clock_roles.a_drains.first] - 0.145, data_sources.last + 0.145, DP_BUS)
+      bus(clock.columns[clock_roles.b_drains.first] - 0.145, hold_sources.last + 0.145, HP_BUS)
 
       # Wire the data pair: D below to the left, DN above to the right
-      gate_rows.call(data, data_roles)
-      gate_bus.call("D", data.gates[1] - 0.13, data.gates[data_roles.last_a] + 0.13, BELOW_ROW)
-      gate_bus.call("DN", data.gates[data_roles.above.last] + 0.13, data.gates[data_roles.above[1]] - 0.13, ABOVE_ROW)
-      dummy_ties.call(data)
-      data_sources.each { |x| strap.call(x, high_via, DP_BUS) }
-      data_roles.a_drains.each { |k| strap.call(data.columns[k], low_via, QN_BUS) }
-      data_roles.b_drains.each { |k| strap.call(data.columns[k], low_via, Q_BUS) }
+      gate_rows(data, data_roles)
+      gate_bus("D", data.gates[1] - 0.13, data.gates[data_roles.last_a] + 0.13, BELOW_ROW)
+      gate_bus("DN", data.gates[data_roles.above.last] + 0.13, data.gates[data_roles.above[1]] - 0.13, ABOVE_ROW)
+      dummy_ties(data)
+      data_sources.each { |x| strap(x, high_via, DP_BUS) }
+      data_roles.a_drains.each { |k| strap(data.columns[k], low_via, QN_BUS) }
+      data_roles.b_drains.each { |k| strap(data.columns[k], low_via, Q_BUS) }
 
-      # Wire the hold pair: QN gates below to the QN joint, Q gates above to the Q joint
-      gate_rows.call(hold, hold_roles)
-      bus.call(QN_X - 0.145, hold.gates[hold_roles.last_a] + 0.13, BELOW_ROW)
+      # Wire the hold pair and its gates
+      gate_rows(hold, hold_roles)
+      wire_hold_gates(hold, hold_roles)
+      dummy_ties(hold)
+      hold_sources.each { |x| strap(x, high_via, HP_BUS) }
+      q_drains, qn_drains = hold_drains(hold_roles)
+      q_drains.each { |k| strap(hold.columns[k], low_via, Q_BUS) }
+      qn_drains.each { |k| strap(hold.columns[k], low_via, QN_BUS) }
+
+      # Run the output buses into the loads' lower heads, Q stepping down past RR1
+      bus(data.columns[data_roles.a_drains.first] - 0.145, bodies["RR1"].center.x, QN_BUS)
+      bus(data.columns[data_roles.b_drains.first] - 0.145, load_jog + BUS_HALF, Q_BUS)
+      f.box("Metal1", load_jog - BUS_HALF, QN_BUS - BUS_HALF, load_jog + BUS_HALF, Q_BUS + BUS_HALF)
+      bus(load_jog - BUS_HALF, bodies["RR2"].center.x, QN_BUS)
+
+      # Feed the loads' upper heads from VDD
+      bodies.each_value do |body|
+        upper = body.top + Upclat::RESISTOR_HEAD
+        f.via1(body.center.x, upper)
+        f.rail_drop(body.center.x, upper, "VDD", vdd_y - RAIL_JOG)
+      end
+    end
+
+    # Give the hold pair's drain columns on Q and on QN
+    def hold_drains(roles)
+      [roles.a_drains, roles.b_drains]
+    end
+
+    # Cross-couple the hold pair: QN gates below to the QN joint, Q gates above to the Q joint
+    def wire_hold_gates(hold, roles)
+      f = @frame
+      bus(QN_X - 0.145, hold.gates[roles.last_a] + 0.13, BELOW_ROW)
       f.via1(QN_X, BELOW_ROW, vertical: false)
       f.via1(QN_X, QN_BUS, vertical: false)
       if @pins["QN"]
@@ -309,30 +375,13 @@ module Upclat
       else
         f.metal2_strap(QN_X, QN_BUS, BELOW_ROW)
       end
-      bus.call(hold.gates[hold_roles.above[1]] - 0.13, Q_X + 0.145, ABOVE_ROW)
+      bus(hold.gates[roles.above[1]] - 0.13, q_x + 0.145, ABOVE_ROW)
       if @q_metal == "Metal2"
-        f.via1(Q_X, ABOVE_ROW, vertical: false)
-        f.via1(Q_X, Q_BUS, vertical: false)
-        @pins["Q"] ? pin("Q") : f.metal2_strap(Q_X, Q_BUS, ABOVE_ROW)
+        f.via1(q_x, ABOVE_ROW, vertical: false)
+        f.via1(q_x, Q_BUS, vertical: false)
+        @pins["Q"] ? pin("Q") : f.metal2_strap(q_x, Q_BUS, ABOVE_ROW)
       else
-        f.box("Metal1", Q_X - 0.10, Q_BUS - BUS_HALF, Q_X + 0.10, ABOVE_ROW + BUS_HALF)
-      end
-      dummy_ties.call(hold)
-      hold_sources.each { |x| strap.call(x, high_via, HP_BUS) }
-      hold_roles.a_drains.each { |k| strap.call(hold.columns[k], low_via, Q_BUS) }
-      hold_roles.b_drains.each { |k| strap.call(hold.columns[k], low_via, QN_BUS) }
-
-      # Run the output buses into the loads' lower heads, Q stepping down past RR1
-      bus.call(data.columns[data_roles.a_drains.first] - 0.145, bodies["RR1"].center.x, QN_BUS)
-      bus.call(data.columns[data_roles.b_drains.first] - 0.145, LOAD_JOG + BUS_HALF, Q_BUS)
-      f.box("Metal1", LOAD_JOG - BUS_HALF, QN_BUS - BUS_HALF, LOAD_JOG + BUS_HALF, Q_BUS + BUS_HALF)
-      bus.call(LOAD_JOG - BUS_HALF, bodies["RR2"].center.x, QN_BUS)
-
-      # Feed the loads' upper heads from VDD
-      bodies.each_value do |body|
-        upper = body.top + Upclat::RESISTOR_HEAD
-        f.via1(body.center.x, upper)
-        f.rail_drop(body.center.x, upper, "VDD", vdd_y - RAIL_JOG)
+        f.box("Metal1", q_x - 0.10, Q_BUS - BUS_HALF, q_x + 0.10, ABOVE_ROW + BUS_HALF)
       end
     end
   end

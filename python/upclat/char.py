@@ -250,12 +250,13 @@ def output_levels(corner, setup, cell, pin):
 @dataclass(frozen=True)
 class Cell:
     name: str
-    kind: str         # buffer, latch (transparent while CK is high), flop (rising edge) or divider (a flop with QN to D)
+    kind: str         # gate, latch (transparent while CK is high), flop (rising edge) or divider (a flop with QN to D)
     ports: tuple
     pairs: tuple      # (true pin, complement) of each differential input
     outputs: tuple    # (true pin, complement) of each differential output
     supplies: tuple
     slews: tuple = SLEWS
+    function: str = None   # a gate's true output as Liberty writes it, over the true pins of its pairs
 
     @property
     def inputs(self):
@@ -267,8 +268,15 @@ class Cell:
 
 
 SUPPLIES = ("VDD", "VSS", "VNW", "VSUB")
+GATE_PORTS = ("A", "AN", "B", "BN", "Y", "YN", "VBN", *SUPPLIES)
+GATE_PAIRS = (("A", "AN"), ("B", "BN"))
 CELLS = {
-    "upclat_buf_1": Cell("upclat_buf_1", "buffer", ("A", "AN", "Y", "YN", "VBN", *SUPPLIES), (("A", "AN"),), (("Y", "YN"),), SUPPLIES),
+    "upclat_buf_1": Cell("upclat_buf_1", "gate", ("A", "AN", "Y", "YN", "VBN", *SUPPLIES), (("A", "AN"),), (("Y", "YN"),), SUPPLIES,
+                         function="A"),
+    "upclat_and2_1": Cell("upclat_and2_1", "gate", GATE_PORTS, GATE_PAIRS, (("Y", "YN"),), SUPPLIES, function="A&B"),
+    "upclat_xor2_1": Cell("upclat_xor2_1", "gate", GATE_PORTS, GATE_PAIRS, (("Y", "YN"),), SUPPLIES, function="A^B"),
+    "upclat_mux2_1": Cell("upclat_mux2_1", "gate", ("A", "AN", "B", "BN", "S", "SN", "Y", "YN", "VBN", *SUPPLIES),
+                          (*GATE_PAIRS, ("S", "SN")), (("Y", "YN"),), SUPPLIES, function="(S&B)|(!S&A)"),
     "upclat_latch_1": Cell("upclat_latch_1", "latch", ("D", "DN", "CK", "CKN", "Q", "QN", "VBN", *SUPPLIES),
                            (("D", "DN"), ("CK", "CKN")), (("Q", "QN"),), SUPPLIES),
     "upclat_dff_1": Cell("upclat_dff_1", "flop", ("D", "DN", "CK", "CKN", "Q", "QN", "VBN", *SUPPLIES),
@@ -288,12 +296,23 @@ CELLS = {
 POWER_UP_CLOCK = {"latch": 1, "flop": 0, "divider": 0}
 
 
+def output_of(cell, levels):
+    """A gate's true output at the levels of its inputs' true pins."""
+    try:
+        tree = liberty.parse_function(cell.function or "", f"{cell.name} {cell.outputs[0][0]}")
+    except liberty.LibertyError as error:
+        raise CharError(str(error)) from None
+    if unknown := sorted(liberty.names_in(tree) - set(levels)):
+        raise CharError(f"{cell.name}: the function {cell.function!r} names {', '.join(unknown)}, which is no input pair's true pin")
+    return liberty.evaluate(tree, levels)
+
+
 def settle(cell, levels, stored):
     """What the cell holds once its inputs stand at levels: out (the true output) and a flop's or divider's master.
     None is unknown."""
     out, master = stored.get("out"), stored.get("master")
-    if cell.kind == "buffer":
-        out = levels["A"]
+    if cell.kind == "gate":
+        out = output_of(cell, levels)
     elif cell.kind == "latch":
         out = levels["D"] if levels["CK"] else out
     elif levels["CK"]:
@@ -313,6 +332,52 @@ def walk(plan):
         stored = settle(plan.cell, levels, stored)
         found.append((dict(levels), stored))
     return found
+
+
+# A gate's arcs: one timing group for each side state in which the output follows the related pin, with that state as
+# its when and sdf_cond. Each table is then the delay of the one state that its when allows, as signoff's arcs check
+# wants, and the XOR's sense, which turns with its side state, stays unate in each group. OpenSTA reads when and
+# sdf_cond: with no case analysis it takes the slowest group, and with an SDF it annotates each group by its condition.
+
+@dataclass(frozen=True)
+class DelayArc:
+    """An input whose edges the delay tables take, and where the other inputs stand meanwhile."""
+
+    related: str
+    side: tuple = ()      # (true pin, level) of each other input of a gate
+    rises: bool = True    # whether the true output rises as the related pin rises
+
+    @property
+    def name(self):
+        return "_".join([self.related, *(f"{pin}{level}" for pin, level in self.side)])
+
+
+SEQUENTIAL_ARCS = {"latch": ("D", "CK"), "flop": ("CK",), "divider": ("CK",)}
+
+
+def delay_arcs(cell):
+    """Every delay arc of a cell, in the order of its input pairs and then of its side states."""
+    if cell.kind != "gate":
+        return [DelayArc(related) for related in SEQUENTIAL_ARCS[cell.kind]]
+    names = [pair[0] for pair in cell.pairs]
+    found = []
+    for related in names:
+        others = [name for name in names if name != related]
+        arcs = []
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, levels))
+            low, high = (output_of(cell, dict(side) | {related: level}) for level in (0, 1))
+            if low != high:
+                arcs.append(DelayArc(related, side, bool(high)))
+        if not arcs:
+            raise CharError(f"{cell.name}: the function {cell.function!r} does not depend on {related}, so {related} has no arc")
+        found += arcs
+    return found
+
+
+def sdf_condition(side):
+    """A side state as the Verilog model's specify condition writes it, which is what an SDF's COND must match."""
+    return " & ".join(pin if level else f"~{pin}" for pin, level in side)
 
 
 def lead_in(cell, wanted, held):
@@ -367,7 +432,7 @@ def start_level(cell, corner, setup):
 def held_levels(cell, corner, setup):
     """The outputs that .ic may hold at power-up, start's first: none where the cell powers up transparent, and where
     start holds other nets than the outputs, start's alone."""
-    if cell.kind in ("buffer", "latch"):
+    if cell.kind in ("gate", "latch"):
         return (None,)
     if cell.kind == "divider" or cell.name in setup.starts:
         level = start_level(cell, corner, setup)
@@ -642,10 +707,10 @@ def probes(cell, extra=()):
 
 # Plans of each arc
 
-# Each delay deck: the power-up levels, and each pair's edges in turn, marked where the tables take the edge
+# Each delay deck of a sequential cell: the power-up levels, and each pair's edges in turn, marked where the tables take
+# the edge
 TABLE, LEADING = True, False
 DELAY_STEPS = {
-    ("buffer", "A"): ({"A": 0}, [(("A", "AN"), TABLE), (("A", "AN"), TABLE)]),
     ("latch", "D"): ({"D": 0, "CK": 1}, [(("D", "DN"), TABLE), (("D", "DN"), TABLE)]),
     # Close, change D, open: Q follows the clock's rising edge, once each way
     ("latch", "CK"): ({"D": 0, "CK": 1}, [(("CK", "CKN"), LEADING), (("D", "DN"), LEADING), (("CK", "CKN"), TABLE),
@@ -657,13 +722,23 @@ DELAY_STEPS = {
 }
 
 
+def delay_steps(cell, arc):
+    """(power-up levels, steps) of an arc's delay deck. A gate stands in the arc's side state and turns the related pair
+    over and back."""
+    if cell.kind != "gate":
+        return DELAY_STEPS[cell.kind, arc.related]
+    side = dict(arc.side)
+    pair = next(pair for pair in cell.pairs if pair[0] == arc.related)
+    return {name: side.get(name, 0) for name, _ in cell.pairs}, [(pair, TABLE), (pair, TABLE)]
+
+
 def delay_plan(cell, corner, limits, setup, arc):
     """The sequence of edges whose delays and transitions fill the 5 by 5 tables of an arc. Each slew's runs space their
     edges by that slew's own ramp."""
     quick = limits.ramp_per_slew * QUICK
-    start, steps = DELAY_STEPS[cell.kind, arc]
+    start, steps = delay_steps(cell, arc)
     out = held_levels(cell, corner, setup)[0]
-    plan = Plan(cell, corner, arc, dict(start), stored={"out": out}, ic=held_nets(cell, corner, setup, out))
+    plan = Plan(cell, corner, arc.name, dict(start), stored={"out": out}, ic=held_nets(cell, corner, setup, out))
     for slew in cell.slews:
         ramp = limits.ramp_per_slew * slew
         plan.rows.append(schedule([(pair, ramp, ramp) if table else (pair, quick, quick) for pair, table in steps]))
@@ -708,24 +783,45 @@ def switching(plan, tables):
     return found
 
 
-# Each pins deck: the power-up levels and the inputs turned over in turn, through every kind of input change and
-# stored state
+# Each pins deck of a sequential cell: the power-up levels and the inputs turned over in turn, through every kind of
+# input change and stored state
 PINS_STEPS = {
-    "buffer": ({"A": 0}, "A A"),
     "latch": ({"D": 0, "CK": 1}, "D D CK D CK CK CK CK D CK"),
     "flop": ({"D": 0, "CK": 0}, "D CK D CK CK D CK CK CK D"),
     "divider": ({"CK": 0}, "CK CK CK CK"),
 }
 
 
+def tour(names):
+    """The pins to turn over, from all low, so that each input rises once and falls once in every state of the others.
+    Every state has as many edges out as in, so one closed walk takes them all (Hierholzer's construction)."""
+    left = {state: list(range(len(names))) for state in range(2 ** len(names))}
+    stack, states = [0], []
+    while stack:
+        if left[stack[-1]]:
+            stack.append(stack[-1] ^ (1 << left[stack[-1]].pop(0)))
+        else:
+            states.append(stack.pop())
+    states.reverse()
+    return [names[(before ^ after).bit_length() - 1] for before, after in zip(states, states[1:])]
+
+
+def pins_steps(cell):
+    """(power-up levels, the inputs to turn over in order) of a cell's pins deck."""
+    if cell.kind != "gate":
+        start, order = PINS_STEPS[cell.kind]
+        return start, order.split()
+    names = [pair[0] for pair in cell.pairs]
+    return dict.fromkeys(names, 0), tour(names)
+
+
 def pins_plan(cell, corner, limits, setup):
     """Quick edges at the light load through every kind of input change and stored state, then a step on VBN."""
     quick = limits.ramp_per_slew * QUICK
-    start, order = PINS_STEPS[cell.kind]
+    start, order = pins_steps(cell)
     out = held_levels(cell, corner, setup)[0]
     pairs = {pair[0]: pair for pair in cell.pairs}
     plan = Plan(cell, corner, "pins", dict(start), stored={"out": out}, ic=held_nets(cell, corner, setup, out), vbn_step=True)
-    order = order.split()
     plan.events, settled = schedule([(pairs[pin], quick, quick) for pin in order])
     step_up, step_down = settled + quick, settled + 2 * quick + SETTLE
     plan.stop = step_down + quick + SETTLE
@@ -1301,7 +1397,7 @@ def named_state(cell, levels, stored):
     if stored["out"] is None:
         raise CharError(f"{cell.name}: the output is unknown in state {when_text(levels)}, since the deck powers up with a latch "
                         "closed and nothing holds it")
-    if cell.kind == "buffer":
+    if cell.kind == "gate":
         return dict(levels), stored["out"]
     return dict(levels) | {cell.outputs[0][0]: stored["out"]}, stored["out"]
 
@@ -1477,6 +1573,9 @@ def cell_lines(name, results):
         lines += ['    latch ("IQ", "IQN") {', '      enable : "CK";', '      data_in : "D";', "    }"]
     elif cell.kind in ("flop", "divider"):
         lines += ['    ff ("IQ", "IQN") {', '      clocked_on : "CK";', f'      next_state : "{"D" if cell.kind == "flop" else "IQN"}";', "    }"]
+    arcs = delay_arcs(cell)
+    if missing := [arc.name for arc in arcs if arc.name not in results["arcs"]]:
+        raise CharError(f"{name}: no tables of the arc {missing[0]}")
     capacitance = results["capacitance"]
     for pin in [*cell.inputs, "VBN"]:
         lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {liberty.number(capacitance[pin] / FF, 5)};"]
@@ -1490,17 +1589,25 @@ def cell_lines(name, results):
         lines += ["    }"]
     for true, complement in cell.outputs:
         for pin in (true, complement):
-            function = {"Y": "A", "YN": "!A", "Q": "IQ", "QN": "IQN"}[pin]
-            lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+            lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{output_function(cell, pin)}";',
                       "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                       f"      max_capacitance : {liberty.number(LOADS[-1] / FF)};"]
-            for related, tables in results["arcs"].items():
-                lines += timing_lines(cell, pin, related, tables, pin == true)
-            for related, tables in results["arcs"].items():
-                lines += energy_lines(cell, pin, related, tables)
+            for arc in arcs:
+                lines += timing_lines(cell, pin, arc, results["arcs"][arc.name], pin == true)
+            for arc in arcs:
+                lines += energy_lines(cell, pin, arc, results["arcs"][arc.name])
             lines += ["    }"]
     lines += ["  }"]
     return lines
+
+
+def output_function(cell, pin):
+    """An output's function: a gate's own or its inverse, a latch's or flop's state."""
+    if cell.kind != "gate":
+        return {"Q": "IQ", "QN": "IQN"}[pin]
+    if pin == cell.outputs[0][0]:
+        return cell.function
+    return f"!{cell.function}" if liberty.IDENTIFIER.fullmatch(cell.function) else f"!({cell.function})"
 
 
 def analog_lines(name, results):
@@ -1544,13 +1651,15 @@ def comment_lines(text, pad, width=110):
     return [pad + line for line in lines]
 
 
-def timing_lines(cell, pin, related, tables, true):
+def timing_lines(cell, pin, arc, tables, true):
     rise, fall = tables[(pin, True)], tables[(pin, False)]
-    lines = ["      timing () {", f'        related_pin : "{related}";']
-    if related == "CK":
+    lines = ["      timing () {", f'        related_pin : "{arc.related}";']
+    if arc.side:
+        lines += [f'        when : "{when_text(dict(arc.side))}";', f'        sdf_cond : "{sdf_condition(arc.side)}";']
+    if arc.related == "CK":
         lines += ["        timing_sense : non_unate;", "        timing_type : rising_edge;"]
     else:
-        lines += [f"        timing_sense : {'positive_unate' if true else 'negative_unate'};", "        timing_type : combinational;"]
+        lines += [f"        timing_sense : {'positive_unate' if true == arc.rises else 'negative_unate'};", "        timing_type : combinational;"]
     for kind, table in (("cell_rise", rise["delay"]), ("rise_transition", rise["slew"]), ("cell_fall", fall["delay"]), ("fall_transition", fall["slew"])):
         lines += liberty.table_text(kind, "upclat_delay_5x5", [[value / PS for value in cell.slews], [value / FF for value in LOADS]],
                                     [[value / PS for value in row] for row in table], 4)
@@ -1558,8 +1667,10 @@ def timing_lines(cell, pin, related, tables, true):
     return lines
 
 
-def energy_lines(cell, pin, related, tables):
-    lines = ["      internal_power () {", f'        related_pin : "{related}";']
+def energy_lines(cell, pin, arc, tables):
+    lines = ["      internal_power () {", f'        related_pin : "{arc.related}";']
+    if arc.side:
+        lines.append(f'        when : "{when_text(dict(arc.side))}";')
     for kind, rising in (("rise_power", True), ("fall_power", False)):
         lines += liberty.table_text(kind, "upclat_energy_5x5", [[value / PS for value in cell.slews], [value / FF for value in LOADS]],
                                     [[value / FJ for value in row] for row in tables[(pin, rising)]["energy"]], 4)
@@ -1602,8 +1713,7 @@ def constraint_lines(cell, results, pin):
 
 def plans(corner, setup, cell):
     limits = thresholds(corner, setup, cell.name)
-    related = {"buffer": ("A",), "latch": ("D", "CK")}.get(cell.kind, ("CK",))
-    found = [delay_plan(cell, corner, limits, setup, arc) for arc in related]
+    found = [delay_plan(cell, corner, limits, setup, arc) for arc in delay_arcs(cell)]
     found += [constraint_plan(cell, corner, limits, setup, kind, level) for kind in CONSTRAINTS.get(cell.kind, ()) for level in (1, 0)]
     return found + [pins_plan(cell, corner, limits, setup)], limits
 
@@ -1643,7 +1753,7 @@ def assemble(cell, corner, setup, found, area):
     """One cell's results at one corner, from its decks."""
     pins = found["pins"]
     results = {"area": area, "capacitance": pins["capacitance"], "leakage": leakage(pins["states"], f"{corner.name} {cell.name}")}
-    results["arcs"] = {arc: found[arc] for arc in ("A", "D", "CK") if arc in found}
+    results["arcs"] = {arc.name: found[arc.name] for arc in delay_arcs(cell)}
     results["constraints"] = {kind: found[f"{kind}_1"] | found[f"{kind}_0"] for kind in CONSTRAINTS.get(cell.kind, ())}
     results["start"] = setup.starts.get(cell.name, {})
     return results

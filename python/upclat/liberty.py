@@ -1,7 +1,9 @@
-# Liberty text: a writer for the characteriser and a small reader
+# Liberty text: a writer for the characteriser, a small reader and its Boolean functions
 
 import re
 from dataclasses import dataclass, field
+
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class LibertyError(Exception):
@@ -88,6 +90,103 @@ def table_text(kind, template, indices, rows, indent, digits=5):
     lines.append(f"{inner});")
     lines.append(f"{pad}}}")
     return lines
+
+
+# Boolean functions
+
+def parse_function(text, where):
+    """Liberty's function syntax as a tree: ('name', N), ('const', 0|1), ('not', x), ('and'|'or'|'xor', x, y)."""
+    words = re.findall(r"\s+|[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|.", text)
+    words = [word for word in words if not word.isspace()]
+    at = 0
+
+    def fail(problem):
+        raise LibertyError(f'{where}: {problem} in the function "{text}"')
+
+    def peek():
+        return words[at] if at < len(words) else ""
+
+    def take():
+        nonlocal at
+        at += 1
+        return words[at - 1]
+
+    def either():
+        node = both()
+        while peek() in ("|", "+"):
+            take()
+            node = ("or", node, both())
+        return node
+
+    def both():
+        node = differ()
+        while peek() in ("&", "*") or starts(peek()):
+            if not starts(peek()):
+                take()
+            node = ("and", node, differ())
+        return node
+
+    def differ():
+        node = inverted()
+        while peek() == "^":
+            take()
+            node = ("xor", node, inverted())
+        return node
+
+    def inverted():
+        if peek() == "!":
+            take()
+            return ("not", inverted())
+        node = primary()
+        while peek() == "'":
+            take()
+            node = ("not", node)
+        return node
+
+    def primary():
+        word = take() if at < len(words) else ""
+        if word == "(":
+            node = either()
+            closing = take() if at < len(words) else ""
+            if closing != ")":
+                fail("a '(' that is never closed")
+            return node
+        if word in ("0", "1"):
+            return ("const", int(word))
+        if IDENTIFIER.fullmatch(word):
+            return ("name", word)
+        fail(f"unexpected {word!r}" if word else "a missing operand")
+
+    def starts(word):
+        return word == "(" or word == "!" or word in ("0", "1") or bool(IDENTIFIER.fullmatch(word))
+
+    if not words:
+        fail("nothing")
+    tree = either()
+    if at < len(words):
+        fail(f"unexpected {words[at]!r}")
+    return tree
+
+
+def names_in(tree):
+    if tree[0] == "name":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(names_in(part) for part in tree[1:]))
+
+
+def evaluate(tree, levels):
+    """0 or 1: the function's value at levels, which must give every name in it."""
+    kind = tree[0]
+    if kind == "name":
+        return levels[tree[1]]
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return 1 - evaluate(tree[1], levels)
+    left, right = evaluate(tree[1], levels), evaluate(tree[2], levels)
+    return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
 
 
 # Reading

@@ -10,7 +10,7 @@ from functools import cached_property
 from pathlib import Path
 
 from .files import write_atomic
-from .liberty import Group, LibertyError, read
+from .liberty import IDENTIFIER, Group, LibertyError, names_in, parse_function, read
 
 COMMAND = "python -m upclat.verilog"
 DEFAULT_LOAD = "upclat_buf_1/A"
@@ -27,7 +27,6 @@ DELAY_TYPES = {"combinational": "", "combinational_rise": "", "combinational_fal
                "rising_edge": "posedge", "falling_edge": "negedge"}
 CHECK_TYPES = {"setup_rising": ("setup", "posedge"), "setup_falling": ("setup", "negedge"),
                "hold_rising": ("hold", "posedge"), "hold_falling": ("hold", "negedge")}
-IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 # Liberty file
@@ -48,88 +47,6 @@ def read_liberty(path):
 
 # Boolean functions
 
-def parse_function(text, where):
-    """Liberty's function syntax as a tree: ('name', N), ('const', 0|1), ('not', x), ('and'|'or'|'xor', x, y)."""
-    words = re.findall(r"\s+|[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|.", text)
-    words = [word for word in words if not word.isspace()]
-    at = 0
-
-    def fail(problem):
-        raise LibertyError(f'{where}: {problem} in the function "{text}"')
-
-    def peek():
-        return words[at] if at < len(words) else ""
-
-    def take():
-        nonlocal at
-        at += 1
-        return words[at - 1]
-
-    def either():
-        node = both()
-        while peek() in ("|", "+"):
-            take()
-            node = ("or", node, both())
-        return node
-
-    def both():
-        node = differ()
-        while peek() in ("&", "*") or starts(peek()):
-            if not starts(peek()):
-                take()
-            node = ("and", node, differ())
-        return node
-
-    def differ():
-        node = inverted()
-        while peek() == "^":
-            take()
-            node = ("xor", node, inverted())
-        return node
-
-    def inverted():
-        if peek() == "!":
-            take()
-            return ("not", inverted())
-        node = primary()
-        while peek() == "'":
-            take()
-            node = ("not", node)
-        return node
-
-    def primary():
-        word = take() if at < len(words) else ""
-        if word == "(":
-            node = either()
-            closing = take() if at < len(words) else ""
-            if closing != ")":
-                fail("a '(' that is never closed")
-            return node
-        if word in ("0", "1"):
-            return ("const", int(word))
-        if IDENTIFIER.fullmatch(word):
-            return ("name", word)
-        fail(f"unexpected {word!r}" if word else "a missing operand")
-
-    def starts(word):
-        return word == "(" or word == "!" or word in ("0", "1") or bool(IDENTIFIER.fullmatch(word))
-
-    if not words:
-        fail("nothing")
-    tree = either()
-    if at < len(words):
-        fail(f"unexpected {words[at]!r}")
-    return tree
-
-
-def names_in(tree):
-    if tree[0] == "name":
-        return {tree[1]}
-    if tree[0] == "const":
-        return set()
-    return set().union(*(names_in(part) for part in tree[1:]))
-
-
 def substitute(tree, values):
     if tree[0] == "name":
         return values.get(tree[1], tree)
@@ -147,7 +64,8 @@ def verilog_expression(tree, outer=True):
     if kind == "not":
         return "~" + verilog_expression(tree[1], False)
     operator = {"and": "&", "or": "|", "xor": "^"}[kind]
-    text = f"{verilog_expression(tree[1], False)} {operator} {verilog_expression(tree[2], False)}"
+    # Write a chain of one operator, which the parser nests to the left, without brackets, as a condition of a side state
+    text = f"{verilog_expression(tree[1], tree[1][0] == kind)} {operator} {verilog_expression(tree[2], False)}"
     return text if outer else f"({text})"
 
 

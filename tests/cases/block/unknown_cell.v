@@ -9,5 +9,5 @@ module upclat_block (
     wire VBN;
 
     upclat_buf_1 input_buffer (.A(A), .AN(AN), .Y(Y), .YN(YN), .VBN(VBN));
-    upclat_and2_1 gate (.A(A), .AN(AN), .B(A), .BN(AN), .Y(), .YN(), .VBN(VBN));
+    upclat_nocell_1 gate (.A(A), .AN(AN), .Y(), .YN(), .VBN(VBN));
 endmodule

@@ -2,7 +2,7 @@
 # Layout macro cases: each prints "NAME: ok ..." or "NAME: refused: MESSAGE"
 
 macros = File.join(Dir.pwd, "layout", "macros")
-%w[wiring template abba_pair centroid_mirror].each { |name| RBA::Macro.new(File.join(macros, "#{name}.lym")).run }
+%w[wiring template abba_pair centroid_mirror cell latch gate].each { |name| RBA::Macro.new(File.join(macros, "#{name}.lym")).run }
 template = Upclat.load_template("layout/template.yaml")
 
 def drawing_of(cell, template)
@@ -87,3 +87,21 @@ end
 try("mirror_odd_output") { drawing_of("upclat_tail_1", template).centroid_mirror(**mirror, reference: %w[MM2 IIN VSS], output: %w[MM1 OUT VSS]) }
 try("mirror_one_dummy") { drawing_of("upclat_tail_1", template).centroid_mirror(**mirror, dummies: %w[MM3]) }
 try("mirror_no_reference") { drawing_of("upclat_tail_1", template).centroid_mirror(**mirror, reference: %w[MM9 IIN VSS]) }
+
+# Two-level gates: the compact frame follows the second upper pair, and bad wiring options are refused
+and2 = { pins: { "CK" => "B", "CKN" => "BN", "D" => "A", "DN" => "AN" }, below: "VDD", above: "VSUB" }
+try("gate_and2_frame") do
+  gate = Upclat::Gate.new(**and2)
+  gate.arrange(drawing_of("upclat_and2_1", template))
+  "#{gate.width.round(4)} #{gate.q_x.round(4)}"
+end
+try("latch_compact_frame") do
+  latch = Upclat::Latch.new(compact: true)
+  latch.arrange(drawing_of("upclat_latch_1", template))
+  "#{latch.width.round(4)} #{latch.q_x.round(4)}"
+end
+try("gate_below_vsub") { Upclat::Gate.new(**and2, below: "VSUB") }
+try("gate_above_vdd") { Upclat::Gate.new(**and2, above: "VDD") }
+try("gate_join_with_pin") { Upclat::Gate.new(**and2, below: "A", join: true) }
+try("gate_join_to_tie") { Upclat::Gate.new(**and2, join: true) }
+try("gate_cross_without_pin") { Upclat::Gate.new(**and2, pins: { "CK" => "B", "CKN" => "BN" }, above: :cross) }

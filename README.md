@@ -16,12 +16,15 @@ template, and `signoff` judges the result.
 
 ## Cells
 
-Nine cells are built now.
+Twelve cells are built now.
 
 | Cell | Function | Width | Ports |
 |---|---|---|---|
 | `upclat_buf_1` | CML buffer | 13.44 um (28 sites) | A AN Y YN VBN VDD VSS VNW VSUB |
 | `upclat_latch_1` | CML D-latch, transparent while CK is high | 26.40 um (55 sites) | D DN CK CKN Q QN VBN VDD VSS VNW VSUB |
+| `upclat_and2_1` | CML AND2, Y = A & B, NAND2 on YN | 22.56 um (47 sites) | A AN B BN Y YN VBN VDD VSS VNW VSUB |
+| `upclat_xor2_1` | CML XOR2, Y = A ^ B | 22.56 um (47 sites) | A AN B BN Y YN VBN VDD VSS VNW VSUB |
+| `upclat_mux2_1` | CML MUX2, Y = S ? B : A | 22.56 um (47 sites) | A AN B BN S SN Y YN VBN VDD VSS VNW VSUB |
 | `upclat_dff_1` | master-slave D flip-flop, rising edge of CK | 52.80 um (110 sites) | D DN CK CKN Q QN VBN VDD VSS VNW VSUB |
 | `upclat_div2_1` | divide-by-2: the flip-flop with QN fed back to D, no reset | 52.80 um (110 sites) | CK CKN Q QN VBN VDD VSS VNW VSUB |
 | `upclat_tail_1` | 1:4 common-centroid NMOS mirror for a block with its own reference | 8.16 um (17 sites) | IIN OUT VBN VDD VSS VNW VSUB |
@@ -30,17 +33,21 @@ Nine cells are built now.
 | `upclat_endcap_tie` | left end of a row: closes both rings and ties VSUB to VSS and VNW to VDD | 1.92 um (4 sites) | VBN VDD VSS VNW VSUB |
 | `upclat_endcap` | right end of a row: closes both rings | 1.92 um (4 sites) | VBN VDD VSS VNW VSUB |
 
-The rest of the planned library is not built yet: AND2, XOR2, MUX2 and the
-CML-to-CMOS output stage. Each of them is
-listed in `signoff/pending` until it is built, as are the datasheets and the
-macro tiler.
+The rest of the planned library is not built yet: the CML-to-CMOS output
+stage. It is listed in `signoff/pending` until it is built, as are the
+datasheets and the macro tiler.
 
-The routed block `block/upclat_block.v` uses every row cell: a
-`upclat_div2_1`, a retiming `upclat_dff_1`, a latch that takes the divided
-clock half an input period later (its quadrature phase), buffers, one bias
-mirror and one tail current cell. `make block` places and routes it in OpenROAD, and signoff's
-`routed` check runs the kit's DRC and an LVS on its GDS. Its rail-current
-budget is in `doc/reports/routed_block.md`.
+The routed block `block/upclat_block.v` uses every row cell. It is a
+selectable clock divider. A `upclat_and2_1` enables the input clock, two
+`upclat_div2_1` in a chain divide it by 2 and 4, a `upclat_mux2_1` selects
+either rate, a `upclat_dff_1` retimes the selected output on the input clock,
+and a `upclat_xor2_1` compares the retimed and selected outputs for LOCK. A
+latch takes the divide-by-2 output half an input period later (its quadrature
+phase), buffers drive every output, and one bias mirror and one tail current
+cell complete it. `make block` places and routes it in OpenROAD on 6 rows of
+160 sites, and signoff's `routed` check runs the kit's DRC and an LVS on its
+GDS. Its logic, logic test and rail-current budget are in
+`doc/reports/routed_block.md`.
 
 The latch departs from the sizes first planned for it. Its hold pair is
 W 12 um per device and its loads are 2.2 kOhm, because the planned W 8 um pair
@@ -48,6 +55,38 @@ with 1.94 kOhm loads had a loop gain of 1.79 at the slow corner, below the 2
 that the latch must keep. The bias mirror joins IREF to VBN through a 2 kOhm
 `rppd`, which with the decoupling capacitor filters the kickback of the row's
 tail gates. No DC current flows in it, so VBN equals the diode's gate voltage.
+
+The three gates are two-level CML gates drawn on the latch's arrangement. A
+lower pair on the tail steers the current into one of two upper pairs, whose
+drains share the two 1.94 kOhm loads of the buffer. Every pair is W 4 um per
+device with a dummy finger at each end, and the tail is the usual 4 units
+(200 uA).
+
+| Gate | Lower pair | First upper pair | Second upper pair |
+|---|---|---|---|
+| `upclat_and2_1` | B | A | held: one device on at VDD into Y, one off at VSUB on YN |
+| `upclat_xor2_1` | B | A, into YN | A, into Y |
+| `upclat_mux2_1` | S | B | A |
+
+The lower pair is the slow input. Its inputs sit at the same common mode as
+the upper pair's, so at the slow corner only about 0.10 V is left across it
+and it switches as a resistor in triode. Its edge reaches the output 25 to
+30 ps after an upper input's would. Put the signal that changes least, or
+arrives first, on the lower input: the enable on B of the AND2, the select on
+S of the MUX2. In the AND2 the B-low current still passes through an upper
+pair, whose one device is held on at VDD and whose other is held off. Y and
+YN then carry the same drain capacitance, and the tail node sees the same
+stack whatever B is.
+
+The tail node stays above its 180 mV limit because nothing shifts the lower
+inputs down. The tail node sits one gate-source voltage below the lower pair's
+high input, and that gate-source voltage is large because the lower pair has
+so little drain voltage. The least tail node is 186.7 mV in the XOR2 at the
+slow corner and 193 to 195 mV in the AND2 and MUX2. A lower-input level shift
+would speed the lower pair up, but it would leave the 16 um tail device in
+triode at 1.08 V. None of the gates meets the 50 ps delay limit. The slowest
+case of each is a lower-input edge, 78.5 to 80.6 ps at the slow corner, and
+`signoff/pending` gives the three attempts with what each measured.
 
 The flip-flop and the divider are two latches side by side in one cell, the
 master at the left (transparent while CK is low) and the slave mirrored at the
@@ -75,7 +114,13 @@ kit's LEF. The full tables are in `doc/reports/central_cells.md`.
 | `upclat_latch_1` | 266.1 um2 | 133 / 149 ps (CK to Q) | 193 / 178 uA |
 | `upclat_dff_1` | 532.2 um2 | 122 / 136 ps (CK to Q) | two latches |
 | `upclat_div2_1` | 532.2 um2 | divides up to 3.5 / 3.0 GHz | 373 / 334 uA (455 / 374 uW at 1 GHz) |
+| `upclat_and2_1` | 227.4 um2 | 71.9 / 80.6 ps (B to Y) | 200 uA tail |
+| `upclat_xor2_1` | 227.4 um2 | 70.5 / 78.5 ps (B to Y) | 200 uA tail |
+| `upclat_mux2_1` | 227.4 um2 | 72.3 / 80.6 ps (S to Y) | 200 uA tail |
 | kit `sg13g2_buf_1` | 7.3 um2 | | |
+| kit `sg13g2_and2_1` | 9.1 um2 | 140 to 247 ps slow (A to X, 1 to 23 fF) | |
+| kit `sg13g2_xor2_1` | 14.5 um2 | | |
+| kit `sg13g2_mux2_1` | 18.1 um2 | | |
 | kit `sg13g2_dfrbp_1` | 52.6 um2 | divides up to 3.0 / 1.5 GHz | 58.7 / 47.1 uW at 1 GHz |
 
 The figures of the flip-flop and the divider come from the `.ci/run` of
@@ -89,11 +134,19 @@ differential swing. At the slow corner the divider divides 3.0 GHz, twice the
 `signoff/pending` gives the attempts, and `doc/reports/latch_study.md` the
 study of faster latches.
 
+The gates' figures are each bench's worst case over every input, edge and
+state (`signoff sim and2 xor2 mux2` on the extracted cells of this release).
+The kit's AND2 delay is read from its slow Liberty at an input transition of
+0.1 ns. A CML gate is 12 to 25 times the kit's gate in area. At the slow
+corner the kit's AND2 takes 140 ps into 1 fF, and the CML AND2 80.6 ps into
+two buffers.
+
 The ports have the same meaning in every cell.
 
 | Port | Direction | Use |
 |---|---|---|
-| A, AN, D, DN | input | differential data input, true and inverted halves |
+| A, AN, B, BN, D, DN | input | differential data input, true and inverted halves |
+| S, SN | input | differential select of the MUX2 (B when S is high) |
 | CK, CKN | input | differential clock of the latch |
 | Y, YN, Q, QN | output | differential output, true and inverted halves |
 | IIN, OUT | input, output | reference and output of the tail current cell |
@@ -217,7 +270,7 @@ the cell name.
 | Second extraction | `make kpex` | `build/kpex/CELL.spice`, after klayout-pex's own LVS matches the CDL; `CELL.miss` for a listed miss (`KPEX_MISSES`) |
 | Template DRC | `make template-drc` | `build/template/drc/`, fails on any marker |
 | Committed views | `make update` | copies of the CDL in `cdl/` and of the LEF in `lef/` |
-| Characterisation | `make lib` (`python -m upclat.char`) | `build/lib/CORNER/upclat.lib`: timing of the buffer, the latch, the flip-flop and the divider, area and pins (with each input's capacitance at 50 uA) of the tail current cell and the bias mirror, committed under `lib/` |
+| Characterisation | `make lib` (`python -m upclat.char`) | `build/lib/CORNER/upclat.lib`: timing of the buffer, the AND2, XOR2 and MUX2 gates, the latch, the flip-flop and the divider, area and pins (with each input's capacitance at 50 uA) of the tail current cell and the bias mirror, committed under `lib/` |
 | Models | `make models` (`python -m upclat.verilog`) | `build/verilog/CELL.v` from the typical Liberty, with specify delays, committed under `verilog/` |
 | Pictures | `make pictures` | `build/pictures/CELL.png`, each layout in the kit's layer colours |
 | Sign-off | `signoff run signoff/upclat.toml` | `build/signoff/upclat/report.json` |
@@ -259,6 +312,9 @@ signoff sim signoff/upclat.toml latch --corner slow_1p08V_125C
 | `latch.sp` | `hold_mv` (Q minus QN after 5 ns of hold against opposing data), `clk_q_ps` (the slower edge), `swing_mv`, `tail_node_mv` (the lowest tail node while switching), `itail_ua`, `loop_gain` |
 | `tail.sp` | `iout_ua` (OUT at 0.60 V), `iout_low_ua` (OUT at 0.20 V), `ratio_error_pct`, each with 50 uA into IIN |
 | `bias.sp` | `vbn_mv`, and `itail_ua` of a four-unit tail on that VBN with its drain at 0.60 V |
+| `and2.sp` | `delay_ps` (the greatest over every input, output edge and sensitising state), `swing_mv` and `tail_node_mv` (the least over the same cases), with a fan-out of two buffers; figures from `benches/gates.py` |
+| `xor2.sp` | as `and2.sp`, over the eight cases of A and B, all sensitising |
+| `mux2.sp` | as `and2.sp`, over the 24 edges of A, B and S, twelve of them sensitising |
 | `dff.sp` | `clk_q_ps` (CK to Q, the slower edge), `swing_mv`, `tail_node_mv` (the lower of the two latches' tail nodes), `loop_gain` (the slave's, with its outputs forced and its clock held low), `hold_master_mv` and `hold_slave_mv` |
 | `div2.sp` | `divides` (a div2, a buffer and a second div2 divide 3 GHz by four from each of the four start states), `max_toggle_ghz` (the highest of 1 to 8 GHz below which every rate of the list divides), `swing_mv` at 3 GHz, `idd_ua` at 3 GHz, `power_uw` at 1 GHz, `hold_master_mv`, `hold_slave_mv` and `self_osc_ghz` |
 | `kit_div2.sp` | `max_toggle_ghz` (the highest of 1 to 8 GHz at which the kit's `sg13g2_dfrbp_1` with QN fed back to D divides by two), `power_uw` (its own supply at 1 GHz); stretch rows only, for comparison with the CML divider |
@@ -269,6 +325,22 @@ combines a transistor's fingers for its LVS, and the kit's model gives one
 W 16 um finger about a third more current than four of W 4 um, so
 `upclat.kpex` gives every combined transistor its schematic finger count
 (`ng`) and every matched net its schematic name before the netlist is used.
+
+The gate benches follow the second review's rule S2. Each deck turns every
+input pair over once in each direction in each state of the other inputs, one
+edge a nanosecond, so the AND2 and the XOR2 run eight cases and the MUX2
+twenty-four. `benches/gates.py`, run as each bench's `post` step, holds the same
+schedule and judges each case from the waveforms. In a state that sensitises
+the input, Y − YN must cross zero once, the function's way, after the input's
+own crossing. In a state that does not, it must stay at least 100 mV on its
+side. Both settled levels must be logic levels that move by no more than 2 mV
+in the 200 ps before the next edge. `delay_ps` is the greatest delay over every
+sensitising case, `swing_mv` the least swing (the smaller of Y and YN) and
+`tail_node_mv` the lowest tail node over the same cases, each printed with the
+case that gave it. A case that fails, or a waveform file that is missing,
+garbled or cut off, leaves every figure unprinted, so the gate's rows fail.
+`tests/test_gates.py` runs `benches/and2.sp` once more with an ngspice `.meas`
+of one case and holds the script's delay to it within 1 %.
 
 The flip-flop and divider benches write their waveforms with `wrdata`, and
 `benches/edges.py`, run as each bench's `post` step, reads them and prints the
@@ -380,6 +452,22 @@ are 5 input transitions by 5 loads; setup, hold and pulse width are 3 by 3
 and found by bisection with 6 steps. In the `.ci/run` of commit b577eeb on
 8 cores the characterisation stage took 174 s.
 
+The buffer and the gates are characterised from their function. For each
+input the characteriser finds every side state, a level of the other inputs
+at which the output follows that input, and runs one delay deck that holds the
+side state and turns the input over and back. The Liberty has one timing group
+and one `internal_power` group for each side state, with the state as its
+`when`, and the timing group also carries it as its `sdf_cond`. Each table is
+then the delay of the one state that its `when` allows, which is what
+signoff's `arcs` check compares, and each group has one sense, which the XOR2
+needs. OpenSTA takes the slowest group when no case analysis sets the side
+inputs. The side states do differ: in the MUX2 at the typical corner (200 ps,
+15 fF) A to Y rises in 89.1 ps with B low and 72.4 ps with B high. The Verilog
+model has one conditional path per group, whose condition is the group's
+`sdf_cond`. The pins deck turns each input over once each way in every state
+of the others, so each input's capacitance is the largest charge over swing of
+its edges, and every state gets its leakage.
+
 The flip-flop has CK to Q and QN tables, setup and hold of D against the
 rising edge of CK, and a least pulse width for each clock level. The divider
 has CK to Q and QN tables and the same pulse widths, and its state at power-up
@@ -448,7 +536,7 @@ and the wiring. The macros in `layout/macros/` provide these calls.
 | `block/` | the routed block: its Verilog, the OpenROAD script, the GDS streamer and the rail budget |
 | `cdl/` | committed CDL, generated from the schematics |
 | `lef/` | committed LEF of every cell and of `CmlSite` |
-| `verilog/` | behavioural models: those of the buffer and the latch generated from the typical Liberty, the others (no logic) written by hand |
+| `verilog/` | behavioural models: those of the buffer, the gates, the latch, the flip-flop and the divider generated from the typical Liberty, the others (no logic) written by hand |
 | `lib/` | committed Liberty, one file a corner |
 | `qa/` | the QA deck and the script that abuts the QA row |
 | `benches/` | ngspice benches, and `edges.py`, which reads the flip-flop and divider waveforms |

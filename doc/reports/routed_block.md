@@ -8,42 +8,80 @@ structural Verilog in `block/upclat_block.v`, and `block/route.tcl` builds it.
 
 ## Circuit
 
-A buffered differential clock drives a `upclat_div2_1`. A `upclat_dff_1`,
-clocked by its own buffer from the same input clock, retimes the divided
-clock on the rising edge of CLK, and a `upclat_latch_1` that is transparent
-while CLK is low takes the divided clock half an input period later, which is
-its quadrature phase. Three output buffers drive the retimed, the divided and
-the quadrature outputs. One `upclat_bias_1` sets the bias track VBN of every
-row from the IREF pin, and one `upclat_tail_1` mirrors the current at IIN to
-the current output IOUT.
+The block is a selectable clock divider. A `upclat_and2_1` passes the input
+clock CLK while EN is high. A `upclat_div2_1` divides the enabled clock by two,
+and a second one, clocked through a buffer as in a divider chain, divides it
+by four. A `upclat_mux2_1` selects the divide-by-2 output while SEL is low and
+the divide-by-4 output while SEL is high. A `upclat_dff_1`, clocked by its own
+buffer from CLK, retimes the selected output on the rising edge of CLK, and a
+`upclat_xor2_1` compares the retimed output with the selected one for LOCK. A
+`upclat_latch_1` that is transparent while the enabled clock is low takes the
+divide-by-2 output half an input period later, which is its quadrature phase.
+Every output has its own buffer. One `upclat_bias_1` sets the bias track VBN of
+every row from the IREF pin, and one `upclat_tail_1` mirrors the current at IIN
+to the current output IOUT.
 
-| Instance | Cell | Connections |
-|---|---|---|
-| `divider_clock_buffer` | `upclat_buf_1` | CLK, CLKN to the divider's clock |
-| `retime_clock_buffer` | `upclat_buf_1` | CLK, CLKN to the retiming clock |
-| `divider` | `upclat_div2_1` | the divided clock, toggling after each rising edge of CLK |
-| `quadrature_latch` | `upclat_latch_1` | D from the divider, transparent while CLK is low |
-| `retimer` | `upclat_dff_1` | D from the divider, on the rising edge of CLK |
-| `output_buffer` | `upclat_buf_1` | the retimer to Q, QN |
-| `divider_buffer` | `upclat_buf_1` | the divider to DIV, DIVN |
-| `quadrature_buffer` | `upclat_buf_1` | the quadrature latch to DIVQ, DIVQN |
-| `bias` | `upclat_bias_1` | IREF to VBN |
-| `tail` | `upclat_tail_1` | IIN to IOUT |
+| Instance | Cell | Inputs | Output |
+|---|---|---|---|
+| `enable_gate` | `upclat_and2_1` | CLK on A, EN on B | the enabled clock |
+| `half_divider` | `upclat_div2_1` | the enabled clock | the divide-by-2 output |
+| `chain_buffer` | `upclat_buf_1` | the divide-by-2 output | the second divider's clock |
+| `quarter_divider` | `upclat_div2_1` | the chain buffer | the divide-by-4 output |
+| `rate_select` | `upclat_mux2_1` | divide-by-2 on A, divide-by-4 on B, SEL on S | the selected output |
+| `retime_clock_buffer` | `upclat_buf_1` | CLK | the retimer's clock |
+| `retimer` | `upclat_dff_1` | the selected output, on the rising edge of CLK | the retimed output |
+| `lock_detect` | `upclat_xor2_1` | the retimed output on A, the selected output on B | high while the two differ |
+| `quadrature_latch` | `upclat_latch_1` | the divide-by-2 output, transparent while the enabled clock is low | the quadrature phase |
+| `output_buffer` | `upclat_buf_1` | the retimed output | Q, QN |
+| `lock_buffer` | `upclat_buf_1` | the lock detect | LOCK, LOCKN |
+| `quadrature_buffer` | `upclat_buf_1` | the quadrature latch | DIVQ, DIVQN |
+| `bias` | `upclat_bias_1` | IREF | VBN |
+| `tail` | `upclat_tail_1` | IIN | IOUT |
 
-The placer adds the end caps (`upclat_endcap_tie` on the left of each row,
-`upclat_endcap` on the right) and fills every gap with `upclat_spacer_1`, so
-the block holds 128 instances in all.
+Every signal is a differential pair, and each instance takes both halves, so
+the table names the true half only. EN and SEL drive the lower pair of their
+gate, which is the slower input, since they are static. The placer adds the end caps (`upclat_endcap_tie` on the left of each
+row, `upclat_endcap` on the right) and fills every gap with `upclat_spacer_1`,
+so the block holds 189 instances in all, of which 14 are logic cells.
 
 | Port | Direction | Use |
 |---|---|---|
 | CLK, CLKN | input | differential clock |
-| Q, QN | output | input clock divided by 2, retimed |
-| DIV, DIVN | output | input clock divided by 2, from the divider |
-| DIVQ, DIVQN | output | the divided clock half an input period later |
+| EN, ENN | input | clock enable, high to divide |
+| SEL, SELN | input | rate select, low for the input clock divided by 2, high for divided by 4 |
+| Q, QN | output | the selected output, retimed on the rising edge of CLK |
+| LOCK, LOCKN | output | high while the retimed output differs from the selected output |
+| DIVQ, DIVQN | output | the input clock divided by 2, half an input period after the divider |
 | IREF | input | 50 uA reference into the bias mirror |
 | IIN | input | reference current of the tail current cell |
 | IOUT | output | the tail current cell's output current |
 | VDD, VSS | inout | supplies, on the Metal4 straps |
+
+The retimer samples the selected output at the rising edge of CLK after the
+one that changed it, so each edge of Q comes one input period after the edge
+of CLK that caused it. The path from CLK through the enable gate, both dividers and the
+multiplexer must therefore settle within one input period, less the retimer's
+setup time and plus the delay of its clock buffer. LOCK is high from each edge
+of the selected output to the same edge of Q. With the divide-by-2 output it
+is high for most of each input period, and with the divide-by-4 output for
+under half the time. A LOCK whose high time shrinks as the input rate rises
+shows the selected output's edges coming close to the retimer's sampling
+edge. The selected output drives the lock detect's lower pair, the slower
+input, so each LOCK pulse is shorter than the lag of Q by the difference of
+the gate's two input delays.
+
+Change EN only while CLK is low. The enable gate passes CLK while EN is high,
+so an EN edge while CLK is high sends a short pulse to the divider. With EN low
+the enabled clock stays low, both dividers hold their state, and the
+quadrature latch stays transparent. Change SEL while CLK is low too, early
+enough for the multiplexer to settle before the next rising edge of CLK, at
+which Q takes the new rate.
+
+Note that the LVS of signoff's `routed` check takes names without regard to
+case. A net must not share a port's name in another case, because the two
+are then one net in the block's netlist. With the lock detect's output named
+`lock`, the check joined it to the port LOCK and failed, so the net is now
+`mismatch`, and `tests/test_block.py` holds every name of the block to this.
 
 ## Building the block
 
@@ -62,9 +100,9 @@ script removes the last build's results before it starts.
 
 | Step | What it does |
 |---|---|
-| Read the LEF | the kit's technology LEF, `lef/CmlSite.lef` and the nine cell LEFs from `lef/`; a missing file stops the build |
+| Read the LEF | the kit's technology LEF, `lef/CmlSite.lef` and the twelve cell LEFs from `lef/`; a missing file stops the build |
 | Read the Verilog | refuses a cell that no LEF defines, with the file and line, before `link_design` |
-| Floorplan | 4 rows of 160 `CmlSite` sites, core 76.80 by 40.32 um in a die of 86.40 by 60.48 um; tracks at x = 0.24 + k · 0.48 (Metal2, Metal4) and y = k · 0.42 (Metal1, Metal3) |
+| Floorplan | 6 rows of 160 `CmlSite` sites, core 76.80 by 60.48 um in a die of 86.40 by 80.64 um; tracks at x = 0.24 + k · 0.48 (Metal2, Metal4) and y = k · 0.42 (Metal1, Metal3) |
 | End caps | `place_endcaps -left_edge upclat_endcap_tie -right_edge upclat_endcap` |
 | Supplies | `global_connect` of VDD and VNW to VDD, VSS and VSUB to VSS |
 | Power grid | Metal3 followpins, 1.00 um wide, on the supply bands; Metal4 straps, 2.00 um wide at a pitch of 20.16 um, the first VSS strap at x = 9.60 and each VDD strap 10.08 um to the right of a VSS strap; Via3 arrays of 2 by 4 cuts at the crossings; nothing on Metal2 |
@@ -102,19 +140,44 @@ tests in `tests/test_block.py`.
 The tests show that the build fails on a missing cell LEF, a missing
 technology LEF (a `PDK_ROOT` named `nokit`), a cell in the Verilog with no
 LEF (`tests/cases/block/unknown_cell.v`) and a router that leaves violations
-(top layer Metal3 and no repair iteration, which left 27). Each must end with
-a non-zero exit, its message and no output files.
+(top layer Metal3 and no repair iteration, which left 41 in a run of
+`block/route.tcl` with those settings on two threads). Each must end with a
+non-zero exit, its message and no output files.
+
+## Logic test
+
+`tests/test_block.py` simulates the block's Verilog with Icarus Verilog on the
+cells' models in `verilog/`, with the delays of their `specify` blocks, in the
+bench `tests/cases/block/block_bench.v`. The bias mirror has no model, so the
+bench holds an empty one. The bench runs CLK at 4 ns a period and walks
+through the divide-by-2 and divide-by-4 rates, EN low and high again, and
+back to divide-by-2, changing EN and SEL half a nanosecond after a falling
+edge of CLK. Before each rising edge it compares Q, LOCK and DIVQ, and before
+each falling edge DIVQ, with a reference that counts the enabled clock's
+edges. Each comparison also requires the complement pin to be the inverse.
+The bench passes when all 176 comparisons hold, and it prints each miss with
+its time.
+
+The test fails when a model is missing, when a model does not compile, and
+when the bench prints no verdict, more than one verdict or another number of
+comparisons. Five miswirings of the block, each of which the test applies to
+a copy, must fail the bench: the multiplexer's inputs swapped, the quadrature
+latch on the other clock phase, EN inverted, the lock detect fed from the
+divider in place of the retimer, and one buffer with both inputs on the same
+half of a pair.
+
+With the gates' models generated from this release's typical Liberty, the
+block passes all 176 comparisons and each miswiring fails the bench.
 
 ## Run time
 
 | Run | Time |
 |---|---|
-| `make block` in the `.ci/run` of commit b577eeb on a clean clone, 4 threads, on a machine shared with other jobs | 16 s |
-| signoff's `routed` check in the same run | 108 s, alongside the other checks |
-| `make block-budget` after the block, with the `div2` bench at both corners | about 2 minutes |
+| `UPCLAT_BLOCK_THREADS=2 make block` in the working tree on commit 0ac7def with the three gates' first views, on a machine shared with other jobs | 79 s, of which the detailed router took 78 s |
+| `signoff run signoff/upclat.toml --only routed -j 2` on that block | 27 s |
 
-The placer took 12 s on eight threads against none on two or four, so the
-script uses at most four. The DEF came out the same on 1, 2, 4 and 8 threads.
+`block/route.tcl` uses at most four threads, because the placer once took
+12 s on eight threads against none on two or four. The runs above used two.
 
 ## Sign-off
 
@@ -127,36 +190,42 @@ odb = "build/block/upclat_block.odb"
 gds = "build/block/upclat_block.gds"
 ```
 
-In the `.ci/run` of commit b577eeb on a clean clone it passed 11 of 11 items.
+In the run named above it passed 14 of 14 items.
 
 | Item | Result |
 |---|---|
-| `uses/` each of the nine row cells | pass, as now drawn |
-| `lvs` | pass, 119 devices match |
+| `uses/` each of the twelve row cells | pass, as now drawn |
+| `lvs` | pass, 194 devices match |
 | `drc/KLayout` | pass, no violation |
 
 The check does not judge the block's timing, antennas or density. As a test
 of the check itself, when the block held latches alone, a copy of the GDS
 without the cut of the router's Via3 cell failed its `lvs` with CLK, CLKN,
-DIV, DIVN and IIN among the open pins.
+DIV, DIVN and IIN among the open pins. The first build of this block, with
+the lock detect's output named `lock`, failed its `lvs` as the Circuit
+section describes.
 
 ## Rail-current budget
 
 Each cell draws its tail currents from VDD to VSS. The tail current cell sinks
 its output current and its reference into VSS, and the bias mirror sinks
 IREF. The currents below are the greatest of the typical
-(`typ_1p20V_25C`) and slow (`slow_1p08V_125C`) corners in the run
-`signoff sim signoff/upclat.toml buf latch tail div2 --out build/block/sim`,
-which `make block-budget` starts, on the extracted cells, in the clone of
-commit b577eeb whose `.ci/run` is named above. The flip-flop has no current row of its own, and its two
-latches are counted as two latch currents.
+(`typ_1p20V_25C`) and slow (`slow_1p08V_125C`) corners in the run of
+`make block-budget` (`signoff sim signoff/upclat.toml buf latch and2 xor2 mux2 tail div2`)
+on the extracted cells, in the working tree of this release before its
+commit. The flip-flop has no current row of its own, and its two latches are
+counted as two latch currents. Each gate's figure is its tail current averaged
+over the bench's walk through every case.
 
 | Cell | Figure | Typical | Slow | Current used |
 |---|---|---|---|---|
 | `upclat_buf_1` | `buf.itail_ua` | 196.4 uA | 183.8 uA | 0.196 mA |
 | `upclat_latch_1` | `latch.itail_ua` | 192.8 uA | 178.4 uA | 0.193 mA |
 | `upclat_dff_1` | twice `latch.itail_ua` | 385.6 uA | 356.8 uA | 0.386 mA |
-| `upclat_div2_1` | `div2.idd_ua` at 3 GHz | 372.8 uA | 334.2 uA | 0.373 mA |
+| `upclat_div2_1` | `div2.idd_ua` at 3 GHz | 372.7 uA | 333.9 uA | 0.373 mA |
+| `upclat_and2_1` | `and2.itail_ua` | 189.9 uA | 173.6 uA | 0.190 mA |
+| `upclat_xor2_1` | `xor2.itail_ua` | 189.8 uA | 173.4 uA | 0.190 mA |
+| `upclat_mux2_1` | `mux2.itail_ua` | 189.9 uA | 173.4 uA | 0.190 mA |
 | `upclat_tail_1` | `tail.iout_ua` plus 50 uA into IIN | 210.0 uA | 206.6 uA | 0.260 mA |
 | `upclat_bias_1` | IREF | 50 uA | 50 uA | 0.050 mA |
 
@@ -168,32 +237,35 @@ bound. It fails when a stretch, a feed, a strap or a cell is over its limit.
 
 | Row (bottom edge) | Cells that draw current | Current |
 |---|---|---|
-| y = 10.08 um | `divider_clock_buffer`, `quadrature_latch`, `retime_clock_buffer` | 0.586 mA |
-| y = 20.16 um | `divider`, `tail` | 0.633 mA |
-| y = 30.24 um | `quadrature_buffer`, `retimer` | 0.582 mA |
-| y = 40.32 um | `bias`, `divider_buffer`, `output_buffer` | 0.443 mA |
-| Block | | 2.243 mA |
+| y = 10.08 um | `enable_gate`, `rate_select` | 0.380 mA |
+| y = 20.16 um | `chain_buffer`, `quarter_divider` | 0.569 mA |
+| y = 30.24 um | `half_divider`, `quadrature_buffer` | 0.569 mA |
+| y = 40.32 um | `lock_buffer`, `retimer` | 0.582 mA |
+| y = 50.40 um | `bias`, `lock_detect`, `tail` | 0.500 mA |
+| y = 60.48 um | `output_buffer`, `quadrature_latch`, `retime_clock_buffer` | 0.586 mA |
+| Block | | 3.185 mA |
 
 The longest stretch of a rail between two Metal4 straps is 20.16 um, the
 strap pitch. The most loaded one is the VDD rail shared by the third and
-fourth rows (y = 40.32 um) from x = 19.68 to 39.84 um, at 1.025 mA. The
-longest stretch fed from one strap only is 14.88 um, at the left end of both
-VDD rails, with at most 0.829 mA.
+fourth rows (y = 40.32 um) from x = 19.68 to 39.84 um, at 1.151 mA, under
+`half_divider`, `retimer`, `lock_buffer` and `quadrature_buffer`. The longest
+stretch fed from one strap only is 14.88 um, at the left end of each VDD
+rail, with at most 0.393 mA.
 
 | Limit | Process figure | Block's greatest |
 |---|---|---|
-| Rail and band between two feeds | 2.0 mA | 1.025 mA |
-| Metal1 rail alone, 0.60 um at 1 mA/um | 0.58 mA | 0.318 mA (see below) |
-| Metal3 band, 1.00 um at 2 mA/um | 2.0 mA | 1.025 mA |
-| Via3 array at a feed, 8 cuts at 0.4 mA | 3.2 mA | 1.591 mA, both stretches beside it |
-| Metal4 strap, 2.00 um at 2 mA/um | 4.0 mA | 2.243 mA, the whole block |
+| Rail and band between two feeds | 2.0 mA | 1.151 mA |
+| Metal1 rail alone, 0.60 um at 1 mA/um | 0.58 mA | 0.36 mA (see below) |
+| Metal3 band, 1.00 um at 2 mA/um | 2.0 mA | 1.151 mA |
+| Via3 array at a feed, 8 cuts at 0.4 mA | 3.2 mA | 1.909 mA, both stretches beside it |
+| Metal4 strap, 2.00 um at 2 mA/um | 4.0 mA | 3.185 mA, the whole block |
 | Via1, one cell's supply via stack | 0.4 mA | 0.386 mA, `upclat_dff_1` |
 
 Every cell joins its Metal1 rail to the Metal3 band through its via stacks at
 both sides, so the two share a stretch's current in proportion to their
 conductance. With the kit's sheet resistances (Metal1 0.135 ohm, Metal3
-0.103 ohm per square) the 0.60 um rail takes 0.31 of it, which is 0.318 mA of
-the 1.025 mA stretch. This split is a hand calculation and is not part of
+0.103 ohm per square) the 0.60 um rail takes 0.31 of it, which is 0.36 mA of
+the 1.151 mA stretch. This split is a hand calculation and is not part of
 `block/rails.py`.
 
 The flip-flop draws both latches' current through the via stacks of one cell,
