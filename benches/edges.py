@@ -1,10 +1,11 @@
 # Edge figures of the flip-flop and divider benches
 
-import math
 import os
 import sys
 from bisect import bisect_left, bisect_right
 from pathlib import Path
+
+from waves import WaveError, read_columns as read_waves
 
 # Run plan, the same as in benches/div2.sp and benches/dff.sp
 FIRST_EDGE = 100e-12
@@ -25,43 +26,6 @@ STOPPED = 4e-9
 TOGGLE_ALLOWANCE = 0.5e-9
 READ_BEFORE = 50e-12
 STILL = 0.01
-
-
-class WaveError(Exception):
-    pass
-
-
-# Waveform files
-
-def read_waves(path, names):
-    """Columns of one wrdata file, with time first, checked for header, numbers, length and order."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise WaveError(f"{path}: cannot read it ({error.__class__.__name__})") from None
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise WaveError(f"{path}: empty")
-    wanted = ["time", *names]
-    if lines[0].split() != wanted:
-        raise WaveError(f"{path}: header {lines[0].strip()[:60]!r}, not {' '.join(wanted)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise WaveError(f"{path}: line {number}: {line.strip()[:60]!r} is not a row of numbers") from None
-        if len(values) != len(wanted) or not all(map(math.isfinite, values)):
-            raise WaveError(f"{path}: line {number}: {len(values)} numbers where {len(wanted)} belong, or one is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise WaveError(f"{path}: {len(rows)} time points")
-    columns = [list(column) for column in zip(*rows)]
-    times = columns[0]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise WaveError(f"{path}: time does not increase")
-    return dict(zip(wanted, columns))
 
 
 def require_until(path, times, stop):

@@ -1,11 +1,12 @@
 # Case figures of the two-level gate benches
 
-import math
 import os
 import sys
 from bisect import bisect_left, bisect_right
 from dataclasses import dataclass
 from pathlib import Path
+
+from waves import WaveError, read_columns
 
 NS = 1e-9
 
@@ -22,10 +23,6 @@ LEVEL_MARGIN = 0.100
 # from its edge time, and the deck writes these columns to NAME_waves.txt
 RAMP = 20e-12
 OUTPUT_COLUMNS = ("v(y)", "v(yn)", "v(xdut.tail)")
-
-
-class WaveError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -117,46 +114,6 @@ def source_lines(name, width=110):
                 line += point + " "
             lines.append(line.rstrip() + ")")
     return lines
-
-
-# Waveform file
-
-def read_columns(path, names):
-    """{name: values} of time and the named columns of a wrdata file, checked for header, numbers and order."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise WaveError(f"{path}: cannot read it ({error.__class__.__name__})") from None
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise WaveError(f"{path}: empty")
-    header = lines[0][1].split()
-    wanted = ["time", *names]
-    missing = [name for name in wanted if name not in header]
-    if missing:
-        raise WaveError(f"{path}: no column {', '.join(missing)} in the header {' '.join(header)[:80]!r}")
-    if len(set(header)) != len(header):
-        raise WaveError(f"{path}: a column name appears twice in the header {' '.join(header)[:80]!r}")
-    rows = []
-    for number, line in lines[1:]:
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise WaveError(f"{path}: line {number}: {line.strip()[:60]!r} is not a row of numbers") from None
-        if len(values) != len(header):
-            raise WaveError(f"{path}: line {number}: {len(values)} numbers under {len(header)} columns")
-        if not all(map(math.isfinite, values)):
-            raise WaveError(f"{path}: line {number}: a number is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise WaveError(f"{path}: {len(rows)} time points")
-    table = dict(zip(header, (list(column) for column in zip(*rows))))
-    times = table["time"]
-    for earlier, later in zip(times, times[1:]):
-        if later <= earlier:
-            raise WaveError(f"{path}: time does not increase after {earlier * 1e9:.6g} ns")
-    return {name: table[name] for name in wanted}
 
 
 # Measures on one slot

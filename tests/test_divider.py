@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "divider"
 SCRIPT = ROOT / "benches" / "edges.py"
 
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("edges", SCRIPT)
 edges = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(edges)
@@ -435,7 +436,7 @@ def test_divider_hold_flip_prints_no_hold_figure(tmp_path, capsys):
     ("absent.txt", "cannot read it"),
     ("empty.txt", "empty"),
     ("garbled.txt", "line 3: '1.0000000000e-11 -3.6000000000e-01 -3.70000Error"),
-    ("short_row.txt", "line 3: 2 numbers where 3 belong"),
+    ("short_row.txt", "line 3: 2 numbers under 3 columns"),
     ("wrong_header.txt", "header"),
     ("backwards.txt", "time does not increase"),
     ("not_finite.txt", "line 3"),

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from upclat import char  # noqa: E402
 from upclat.netlist import read_netlist  # noqa: E402
 
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("gates", SCRIPT)
 gates = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gates)

@@ -83,10 +83,11 @@ inputs down. The tail node sits one gate-source voltage below the lower pair's
 high input, and that gate-source voltage is large because the lower pair has
 so little drain voltage. The least tail node is 186.7 mV in the XOR2 at the
 slow corner and 193 to 195 mV in the AND2 and MUX2. A lower-input level shift
-would speed the lower pair up, but it would leave the 16 um tail device in
-triode at 1.08 V. None of the gates meets the 50 ps delay limit. The slowest
+would speed the lower pair up, but the tail node would fall with it below its
+limit. None of the gates meets the 50 ps delay limit. The slowest
 case of each is a lower-input edge, 78.5 to 80.6 ps at the slow corner, and
-`signoff/pending` gives the three attempts with what each measured.
+`signoff/pending` gives the three attempts with what each measured, and
+`doc/reports/gates.md` every case of each bench.
 
 The flip-flop and the divider are two latches side by side in one cell, the
 master at the left (transparent while CK is low) and the slave mirrored at the
@@ -135,7 +136,7 @@ differential swing. At the slow corner the divider divides 3.0 GHz, twice the
 study of faster latches.
 
 The gates' figures are each bench's worst case over every input, edge and
-state (`signoff sim and2 xor2 mux2` on the extracted cells of this release).
+state (`signoff sim and2 xor2 mux2` on the extracted cells of commit e317eee).
 The kit's AND2 delay is read from its slow Liberty at an input transition of
 0.1 ns. A CML gate is 12 to 25 times the kit's gate in area. At the slow
 corner the kit's AND2 takes 140 ps into 1 fF, and the CML AND2 80.6 ps into
@@ -507,6 +508,9 @@ and the wiring. The macros in `layout/macros/` provide these calls.
 | `centroid_mirror.lym` | a mirror's reference and output units symmetric about one centre, with diffusion breaks where the nets differ |
 | `guard_rings.lym` | the closing segments of the rings at a row's ends, and the end cap's ties |
 | `wiring.lym` | terminal straps, Metal2 crossings, contacts and vias, signal pins and labels |
+| `latch.lym` | `Upclat::Latch`, one latch's tail, clock, data and hold pairs and loads at an offset, optionally mirrored, shared by the latch, the flip-flop and the divider |
+| `flip_flop.lym` | `Upclat::FlipFlop`, the master and the mirrored slave with the wiring between them |
+| `gate.lym` | `Upclat::Gate`, the latch's arrangement with a second input pair in place of the hold pair, for the AND2, XOR2 and MUX2 |
 
 ## Adding a cell
 
