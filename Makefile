@@ -207,12 +207,12 @@ $(LIBS) &: $(CHAR_NETLISTS) $(CHAR_CELLS:%=lef/%.lef) $(ANALOG_CELLS:%=lef/%.lef
 # Tests, the kit's checks and sign-off, each stage timed
 test:
 	tests/stage.sh "python environments" $(MAKE) venv kpex-venv
-	tests/stage.sh "views" $(MAKE) views
+	tests/stage.sh "views" $(MAKE) -j$(JOBS) views
 	tests/stage.sh "unit tests" $(PYTHON) -m pytest -q tests
-	tests/stage.sh "kit LVS" $(MAKE) kit-lvs
-	tests/stage.sh "second extraction (kpex)" $(MAKE) kpex
+	tests/stage.sh "kit LVS" $(MAKE) -j$(JOBS) kit-lvs
+	tests/stage.sh "second extraction (kpex)" $(MAKE) -j$(JOBS) kpex
 	tests/stage.sh "template DRC" $(MAKE) template-drc
-	tests/stage.sh "QA deck" $(MAKE) qa
+	tests/stage.sh "QA deck" $(MAKE) -j$(JOBS) qa
 	tests/stage.sh "routed block" $(MAKE) block
 	tests/stage.sh "characterisation" $(MAKE) lib models
 	tests/stage.sh "slow-corner transient of the extracted buffer" $(SIGNOFF) sim signoff/upclat.toml buf --corner slow_1p08V_125C

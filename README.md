@@ -136,7 +136,7 @@ differential swing. At the slow corner the divider divides 3.0 GHz, twice the
 study of faster latches.
 
 The gates' figures are each bench's worst case over every input, edge and
-state (`signoff sim and2 xor2 mux2` on the extracted cells of commit e317eee).
+state, from the `.ci/run` of commit e317eee on a clean clone.
 The kit's AND2 delay is read from its slow Liberty at an input transition of
 0.1 ns. A CML gate is 12 to 25 times the kit's gate in area. At the slow
 corner the kit's AND2 takes 140 ps into 1 fF, and the CML AND2 80.6 ps into
@@ -231,6 +231,10 @@ stages, printing the elapsed time of each.
 | One slow-corner transient of the extracted buffer | `signoff sim signoff/upclat.toml buf --corner slow_1p08V_125C` |
 | Sign-off | `signoff run signoff/upclat.toml` |
 | Spec on the second extraction | `signoff run signoff/upclat.toml -D variant=-kpex -D extracted=build/kpex/{cell}.spice --only spec` |
+
+`make test` runs the views, kit LVS, second extraction and QA deck stages
+with `make -j JOBS`, where `JOBS` defaults to the number of cores, because
+each cell's run has its own folder.
 
 Both commands create the Python environments they need. `build/venv` holds
 the `upclat` package and pytest, and sees the system's site packages, because
@@ -450,8 +454,8 @@ writes, at both corners, with VBN from the extracted `upclat_bias_1` fed with
 over its grid inside the deck, and runs the decks in parallel with one thread
 each, each in its own folder under `build/char/`. Delay and transition tables
 are 5 input transitions by 5 loads; setup, hold and pulse width are 3 by 3
-and found by bisection with 6 steps. In the `.ci/run` of commit b577eeb on
-8 cores the characterisation stage took 174 s.
+and found by bisection with 6 steps. In the `.ci/run` of commit e317eee on
+8 cores the characterisation stage took 313 s, 174 s before the gates came.
 
 The buffer and the gates are characterised from their function. For each
 input the characteriser finds every side state, a level of the other inputs

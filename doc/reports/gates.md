@@ -17,9 +17,12 @@ DRC deck with its maximum rule set (no density).
 ## Figures by case
 
 The figures come from `signoff sim signoff/upclat.toml and2 xor2 mux2` on the
-extracted cells of commit e317eee, typical / slow. Each row is one
+extracted cells of commit e317eee, typical / slow, and the `.ci/run` of that
+commit on a clean clone gave the same bench figures. Each row is one
 sensitising case of the bench. The bench's figure is the greatest delay and
-the least swing and tail node of its rows.
+the least swing and tail node of its rows. On klayout-pex's netlists (the
+same `.ci/run`, variant `-kpex`) the delays are 70.11 / 78.05 ps (AND2),
+68.11 / 75.19 ps (XOR2) and 70.69 / 78.18 ps (MUX2), within 3 % of these.
 
 ### AND2
 

@@ -175,6 +175,8 @@ block passes all 176 comparisons and each miswiring fails the bench.
 |---|---|
 | `UPCLAT_BLOCK_THREADS=2 make block` in the working tree on commit 0ac7def with the three gates' first views, on a machine shared with other jobs | 79 s, of which the detailed router took 78 s |
 | `signoff run signoff/upclat.toml --only routed -j 2` on that block | 27 s |
+| `make block` in the `.ci/run` of commit e317eee on a clean clone, eight cores | 58 s |
+| signoff's `routed` check in the same run | 42 s |
 
 `block/route.tcl` uses at most four threads, because the placer once took
 12 s on eight threads against none on two or four. The runs above used two.
@@ -190,7 +192,8 @@ odb = "build/block/upclat_block.odb"
 gds = "build/block/upclat_block.gds"
 ```
 
-In the run named above it passed 14 of 14 items.
+In the runs named above, and in the `.ci/run` of commit e317eee, it passed
+14 of 14 items.
 
 | Item | Result |
 |---|---|
