@@ -25,6 +25,11 @@ PYTHON ?= $(VENV)/bin/python
 PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV_STAMP))
 export PATH := $(if $(PYTHON_READY),$(CURDIR)/$(VENV)/bin:)$(PATH)
 
+# The kit's PyCell library writes its preprocessed modules under fixed names in the temporary folder and removes them
+# after loading, so each KLayout run that make starts gets a folder of its own; parallel runs then cannot remove each
+# other's modules.
+OWN_TMP = mkdir -p $(CURDIR)/build/tmp/$(subst /,-,$@) && TMPDIR=$(CURDIR)/build/tmp/$(subst /,-,$@)
+
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CDLS := $(CELLS:%=build/cdl/%.cdl)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -66,7 +71,7 @@ pictures: $(CELLS:%=build/pictures/%.png)
 
 build/pictures/%.png: build/gds/%.gds layout/picture.lym
 	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -r layout/picture.lym -rd gds=$< -rd png=$@
+	$(OWN_TMP) $(KLAYOUT) -zz -r layout/picture.lym -rd gds=$< -rd png=$@
 
 # Netlists from the schematics
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh xschem/xschemrc
@@ -78,11 +83,11 @@ build/cdl/%.cdl: xschem/%.sch xschem/%.sym xschem/netlist.sh xschem/xschemrc
 # Devices, arrangement and abstract
 build/devices/%.oas: build/netlist/%.spice layout/pcells.py python/upclat/netlist.py python/upclat/generate.py | $(PYTHON_READY)
 	@mkdir -p $(@D)
-	$(PYTHON) -m upclat.generate $< $@
+	$(OWN_TMP) $(PYTHON) -m upclat.generate $< $@
 
 build/gds/%.gds: build/devices/%.oas layout/cells/%.lym $(MACROS) $(TEMPLATE)
 	@mkdir -p $(@D)
-	$(KLAYOUT) -n sg13g2 -zz -r layout/cells/$*.lym -rd devices=$< -rd output=$@ -rd template=$(TEMPLATE)
+	$(OWN_TMP) $(KLAYOUT) -n sg13g2 -zz -r layout/cells/$*.lym -rd devices=$< -rd output=$@ -rd template=$(TEMPLATE)
 
 build/lef/CmlSite.lef: $(TEMPLATE) python/upclat/lef.py python/upclat/template.py | $(PYTHON_READY)
 	@mkdir -p $(@D)
@@ -103,7 +108,7 @@ kit-lvs: $(KIT_LVS_DONE)
 build/kit_lvs/%.ok: build/gds/%.gds build/cdl/%.cdl | $(PYTHON_READY)
 	@mkdir -p build/kit_lvs/$*
 	@rm -f $@
-	$(PYTHON) $(KIT_LVS) --layout=$< --netlist=build/cdl/$*.cdl --topcell=$* --run_dir=build/kit_lvs/$* \
+	$(OWN_TMP) $(PYTHON) $(KIT_LVS) --layout=$< --netlist=build/cdl/$*.cdl --topcell=$* --run_dir=build/kit_lvs/$* \
 		--run_mode=deep --implicit_nets=VNW,VSUB > build/kit_lvs/$*.log 2>&1 || true
 	@if grep -q "Congratulations! Netlists match" build/kit_lvs/$*.log; then \
 		if echo " $(KIT_LVS_MISSES) " | grep -q " $* "; then \
@@ -142,12 +147,12 @@ $(KPEX_STAMP): tests/find_python.sh
 
 build/kpex/%.spice: build/gds/%.gds build/cdl/%.cdl build/kit_lvs/%.ok $(KPEX_STAMP) python/upclat/kpex.py python/upclat/netlist.py
 	@mkdir -p $(@D)
-	KPEX_KLAYOUT_EXE=$(KLAYOUT) $(KPEX_VENV)/bin/python -m upclat.kpex $* --gds $< --cdl build/cdl/$*.cdl \
+	$(OWN_TMP) KPEX_KLAYOUT_EXE=$(KLAYOUT) $(KPEX_VENV)/bin/python -m upclat.kpex $* --gds $< --cdl build/cdl/$*.cdl \
 		--run-dir build/kpex/$* --output $@
 
 build/kpex/%.miss: build/gds/%.gds build/cdl/%.cdl build/kit_lvs/%.ok $(KPEX_STAMP) python/upclat/kpex.py python/upclat/netlist.py
 	@mkdir -p $(@D)
-	KPEX_KLAYOUT_EXE=$(KLAYOUT) $(KPEX_VENV)/bin/python -m upclat.kpex $* --gds $< --cdl build/cdl/$*.cdl \
+	$(OWN_TMP) KPEX_KLAYOUT_EXE=$(KLAYOUT) $(KPEX_VENV)/bin/python -m upclat.kpex $* --gds $< --cdl build/cdl/$*.cdl \
 		--run-dir build/kpex/$* --output $@ --listed-miss
 
 # The kit's DRC on template tiles (design review T1 and T2)
@@ -156,7 +161,7 @@ template-drc: build/template/tiles.gds
 
 build/template/tiles.gds: tests/cases/template_tiles.lym $(MACROS) $(TEMPLATE)
 	@mkdir -p $(@D)
-	$(KLAYOUT) -n sg13g2 -zz -r tests/cases/template_tiles.lym -rd output=$@ -rd template=$(TEMPLATE)
+	$(OWN_TMP) $(KLAYOUT) -n sg13g2 -zz -r tests/cases/template_tiles.lym -rd output=$@ -rd template=$(TEMPLATE)
 
 # Routed block in OpenROAD, timed, and its rail-current budget from the benches' tail currents
 OPENROAD ?= openroad
@@ -245,7 +250,7 @@ qa: $(QA_LOGS)
 
 build/qa/%.log: build/gds/%.gds cdl/%.cdl $(QA_DECK) $(TEMPLATE)
 	@mkdir -p $(@D)
-	@$(KLAYOUT) -b -r $(QA_DECK) -rd gds=$< -rd cdl=cdl/$*.cdl -rd cell=$* -rd template=$(TEMPLATE) \
+	@$(OWN_TMP) $(KLAYOUT) -b -r $(QA_DECK) -rd gds=$< -rd cdl=cdl/$*.cdl -rd cell=$* -rd template=$(TEMPLATE) \
 		-rd report=build/qa/$*.lyrdb > $@ 2>&1; tail -n 1 $@
 
 # Keep the row's cell list in a file that changes only with the list, so that a changed list rebuilds the row
@@ -254,8 +259,8 @@ build/qa/row.cells: qa-row-list
 	@echo "$(QA_ROW)" | cmp -s - $@ || echo "$(QA_ROW)" > $@
 
 build/qa/upclat_qa_row.gds: build/qa/row.cells $(QA_ROW:%=build/gds/%.gds) qa/row.lym
-	$(KLAYOUT) -b -r qa/row.lym -rd gds=build/gds -rd cells="$(QA_ROW)" -rd output=$@
+	$(OWN_TMP) $(KLAYOUT) -b -r qa/row.lym -rd gds=build/gds -rd cells="$(QA_ROW)" -rd output=$@
 
 build/qa/upclat_qa_row.log: build/qa/upclat_qa_row.gds $(QA_DECK) $(TEMPLATE)
-	@$(KLAYOUT) -b -r $(QA_DECK) -rd gds=$< -rd cell=upclat_qa_row -rd row=1 -rd template=$(TEMPLATE) \
+	@$(OWN_TMP) $(KLAYOUT) -b -r $(QA_DECK) -rd gds=$< -rd cell=upclat_qa_row -rd row=1 -rd template=$(TEMPLATE) \
 		-rd report=build/qa/upclat_qa_row.lyrdb > $@ 2>&1; tail -n 1 $@
