@@ -86,9 +86,12 @@ def kit_runs(tmp_path_factory):
             "-rd", f"output={folders['gds'] / 'upclat_buf_1.gds'}",
         ],
     }
+    # Give each run its own temporary folder: the kit's PyCell library writes its preprocessed modules there under
+    # fixed names and removes them, so runs that share one can lose each other's modules.
     processes = {
         name: subprocess.Popen(
-            command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True, env=env
+            command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True,
+            env=dict(env, TMPDIR=str(folders[name])),
         )
         for name, command in commands.items()
     }

@@ -50,7 +50,8 @@ def run_deck(folder, gds, cdl=None, cell=None, row=False):
         command += ["-rd", f"cell={cell}"]
     if row:
         command += ["-rd", "row=1"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # A temporary folder of the run's own keeps the kit's PyCell modules apart from the other worker's
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, TMPDIR=str(folder)))
     run = Run(result, report)
     print(f"qa deck on {Path(gds).name}: exit {run.status}, markers {run.rules() or 'none'}")
     return run

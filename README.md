@@ -234,7 +234,11 @@ stages, printing the elapsed time of each.
 
 `make test` runs the views, kit LVS, second extraction and QA deck stages
 with `make -j JOBS`, where `JOBS` defaults to the number of cores, because
-each cell's run has its own folder.
+each cell's run has its own folder. Note that the kit's PyCell library writes
+its preprocessed modules under fixed names in the temporary folder and removes
+them once loaded, so two KLayout runs that share a temporary folder can fail
+with a missing `*_code_pre.py`. Each KLayout run that the Makefile or a test
+starts therefore gets a `TMPDIR` of its own (under `build/tmp/` for make).
 
 Both commands create the Python environments they need. `build/venv` holds
 the `upclat` package and pytest, and sees the system's site packages, because
