@@ -105,14 +105,15 @@ extracted cells; `signoff/pending` lists each size tried with what it measured.
 
 ## Figures
 
-These come from the `.ci/run` of commit 9217057 on a clean clone (extracted
+These come from the `.ci/run` of commit 13423d9 on a clean clone (extracted
 cells, VBN from `upclat_bias_1` at 50 uA, fan-out of two buffers) and from the
-kit's LEF. The full tables are in `doc/reports/central_cells.md`.
+kit's LEF and Liberty. The full tables of the central cells, from an earlier
+run, are in `doc/reports/central_cells.md`.
 
 | Cell | Area | Delay, typical / slow | Supply current, typical / slow |
 |---|---|---|---|
-| `upclat_buf_1` | 135.5 um2 | 35.0 / 38.8 ps (A to Y) | 196 / 184 uA (236 uW at 1.20 V) |
-| `upclat_latch_1` | 266.1 um2 | 133 / 149 ps (CK to Q) | 193 / 178 uA |
+| `upclat_buf_1` | 135.5 um2 | 35.7 / 39.6 ps (A to Y) | 196 / 184 uA (236 uW at 1.20 V) |
+| `upclat_latch_1` | 266.1 um2 | 136 / 152 ps (CK to Q) | 193 / 178 uA |
 | `upclat_dff_1` | 532.2 um2 | 122 / 136 ps (CK to Q) | two latches |
 | `upclat_div2_1` | 532.2 um2 | divides up to 3.5 / 3.0 GHz | 373 / 334 uA (455 / 374 uW at 1 GHz) |
 | `upclat_and2_1` | 227.4 um2 | 71.9 / 80.6 ps (B to Y) | 200 uA tail |
@@ -124,8 +125,8 @@ kit's LEF. The full tables are in `doc/reports/central_cells.md`.
 | kit `sg13g2_mux2_1` | 18.1 um2 | | |
 | kit `sg13g2_dfrbp_1` | 52.6 um2 | divides up to 3.0 / 1.5 GHz | 58.7 / 47.1 uW at 1 GHz |
 
-The figures of the flip-flop and the divider come from the `.ci/run` of
-commit b577eeb on a clean clone, and `doc/reports/sequential_cells.md` compares the
+The flip-flop and the divider give the same figures as in the `.ci/run` of
+commit b577eeb, and `doc/reports/sequential_cells.md` compares the
 divider with the kit's flip-flop. A CML cell is many times the kit's cell in
 area and draws its tail current whatever the rate, in return for a small
 differential swing. At the slow corner the divider divides 3.0 GHz, twice the
@@ -136,7 +137,7 @@ differential swing. At the slow corner the divider divides 3.0 GHz, twice the
 study of faster latches.
 
 The gates' figures are each bench's worst case over every input, edge and
-state, from the `.ci/run` of commit e317eee on a clean clone.
+state.
 The kit's AND2 delay is read from its slow Liberty at an input transition of
 0.1 ns. A CML gate is 12 to 25 times the kit's gate in area. At the slow
 corner the kit's AND2 takes 140 ps into 1 fF, and the CML AND2 80.6 ps into
@@ -231,6 +232,10 @@ stages, printing the elapsed time of each.
 | One slow-corner transient of the extracted buffer | `signoff sim signoff/upclat.toml buf --corner slow_1p08V_125C` |
 | Sign-off | `signoff run signoff/upclat.toml` |
 | Spec on the second extraction | `signoff run signoff/upclat.toml -D variant=-kpex -D extracted=build/kpex/{cell}.spice --only spec` |
+
+In the `.ci/run` of commit 13423d9 on a clean clone with eight cores and an
+empty HOME, the whole run took 967 s. The longest stages were the sign-off run
+(323 s), characterisation (230 s) and the unit tests (131 s).
 
 `make test` runs the views, kit LVS, second extraction and QA deck stages
 with `make -j JOBS`, where `JOBS` defaults to the number of cores, because
@@ -458,8 +463,9 @@ writes, at both corners, with VBN from the extracted `upclat_bias_1` fed with
 over its grid inside the deck, and runs the decks in parallel with one thread
 each, each in its own folder under `build/char/`. Delay and transition tables
 are 5 input transitions by 5 loads; setup, hold and pulse width are 3 by 3
-and found by bisection with 6 steps. In the `.ci/run` of commit e317eee on
-8 cores the characterisation stage took 313 s, 174 s before the gates came.
+and found by bisection with 6 steps. In the `.ci/run` of commit 13423d9 on
+8 cores the characterisation stage took 230 s, against 174 s before the gates
+came.
 
 The buffer and the gates are characterised from their function. For each
 input the characteriser finds every side state, a level of the other inputs
