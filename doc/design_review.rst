@@ -207,6 +207,12 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        31 s, kit LVS 29 s, klayout-pex 52 s, template DRC 63 s, routed block
        14 s, characterisation 227 s, the slow-corner transient 6 s,
        ``signoff run`` 80 s and the spec on the second extraction 24 s.
+       With twelve cells, the ``.ci/run`` of commit b80442b held to two cores
+       took 2466 s against the 57 minutes planned: views 71 s, unit tests
+       155 s, kit LVS 54 s, klayout-pex 151 s, template DRC 114 s, QA deck
+       36 s, routed block 76 s, characterisation 937 s (over its 12 minutes,
+       listed in ``signoff/pending``), ``signoff run`` 697 s and the spec on
+       the second extraction 107 s.
    * - B1
      - pdngen ran before placement and drew Metal2 straps over rows whose cells
        use Metal2. It makes vias only between its own shapes and the router
