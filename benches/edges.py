@@ -5,7 +5,7 @@ import sys
 from bisect import bisect_left, bisect_right
 from pathlib import Path
 
-from waves import WaveError, read_columns as read_waves
+from waves import WaveError, crossings, read_columns as read_waves, value_at
 
 # Run plan, the same as in benches/div2.sp and benches/dff.sp
 FIRST_EDGE = 100e-12
@@ -35,29 +35,8 @@ def require_until(path, times, stop):
 
 # Edges
 
-def crossings(times, values):
-    """Zero crossings as (time, rising), linearly interpolated; a sample at exactly 0 counts as low."""
-    found = []
-    for at in range(1, len(times)):
-        before, after = values[at - 1] > 0, values[at] > 0
-        if before == after:
-            continue
-        v0, v1 = values[at - 1], values[at]
-        t0, t1 = times[at - 1], times[at]
-        found.append((t0 + (0 - v0) * (t1 - t0) / (v1 - v0), after))
-    return found
-
-
 def rising(edges):
     return [time for time, up in edges if up]
-
-
-def value_at(times, values, at):
-    if not times[0] <= at <= times[-1]:
-        raise WaveError(f"no value at {at * 1e9:.4g} ns; the run covers {times[0] * 1e9:.4g} to {times[-1] * 1e9:.4g} ns")
-    high = min(max(bisect_left(times, at), 1), len(times) - 1)
-    low = high - 1
-    return values[low] + (values[high] - values[low]) * (at - times[low]) / (times[high] - times[low])
 
 
 def edges_after(times, values, since):

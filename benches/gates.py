@@ -6,7 +6,7 @@ from bisect import bisect_left, bisect_right
 from dataclasses import dataclass
 from pathlib import Path
 
-from waves import WaveError, read_columns
+from waves import WaveError, crossings, read_columns, value_at
 
 NS = 1e-9
 
@@ -118,30 +118,10 @@ def source_lines(name, width=110):
 
 # Measures on one slot
 
-def crossings(times, values, start, end):
-    """Zero crossings within [start, end) as (time, rising), linearly interpolated; zero counts as low."""
-    found = []
-    for at in range(max(bisect_left(times, start), 1), len(times)):
-        if times[at - 1] >= end:
-            break
-        v0, v1 = values[at - 1], values[at]
-        if (v0 > 0) == (v1 > 0):
-            continue
-        t0, t1 = times[at - 1], times[at]
-        time = t0 - v0 * (t1 - t0) / (v1 - v0)
-        if start <= time < end:
-            found.append((time, v1 > 0))
-    return found
-
-
-def value_at(times, values, at):
-    high = min(max(bisect_left(times, at), 1), len(times) - 1)
-    low = high - 1
-    return values[low] + (values[high] - values[low]) * (at - times[low]) / (times[high] - times[low])
-
-
 def window(times, values, start, end):
-    """The points of a wave from start to end: those sampled within and both ends interpolated."""
+    """The points of a wave from start to end: those sampled within and both ends interpolated. The run may stop a
+    hair short of its last slot's end, which then ends with the run."""
+    end = min(end, times[-1])
     inside = range(bisect_right(times, start), bisect_left(times, end))
     return ([start] + [times[k] for k in inside] + [end],
             [value_at(times, values, start)] + [values[k] for k in inside] + [value_at(times, values, end)])
@@ -156,7 +136,7 @@ def settled(times, values, end, what):
         raise WaveError(f"{what} moves by {drift * 1e3:.1f} mV over the {SETTLE_WINDOW * 1e12:g} ps before "
                         f"{end / NS:g} ns, more than {SETTLE_DRIFT * 1e3:g} mV, so it has not settled")
     area = sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(points, points[1:], levels, levels[1:]))
-    return area / (end - start)
+    return area / (points[-1] - points[0])
 
 
 # Judging

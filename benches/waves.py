@@ -1,6 +1,7 @@
 # Waveform files of the benches
 
 import math
+from bisect import bisect_left
 from pathlib import Path
 
 
@@ -44,3 +45,28 @@ def read_columns(path, names):
         if later <= earlier:
             raise WaveError(f"{path}: time does not increase after {earlier * 1e9:.6g} ns")
     return {name: table[name] for name in wanted}
+
+
+def crossings(times, values, start=-math.inf, end=math.inf):
+    """Zero crossings within [start, end) as (time, rising), linearly interpolated; a sample at exactly 0 counts as low."""
+    found = []
+    for at in range(max(bisect_left(times, start), 1), len(times)):
+        if times[at - 1] >= end:
+            break
+        v0, v1 = values[at - 1], values[at]
+        if (v0 > 0) == (v1 > 0):
+            continue
+        t0, t1 = times[at - 1], times[at]
+        time = t0 - v0 * (t1 - t0) / (v1 - v0)
+        if start <= time < end:
+            found.append((time, v1 > 0))
+    return found
+
+
+def value_at(times, values, at):
+    """A wave's value at a time within its run, linearly interpolated."""
+    if not times[0] <= at <= times[-1]:
+        raise WaveError(f"no value at {at * 1e9:.4g} ns; the run covers {times[0] * 1e9:.4g} to {times[-1] * 1e9:.4g} ns")
+    high = min(max(bisect_left(times, at), 1), len(times) - 1)
+    low = high - 1
+    return values[low] + (values[high] - values[low]) * (at - times[low]) / (times[high] - times[low])
