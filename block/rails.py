@@ -36,7 +36,6 @@ FIXED_CURRENTS = {"upclat_bias_1": REFERENCE_UA}
 NO_CURRENT = {"upclat_spacer_1", "upclat_endcap_tie", "upclat_endcap"}
 
 
-
 class BudgetError(Exception):
     pass
 
@@ -244,8 +243,7 @@ def longest(stretches):
 
 def report(found):
     lines = ["| Cell | Current (mA) |", "|---|---|"]
-    lines += [f"| {cell} | {current / 1000:.3f} |"
-              for cell, current in sorted(found.currents.items()) if current]
+    lines += [f"| {cell} | {current / 1000:.3f} |" for cell, current in sorted(found.currents.items()) if current]
     lines += ["", "| Row bottom (um) | Cells that draw current | Current (mA) |", "|---|---|---|"]
     lines += [f"| {y:.2f} | {', '.join(names)} | {current:.3f} |" for y, (names, current) in found.rows.items()]
     lines += ["", "| Band | y (um) | Stretch (um) | Length (um) | Fed at | Current (mA) |", "|---|---|---|---|---|---|"]

@@ -14,7 +14,6 @@ module Upclat
   # the cross track to the first pair's lower-row pin. YN and Y take pins of their own on the output buses.
   class Gate < Latch
     CROSS_TRACK = 8.00
-    PIN_LENGTH = 1.26
     Y_OFFSET = 0.48
     TIES = %w[VDD VSUB]
 
@@ -37,6 +36,7 @@ module Upclat
     def wire_hold_gates(hold, roles)
       f = @frame
       vdd_y = f.template["rails"]["VDD"]["y"]
+      pin_length = f.template["pins"]["min_length"]
 
       # Lead the lower row left to the QN joint's track
       bus(QN_X - 0.145, hold.gates[roles.last_a] + 0.13, BELOW_ROW)
@@ -49,7 +49,7 @@ module Upclat
         f.via1(QN_X, ABOVE_ROW, vertical: false)
         f.signal_pin(@below, QN_X, BELOW_ROW - 0.145, ABOVE_ROW + 0.145)
       else
-        f.signal_pin(@below, QN_X, BELOW_ROW - 0.145, BELOW_ROW - 0.145 + PIN_LENGTH)
+        f.signal_pin(@below, QN_X, BELOW_ROW - 0.145, BELOW_ROW - 0.145 + pin_length)
       end
 
       # Lead the upper row right to the Q joint's track
@@ -67,15 +67,15 @@ module Upclat
         f.via1(d_x, CROSS_TRACK, vertical: false)
         f.metal2_strap(d_x, BELOW_ROW, CROSS_TRACK)
       else
-        f.signal_pin(@above, q_x, ABOVE_ROW + 0.145 - PIN_LENGTH, ABOVE_ROW + 0.145)
+        f.signal_pin(@above, q_x, ABOVE_ROW + 0.145 - pin_length, ABOVE_ROW + 0.145)
       end
 
       # Pin the outputs on their buses
       f.via1(DN_X, QN_BUS, vertical: false)
-      f.signal_pin("YN", DN_X, QN_BUS - 0.145, QN_BUS - 0.145 + PIN_LENGTH)
+      f.signal_pin("YN", DN_X, QN_BUS - 0.145, QN_BUS - 0.145 + pin_length)
       y_x = q_x + Y_OFFSET
       f.via1(y_x, Q_BUS, vertical: false)
-      f.signal_pin("Y", y_x, Q_BUS - 0.145, Q_BUS - 0.145 + PIN_LENGTH)
+      f.signal_pin("Y", y_x, Q_BUS - 0.145, Q_BUS - 0.145 + pin_length)
     end
   end
 end
