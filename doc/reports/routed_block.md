@@ -215,8 +215,8 @@ its output current and its reference into VSS, and the bias mirror sinks
 IREF. The currents below are the greatest of the typical
 (`typ_1p20V_25C`) and slow (`slow_1p08V_125C`) corners in the run of
 `make block-budget` (`signoff sim signoff/upclat.toml buf latch and2 xor2 mux2 tail div2`)
-on the extracted cells, in the working tree of this release before its
-commit. The flip-flop has no current row of its own, and its two latches are
+on the extracted cells, in the working tree that was then committed as
+e317eee. The flip-flop has no current row of its own, and its two latches are
 counted as two latch currents. Each gate's figure is its tail current averaged
 over the bench's walk through every case.
 
