@@ -26,8 +26,8 @@ PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV_STAMP))
 export PATH := $(if $(PYTHON_READY),$(CURDIR)/$(VENV)/bin:)$(PATH)
 
 # The kit's PyCell library writes its preprocessed modules under fixed names in the temporary folder and removes them
-# after loading, so each KLayout run that make starts gets a folder of its own; parallel runs then cannot remove each
-# other's modules.
+# after loading, so each KLayout run that make starts gets a folder of its own under build/tmp; parallel runs then
+# cannot remove each other's modules, and the modules and their bytecode stay out of the folders that hold results.
 OWN_TMP = mkdir -p $(CURDIR)/build/tmp/$(subst /,-,$@) && TMPDIR=$(CURDIR)/build/tmp/$(subst /,-,$@)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -157,7 +157,7 @@ build/kpex/%.miss: build/gds/%.gds build/cdl/%.cdl build/kit_lvs/%.ok $(KPEX_STA
 
 # The kit's DRC on template tiles (design review T1 and T2)
 template-drc: build/template/tiles.gds
-	tests/template_drc.sh build/template/tiles.gds build/template/drc
+	$(OWN_TMP) tests/template_drc.sh build/template/tiles.gds build/template/drc
 
 build/template/tiles.gds: tests/cases/template_tiles.lym $(MACROS) $(TEMPLATE)
 	@mkdir -p $(@D)

@@ -380,7 +380,10 @@ buffer and bias cells.
        refusals on stand-in interpreters (3.11 refused for klayout-pex,
        3.12 taken, a missing one and one without KLayout's module refused).
        ``make`` and ``make test`` in a fresh clone with no pyenv on ``PATH``
-       and an empty HOME.
+       and an empty HOME. ``.ci/run`` on a clean clone from an environment
+       that holds only ``PATH``, ``PDK_ROOT`` and an empty HOME:
+       ``c=$(mktemp -d)/c && git clone . $c && cd $c && env -i PATH="$PATH"
+       PDK_ROOT="$PDK_ROOT" HOME="$(mktemp -d)" bash .ci/run``.
      - Run on commit b1fbe85 in a fresh clone with no ``build/``, ``PATH``
        holding only the system folders (no pyenv), ``PYENV_ROOT`` unset and
        HOME an empty folder: ``make`` exited 0, and ``make test`` exited 0

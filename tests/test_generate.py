@@ -1,5 +1,6 @@
 # Netlist-to-PCell generator tests
 
+import contextlib
 import os
 import shutil
 import subprocess
@@ -11,11 +12,15 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "python"))
 
+from upclat.files import own_temporary_folder  # noqa: E402
 from upclat.netlist import NetlistError, parse_number, read_netlist  # noqa: E402
 
 CASES = REPO / "tests" / "cases" / "netlists"
 SCRIPT = REPO / "layout" / "pcells.py"
 KIT_KLAYOUT = Path("ihp-sg13g2") / "libs.tech" / "klayout"
+
+# Generator runs whose TMPDIR is their own output folder, by PYTHONDONTWRITEBYTECODE
+HOSTILE = {"tmpdir_bytecode": None, "tmpdir_no_bytecode": "1"}
 
 # PCell, fingers, finger width and length in nm, in netlist order
 BUFFER = {
@@ -70,9 +75,9 @@ def kit_environment():
 
 @pytest.fixture(scope="module")
 def kit_runs(tmp_path_factory):
-    """Start the three KLayout runs together, since each one loads the kit's PCells."""
+    """Start the KLayout runs together, since each one loads the kit's PCells."""
     env = kit_environment()
-    folders = {name: tmp_path_factory.mktemp(name) for name in ("good", "bad", "gds")}
+    folders = {name: tmp_path_factory.mktemp(name) for name in ("good", "bad", "gds", *HOSTILE)}
     commands = {
         "good": generate_command(CASES / "upclat_buf_1.cdl", folders["good"] / "upclat_buf_1.oas"),
         "bad": [
@@ -86,19 +91,31 @@ def kit_runs(tmp_path_factory):
             "-rd", f"output={folders['gds'] / 'upclat_buf_1.gds'}",
         ],
     }
-    # Give each run its own temporary folder: the kit's PyCell library writes its preprocessed modules there under
-    # fixed names and removes them, so runs that share one can lose each other's modules.
-    processes = {
-        name: subprocess.Popen(
-            command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True,
-            env=dict(env, TMPDIR=str(folders[name])),
-        )
-        for name, command in commands.items()
-    }
-    results = {}
-    for name, process in processes.items():
-        stdout, stderr = process.communicate()
-        results[name] = (process.returncode, stdout, stderr, folders[name])
+    for name in HOSTILE:
+        commands[name] = generate_command(CASES / "upclat_buf_1.cdl", folders[name] / "upclat_buf_1.oas")
+
+    with contextlib.ExitStack() as stack:
+        # Give each run a temporary folder of its own, apart from its output folder
+        environments = {name: stack.enter_context(own_temporary_folder(env)) for name in commands}
+
+        # Point the generator's own temporary folder at its output folder, with and without bytecode
+        for name, bytecode in HOSTILE.items():
+            environments[name] = environment(
+                KLAYOUT_PATH=env["KLAYOUT_PATH"], TMPDIR=str(folders[name]), PYTHONDONTWRITEBYTECODE=bytecode
+            )
+
+        print(f"starting {len(commands)} KLayout runs: {', '.join(commands)}")
+        processes = {
+            name: subprocess.Popen(
+                command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True,
+                env=environments[name],
+            )
+            for name, command in commands.items()
+        }
+        results = {}
+        for name, process in processes.items():
+            stdout, stderr = process.communicate()
+            results[name] = (process.returncode, stdout, stderr, folders[name])
     return results
 
 
@@ -124,6 +141,13 @@ def test_good_netlist_writes_only_the_layout(kit_runs):
     assert sorted(path.name for path in folder.iterdir()) == ["upclat_buf_1.oas"]
     progress = [line.split(":")[0] for line in stdout.splitlines() if line.split(":")[0] in BUFFER]
     assert progress == list(BUFFER)
+
+
+@pytest.mark.parametrize("name", HOSTILE)
+def test_output_folder_as_tmpdir_keeps_only_the_layout(kit_runs, name):
+    returncode, stdout, stderr, folder = kit_runs[name]
+    assert returncode == 0, stderr
+    assert sorted(path.name for path in folder.iterdir()) == ["upclat_buf_1.oas"]
 
 
 def test_top_cell_is_named_after_the_subckt(kit_runs):

@@ -4,11 +4,16 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from upclat.files import own_temporary_folder  # noqa: E402
+
 SCRIPT = ROOT / "tests" / "cases" / "macros" / "cases.rb"
 
 EXPECTED = {
@@ -52,8 +57,9 @@ def outcomes():
     for cell in ("upclat_buf_1", "upclat_tail_1", "upclat_latch_1", "upclat_and2_1"):
         assert (ROOT / "build" / "devices" / f"{cell}.oas").exists(), "build the views first (make views)"
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
-    result = subprocess.run([klayout, "-n", "sg13g2", "-zz", "-r", str(SCRIPT)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    with own_temporary_folder(environment, prefix="upclat-macros-") as environment:
+        result = subprocess.run([klayout, "-n", "sg13g2", "-zz", "-r", str(SCRIPT)], cwd=ROOT, env=environment,
+                                capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return dict(re.findall(r"^(\S+): (.*)$", result.stdout, re.M))
 

@@ -15,8 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "qa" / "upclat_qa.lydrc"
 CASES = ROOT / "tests" / "cases" / "qa"
 sys.path.insert(0, str(CASES))
+sys.path.insert(0, str(ROOT / "python"))
 
 import cells  # noqa: E402
+from upclat.files import own_temporary_folder  # noqa: E402
 
 MARKER = re.compile(r"^qa: (\S+): (\S+) at \(([-\d.]+), ([-\d.]+)\) um: (.*)$", re.M)
 CENTROIDS = re.compile(r"^qa: \S+: (pair|mirror) (\S+): centroids \(([-\d.]+), ([-\d.]+)\) and \(([-\d.]+), ([-\d.]+)\) um, "
@@ -50,8 +52,8 @@ def run_deck(folder, gds, cdl=None, cell=None, row=False):
         command += ["-rd", f"cell={cell}"]
     if row:
         command += ["-rd", "row=1"]
-    # A temporary folder of the run's own keeps the kit's PyCell modules apart from the other worker's
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, TMPDIR=str(folder)))
+    with own_temporary_folder(prefix="upclat-qa-") as environment:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     run = Run(result, report)
     print(f"qa deck on {Path(gds).name}: exit {run.status}, markers {run.rules() or 'none'}")
     return run

@@ -1,7 +1,8 @@
-# Whole-file writes
+# Whole-file writes and temporary folders
 
 import os
 import tempfile
+from contextlib import contextmanager
 from pathlib import Path
 
 
@@ -19,3 +20,15 @@ def write_atomic(path, text):
         if os.path.exists(temporary):
             os.unlink(temporary)
         raise
+
+
+@contextmanager
+def own_temporary_folder(environment=None, prefix="upclat-"):
+    """Yield a copy of the environment whose TMPDIR is a fresh folder, removed with all it holds when the block ends.
+
+    The kit's PyCell library writes its preprocessed modules, and Python their bytecode unless PYTHONDONTWRITEBYTECODE
+    is set, into the temporary folder. A run given a folder of its own leaves nothing in the folders it writes results
+    into, even where TMPDIR names one of them, and parallel runs cannot remove each other's modules.
+    """
+    with tempfile.TemporaryDirectory(prefix=prefix) as folder:
+        yield dict(os.environ if environment is None else environment, TMPDIR=folder)

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from upclat.files import own_temporary_folder
 from upclat.kit import KIT
 from upclat.netlist import NetlistError, read_netlist
 
@@ -61,7 +62,8 @@ def generate(netlist_path, output):
         "-rd", f"netlist={netlist_path.resolve()}",
         "-rd", f"output={output}",
     ]
-    result = subprocess.run(command, env=environment, stdin=subprocess.DEVNULL)
+    with own_temporary_folder(environment, prefix="upclat-generate-") as run_environment:
+        result = subprocess.run(command, env=run_environment, stdin=subprocess.DEVNULL)
 
     # Accept only a clean exit with the file in place
     if result.returncode != 0:

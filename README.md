@@ -246,8 +246,12 @@ with `make -j JOBS`, where `JOBS` defaults to the number of cores, because
 each cell's run has its own folder. Note that the kit's PyCell library writes
 its preprocessed modules under fixed names in the temporary folder and removes
 them once loaded, so two KLayout runs that share a temporary folder can fail
-with a missing `*_code_pre.py`. Each KLayout run that the Makefile or a test
-starts therefore gets a `TMPDIR` of its own (under `build/tmp/` for make).
+with a missing `*_code_pre.py`. Python also compiles those modules into a
+`__pycache__` folder beside them unless `PYTHONDONTWRITEBYTECODE` is set. Each
+KLayout run that the Makefile or a test starts therefore gets a `TMPDIR` of
+its own (under `build/tmp/` for make), and the netlist generator runs KLayout
+in a fresh temporary folder that it removes afterwards, so an output folder
+holds only the outputs whatever the shell sets.
 
 Both commands create the Python environments they need. `build/venv` holds
 the `upclat` package and pytest, and sees the system's site packages, because
@@ -260,7 +264,15 @@ An interpreter that is too old, lacks a module or does not run is refused with
 the reason, and nothing is installed.
 
 On a fresh Debian machine, `.ci/run` installs the Debian packages that the
-build needs and then calls `make test`. CI runs this script.
+build needs and then calls `make test`. CI runs this script. To try it as a
+new user would, run it on a clean clone from an environment that holds only
+`PATH`, `PDK_ROOT` and an empty HOME, so that no variable of your own shell
+(`PYTHONDONTWRITEBYTECODE`, `TMPDIR`, a locale) can hide a fault.
+
+```sh
+c=$(mktemp -d)/c && git clone . $c && cd $c && \
+  env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME="$(mktemp -d)" bash .ci/run
+```
 
 ## Sign-off verdict
 
