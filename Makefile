@@ -23,7 +23,11 @@ VENV := build/venv
 VENV_STAMP := $(VENV)/upclat.installed
 PYTHON ?= $(VENV)/bin/python
 PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV_STAMP))
-export PATH := $(if $(PYTHON_READY),$(CURDIR)/$(VENV)/bin:)$(PATH)
+# The interpreters that an environment is made from come from PATH without the package environment, which a stale
+# environment's rebuild removes first
+VENV_BIN := $(abspath $(VENV)/bin)
+BASE_PATH := $(subst $(VENV_BIN):,,$(PATH))
+export PATH := $(if $(PYTHON_READY),$(VENV_BIN):)$(BASE_PATH)
 
 # The kit's PyCell library writes its preprocessed modules under fixed names in the temporary folder and removes them
 # after loading, so each KLayout run that make starts gets a folder of its own under build/tmp; parallel runs then
@@ -48,7 +52,7 @@ views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS)
 venv: $(PYTHON_READY)
 
 $(VENV_STAMP): pyproject.toml tests/find_python.sh
-	@base=$$(sh tests/find_python.sh --least 3.11 --for "the upclat environment" --variable BASE_PYTHON \
+	@base=$$(PATH="$(BASE_PATH)" sh tests/find_python.sh --least 3.11 --for "the upclat environment" --variable BASE_PYTHON \
 		--module klayout.db --module yaml $(or $(BASE_PYTHON),$(PYTHON_CANDIDATES))) || exit 1; \
 	echo "python environment: installing the upclat package and pytest with $$base into $(VENV)"; \
 	rm -rf $(VENV); \
@@ -136,7 +140,7 @@ kpex: $(foreach cell,$(CELLS),build/kpex/$(cell).$(if $(filter $(cell),$(KPEX_MI
 kpex-venv: $(KPEX_STAMP)
 
 $(KPEX_STAMP): tests/find_python.sh
-	@base=$$(sh tests/find_python.sh --least 3.12 --for "klayout-pex $(KPEX_VERSION)" --variable KPEX_BASE_PYTHON \
+	@base=$$(PATH="$(BASE_PATH)" sh tests/find_python.sh --least 3.12 --for "klayout-pex $(KPEX_VERSION)" --variable KPEX_BASE_PYTHON \
 		$(or $(KPEX_BASE_PYTHON),$(PYTHON_CANDIDATES))) || exit 1; \
 	echo "kpex environment: installing klayout-pex $(KPEX_VERSION) with $$base into $(KPEX_VENV)"; \
 	rm -rf $(KPEX_VENV); \

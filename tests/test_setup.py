@@ -132,3 +132,20 @@ def test_make_refuses_an_interpreter_without_klayout_for_the_package(tmp_path):
     assert "the upclat environment needs Python 3.11 or later" in result.stderr
     assert "cannot import klayout.db yaml" in result.stderr
     assert not venv.exists()
+
+
+def test_stale_environment_is_rebuilt_from_an_interpreter_outside_it(tmp_path):
+    """A rebuild removes the old environment first, so its own interpreter, first on PATH, must not be the base."""
+    venv = tmp_path / "venv"
+    (venv / "bin").mkdir(parents=True)
+    fake_python(venv / "bin", "python3", "3.13")
+    system = tmp_path / "system"
+    system.mkdir()
+    fake_python(system, "python3", "3.13")
+    environment = dict(os.environ, PATH=f"{venv / 'bin'}{os.pathsep}{system}{os.pathsep}/usr/bin{os.pathsep}/bin")
+    print(f"make venv VENV={venv}, with a stale environment first on PATH", flush=True)
+    result = subprocess.run(["make", "-s", "-C", str(REPO), "venv", f"VENV={venv}"], capture_output=True, text=True,
+                            env=environment)
+    assert f"with {system / 'python3'} into {venv}" in result.stdout, result.stdout + result.stderr
+    assert result.returncode != 0
+    assert not venv.exists()
