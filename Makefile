@@ -244,13 +244,7 @@ QA_LOGS := $(CELLS:%=build/qa/%.log) build/qa/upclat_qa_row.log
 .PHONY: qa qa-row-list
 
 qa: $(QA_LOGS)
-	@failed=""; \
-	for log in $(QA_LOGS); do \
-		name=$$(basename $$log .log); \
-		grep -q "^qa: $$name: pass$$" $$log || { failed="$$failed $$name"; grep -v -e ": reading " -e " judged$$" $$log; }; \
-	done; \
-	if [ -n "$$failed" ]; then echo "qa: FAIL in$$failed (reports in build/qa/)"; exit 1; fi; \
-	echo "qa: all $(words $(QA_LOGS)) layouts pass"
+	@sh qa/summary.sh $(QA_LOGS)
 
 build/qa/%.log: build/gds/%.gds cdl/%.cdl $(QA_DECK) $(TEMPLATE)
 	@mkdir -p $(@D)

@@ -18,8 +18,8 @@ module UpclatQA
     "pair.dummy" => "a differential pair without a dummy finger at one of its outer edges",
     "pair.centroid" => "gate centroids of a pair's halves, or of a mirror's reference and output, more than 5 nm apart in x or y",
     "ring.broken" => "a ring's well, implant or Metal1 strip interrupted, an Activ gap wider than 0.48 um, or a row's ring not closed",
-    "ring.net" => "a ptap band not on VSUB, an NWell band not on VNW, or a ring tied to a net outside upclat_endcap_tie",
-    "via.single" => "a Metal1-Metal2 or Metal2-Metal3 joint made by one via"
+    "ring.net" => "a ptap band not on VSUB, an NWell band not on VNW, or a band joined to another net (to a rail outside upclat_endcap_tie)",
+    "via.single" => "a Metal1-Metal2 or Metal2-Metal3 landing with one via"
   }
 
   CENTROID_LIMIT = 0.005
@@ -29,7 +29,12 @@ module UpclatQA
   RAIL_TIES = { "VSUB" => "VSS", "VNW" => "VDD" }
   MOS_MODELS = %w[sg13_lv_nmos sg13_lv_pmos]
 
+  STACK = %w[Cont Metal1 Via1 Metal2 Via2 Metal3]
+  WELLS = %w[pwell nwell]
+  PROBE_ORDER = %w[Metal1 Metal2 Metal3 Cont Via1 Via2 poly nsd psd ptap ntap nwell pwell]
+
   Marker = Struct.new(:rule, :box, :text)
+  Extraction = Struct.new(:l2n, :circuit, :layers, :labels, :texts)
   CdlDevice = Struct.new(:name, :model, :drain, :gate, :source, :bulk, :width, :length, :fingers) do
     # A dummy has its gate and an outer diffusion on the body; a device held off by its gate alone is active
     def dummy?
@@ -412,77 +417,280 @@ module UpclatQA
     [markers, ranges]
   end
 
-  # Judge the nets of the ring bands
-  # In a lone cell a band piece that carries no label but reaches a side is joined by its neighbours in a row,
-  # so it is left to the row.
-  def self.judge_ring_nets(rings, ranges, probes, l2n, texts, sides, tie_cell, dbu)
+  # Pick a point inside a polygon
+  def self.inner_point(polygon)
+    centre = polygon.bbox.center
+    return centre if polygon.inside?(centre)
+    polygon.decompose_trapezoids.each do |piece|
+      centre = piece.bbox.center
+      return centre if piece.inside?(centre)
+    end
+    polygon.each_point_hull.first
+  end
+
+  # Extract one flat netlist of the conductors and MOS fingers
+  # layers holds flat regions by template layer name and texts the labels of each metal layer.
+  def self.extract_flat(name, dbu, layers, texts, chip)
+    l2n = RBA::LayoutToNetlist.new(name, dbu)
+    nwell = layers.fetch("NWell").dup
+    activ = layers.fetch("Activ")
+    poly = layers.fetch("GatPoly") - layers.fetch("PolyRes")
+    nactiv = activ - layers.fetch("pSD")
+    pactiv = activ & layers.fetch("pSD")
+    gate = poly & activ
+    ngate = (gate & nactiv) - nwell
+    pgate = gate & pactiv & nwell
+    conductors = { "pwell" => chip - nwell, "nwell" => nwell, "ptap" => pactiv - nwell, "ntap" => nactiv & nwell,
+                   "poly" => poly, "nsd" => (nactiv - nwell).interacting(ngate) - ngate,
+                   "psd" => (pactiv & nwell).interacting(pgate) - pgate }
+    STACK.each { |layer_name| conductors[layer_name] = layers.fetch(layer_name).dup }
+    conductors.each { |layer_name, region| l2n.register(region, layer_name) }
+    l2n.register(ngate, "ngate")
+    l2n.register(pgate, "pgate")
+
+    # Connect the conductors
+    conductors.each_value { |region| l2n.connect(region) }
+    l2n.connect(conductors["pwell"], conductors["ptap"])
+    l2n.connect(conductors["nwell"], conductors["ntap"])
+    %w[ptap ntap poly nsd psd].each { |layer_name| l2n.connect(conductors[layer_name], conductors["Cont"]) }
+    STACK.each_cons(2) { |lower, upper| l2n.connect(conductors[lower], conductors[upper]) }
+
+    # Extract the fingers and the nets
+    l2n.extract_devices(RBA::DeviceExtractorMOS4Transistor.new("sg13_lv_nmos"),
+                        { "SD" => conductors["nsd"], "G" => ngate, "tG" => poly, "W" => conductors["pwell"] })
+    l2n.extract_devices(RBA::DeviceExtractorMOS4Transistor.new("sg13_lv_pmos"),
+                        { "SD" => conductors["psd"], "G" => pgate, "tG" => poly, "W" => nwell })
+    l2n.extract_netlist
+    circuit = l2n.netlist.circuit_by_name(name) or raise Unable, "the flat extraction of #{name} gives no circuit"
+
+    # Give each net its labels
     labels = Hash.new { |hash, key| hash[key] = Set.new }
+    located = []
     texts.each do |layer_name, shapes|
       shapes.each do |text|
-        net = l2n.probe_net(probes.fetch(layer_name), RBA::DPoint.new(text.x * dbu, text.y * dbu))
+        point = RBA::Point.new(text.x, text.y)
+        net = l2n.probe_net(conductors.fetch(layer_name), point)
         labels[net.cluster_id] << text.string if net
+        located << [layer_name, text.string, point, net && net.cluster_id]
+      end
+    end
+    Extraction.new(l2n, circuit, conductors, labels, located)
+  end
+
+  # Collect each band's own strips and the cuts on them
+  # The x span of each strip is the one between the ring's closures, so that a closure of the other ring stays.
+  def self.band_strips(rings, ranges, layers, dbu)
+    um = lambda { |value| (value / dbu).round }
+    strips = {}
+    rings.each do |ring|
+      [ring[:lower], ring[:upper]].each do |band|
+        strip = {}
+        { "metal1" => "Metal1", "activ" => "Activ" }.each do |key, layer_name|
+          from, to = ranges.fetch([ring[:name], layer_name])
+          window = RBA::Region.new(RBA::Box.new(from, um.call(band[key][0]), to, um.call(band[key][1])))
+          strip[layer_name] = to > from ? layers.fetch(layer_name) & window : RBA::Region.new
+        end
+        strip["Cont"] = layers.fetch("Cont").interacting(strip["Metal1"] + strip["Activ"])
+        strip["Via1"] = layers.fetch("Via1").interacting(strip["Metal1"])
+        strips[band["name"]] = strip
+      end
+    end
+    strips
+  end
+
+  # Give the boxes of the clusters of some pieces
+  def self.clusters(pieces, dbu)
+    gap = (0.1 / dbu).round
+    pieces.sized(gap).merged.each.map { |cluster| pieces.interacting(RBA::Region.new(cluster)).bbox }
+  end
+
+  # Judge the nets that the ring bands reach
+  # full is the extraction of the layout and cut the one without the bands' strips (band_strips). Each net of cut
+  # that lies on a band's net in full is attached to the band. It is foreign when it carries another net's label (a
+  # rail's outside the tie cap), holds a source or drain of a finger that is not a dummy, or reaches another ring's
+  # strip, and is marked where it meets the band. In a lone cell a band whose net carries no label but reaches a side
+  # is joined by its neighbours in a row, so it is left to the row.
+  def self.judge_ring_nets(rings, ranges, full, cut, strips, extent, tie_cell, lone, dbu)
+    um = lambda { |value| (value / dbu).round }
+    markers = []
+    notes = []
+    bands = rings.flat_map { |ring| [ring[:lower], ring[:upper]] }
+    ring_of = bands.to_h { |band| [band["name"], rings.find { |ring| ring[:net] == band["net"] }] }
+    tap_name = lambda { |band| band["tap"] == "ptap" ? "ptap" : "NWell" }
+    allowed = rings.to_h do |ring|
+      [ring[:name], tie_cell ? Set[ring[:net], RAIL_TIES[ring[:net]]] : Set[ring[:net]]]
+    end
+
+    reaches_side = lambda do |net|
+      full.layers.each_value.any? do |region|
+        box = full.l2n.shapes_of_net(net, region, true).bbox
+        !box.empty? && (box.left <= extent.left || box.right >= extent.right)
       end
     end
 
-    markers = []
-    notes = []
+    # Find each band's nets and check that they carry its label
+    ids = Hash.new { |hash, key| hash[key] = Set.new }
     seen = Set.new
     rings.each do |ring|
       expected = ring[:net]
-      allowed = Set.new([expected])
-      allowed << RAIL_TIES[expected] if tie_cell
       [ring[:lower], ring[:upper]].each do |band|
         ring[:strips].each do |key, layer_name|
-          next unless probes.key?(layer_name)
+          conductor = { "NWell" => "nwell", "Activ" => band["tap"], "Metal1" => "Metal1" }[layer_name]
+          next unless conductor
           from, to = ranges.fetch([ring[:name], layer_name])
           next if to <= from
-          window = RBA::Region.new(RBA::Box.new(from, (band[key][0] / dbu).round, to, (band[key][1] / dbu).round))
-          (probes[layer_name] & window).merged.each do |piece|
-            point = piece.bbox.center
-            point = piece.each_point_hull.first unless piece.inside?(point)
-            net = l2n.probe_net(probes[layer_name], RBA::DPoint.new(point.x * dbu, point.y * dbu))
+          window = RBA::Region.new(RBA::Box.new(from, um.call(band[key][0]), to, um.call(band[key][1])))
+          (full.layers[conductor] & window).each do |piece|
+            net = full.l2n.probe_net(full.layers[conductor], inner_point(piece))
             next unless net
+            ids[ring[:name]] << net.cluster_id
             next unless seen.add?([band["name"], net.cluster_id])
-            found = labels[net.cluster_id]
-            tap = band["tap"] == "ptap" ? "ptap" : "NWell"
-            if found.empty? && sides && (piece.bbox.left <= sides[0] || piece.bbox.right >= sides[1])
-              notes << "the #{band['name']} band's #{layer_name} carries no label and reaches the cell's side, so the row judges its net"
+            found = full.labels.fetch(net.cluster_id, Set.new)
+            if found.empty? && lone && reaches_side.call(net)
+              notes << "the #{band['name']} band's #{layer_name} is on a net that carries no label and reaches the cell's side, so the row judges it"
             elsif !found.include?(expected)
               names = found.empty? ? "no labelled net" : found.to_a.sort.join(", ")
               markers << Marker.new("ring.net", piece.bbox.to_dtype(dbu),
-                                    "the #{band['name']} #{tap} band is not on #{expected} (its #{layer_name} is on #{names})")
-            elsif !(found - allowed).empty?
-              others = (found - allowed).to_a.sort.join(", ")
-              where = tie_cell ? "" : " outside #{TIE_CELL}"
-              markers << Marker.new("ring.net", piece.bbox.to_dtype(dbu),
-                                    "the #{band['name']} #{tap} band (#{expected}) is tied to #{others}#{where}")
+                                    "the #{band['name']} #{tap_name.call(band)} band is not on #{expected} (its #{layer_name} is on #{names})")
             end
           end
         end
       end
     end
-    [markers, notes]
+    band_ids = ids.values.reduce(Set.new, :+)
+
+    # Attach the cut nets to the bands' nets
+    attached = []
+    cut.circuit.each_net do |net|
+      polygon = layer_name = nil
+      PROBE_ORDER.each do |candidate|
+        cut.l2n.shapes_of_net(net, cut.layers[candidate], true).each do |shape|
+          polygon = shape
+          break
+        end
+        next unless polygon
+        layer_name = candidate
+        break
+      end
+      next unless polygon
+      owner = full.l2n.probe_net(full.layers[layer_name], inner_point(polygon))
+      raise Unable, "a #{layer_name} shape of the cut extraction lies on no net of the full one" unless owner
+      attached << [net, owner.cluster_id] if band_ids.include?(owner.cluster_id)
+    end
+
+    # Find the fingers of each cut net
+    place_of = lambda { |device| [device.device_class.name, um.call(device.trans.disp.x), um.call(device.trans.disp.y)] }
+    ends_of = lambda do |device|
+      %w[S G D].map { |terminal| device.net_for_terminal(device.device_class.terminal_id(terminal)) }.map { |net| net && net.cluster_id }
+    end
+    full_fingers = {}
+    full.circuit.each_device { |device| full_fingers[place_of.call(device)] = ends_of.call(device) }
+    fingers_on = Hash.new { |hash, key| hash[key] = [] }
+    cut.circuit.each_device do |device|
+      place = place_of.call(device)
+      unless full_fingers.key?(place)
+        raise Unable, format("a %s finger at (%.3f, %.3f) um is missing from the full extraction", place[0], place[1] * dbu, place[2] * dbu)
+      end
+      source, _, drain = ends_of.call(device)
+      [source, drain].compact.uniq.each { |id| fingers_on[id] << place }
+    end
+    dummy = lambda do |place, id|
+      source, gate, drain = full_fingers.fetch(place)
+      gate == id && (source == id || drain == id)
+    end
+
+    # Say where a net meets each band
+    rules = bands.to_h do |band|
+      strip = strips.fetch(band["name"])
+      tap, well = band["tap"] == "ptap" ? %w[ptap pwell] : %w[ntap nwell]
+      [band["name"], [["Metal1", strip["Metal1"] + strip["Cont"] + strip["Via1"]], ["Metal2", strip["Via1"]], ["poly", strip["Cont"]],
+                      ["nsd", strip["Cont"]], ["psd", strip["Cont"]], [tap, strip["Activ"] + strip["Cont"]], [well, strip["Activ"]]]]
+    end
+    zones = bands.to_h do |band|
+      values = %w[well implant activ metal1].flat_map { |key| band[key] || [] }
+      [band["name"], RBA::Region.new(RBA::Box.new(extent.left, um.call(values.min), extent.right, um.call(values.max)))]
+    end
+
+    # Judge each attached net
+    attached.each do |net, id|
+      shapes = Hash.new { |hash, layer_name| hash[layer_name] = cut.l2n.shapes_of_net(net, cut.layers[layer_name], true) }
+      joins = {}
+      bands.each do |band|
+        pieces = RBA::Region.new
+        met = false
+        rules[band["name"]].each do |layer_name, removed|
+          next if removed.is_empty?
+          found = shapes[layer_name].interacting(removed)
+          next if found.is_empty?
+          met = true
+          pieces += found unless WELLS.include?(layer_name)
+        end
+        joins[band["name"]] = pieces & zones[band["name"]] if met
+      end
+
+      # Judge it for each ring whose band it meets, or for every ring on its net when it meets none
+      judged = rings.select { |ring| [ring[:lower], ring[:upper]].any? { |band| joins.key?(band["name"]) } }
+      judged = rings.select { |ring| ids[ring[:name]].include?(id) } if judged.empty?
+      judged.each do |ring|
+        labels = (cut.labels.fetch(net.cluster_id, Set.new) - allowed[ring[:name]]).to_a.sort
+        others = rings.select { |other| other[:net] != ring[:net] && [other[:lower], other[:upper]].any? { |band| joins.key?(band["name"]) } }
+        fingers = fingers_on[net.cluster_id].reject { |place| dummy.call(place, id) }
+        next if labels.empty? && others.empty? && fingers.empty?
+
+        # Name what the net joins
+        joined = labels + others.map { |other| "the #{other[:name]}" }
+        if joined.empty?
+          _, x, y = fingers.min_by { |place| [place[1], place[2]] }
+          kind = cut.labels.fetch(net.cluster_id, Set.new).empty? ? "an unlabelled net" : "a net"
+          joined << format("%s with the source/drain of a transistor at (%.3f, %.3f) um", kind, x * dbu, y * dbu)
+        end
+        rail = !tie_cell && labels.any? { |label| RAIL_TIES.value?(label) }
+        tied = "is tied to #{joined.join(', ')}#{rail ? " outside #{TIE_CELL}" : ''}"
+
+        # Mark it where it meets the ring's bands, or at its taps when it meets them through the well alone
+        own = [ring[:lower], ring[:upper]].select { |band| joins.key?(band["name"]) && !joins[band["name"]].is_empty? }
+        own.each do |band|
+          clusters(joins[band["name"]], dbu).each do |box|
+            markers << Marker.new("ring.net", box.to_dtype(dbu), "the #{band['name']} #{tap_name.call(band)} band (#{ring[:net]}) #{tied}")
+          end
+        end
+        next unless own.empty?
+        spots = shapes[ring[:lower]["tap"]]
+        spots = (PROBE_ORDER - WELLS).map { |layer_name| shapes[layer_name] }.reduce(:+) if spots.is_empty?
+        spots = WELLS.map { |layer_name| shapes[layer_name] }.reduce(:+) if spots.is_empty?
+        markers << Marker.new("ring.net", spots.bbox.to_dtype(dbu), "the #{ring[:name]} #{tied}")
+      end
+    end
+
+    # Labels of other nets drawn on the Metal1 strips themselves
+    full.texts.each do |layer_name, string, point, _|
+      next unless layer_name == "Metal1"
+      band = bands.find { |candidate| strips[candidate["name"]]["Metal1"].each.any? { |polygon| polygon.inside?(point) } }
+      next unless band && !allowed[ring_of[band["name"]][:name]].include?(string)
+      box = RBA::Box.new(point, point).enlarged(um.call(0.1), um.call(0.1))
+      markers << Marker.new("ring.net", box.to_dtype(dbu),
+                            "the #{band['name']} #{tap_name.call(band)} band (#{band['net']}) carries the label #{string} on its own strip")
+    end
+    [markers, notes, attached.size]
   end
 
-  # Count the vias of every joint between two metal shapes
+  # Count the vias of every landing, where a lower and an upper metal shape overlap
   def self.judge_vias(stack, dbu)
     markers = []
     joints = 0
     stack.each do |lower_name, lower, via_name, vias, upper_name, upper|
-      lower_pieces = lower.merged.each.to_a
-      upper_pieces = upper.merged.each.to_a
+      landings = (lower & upper).merged.each.to_a
       counts = Hash.new { |hash, key| hash[key] = [] }
       vias.merged.each do |via|
         centre = via.bbox.center
-        below = lower_pieces.index { |piece| piece.bbox.contains?(centre) && piece.inside?(centre) }
-        above = upper_pieces.index { |piece| piece.bbox.contains?(centre) && piece.inside?(centre) }
-        counts[[below, above]] << via if below && above
+        landing = landings.index { |piece| piece.bbox.contains?(centre) && piece.inside?(centre) }
+        counts[landing] << via if landing
       end
       joints += counts.size
       counts.each_value do |cuts|
         next if cuts.size > 1
         markers << Marker.new("via.single", cuts.first.bbox.to_dtype(dbu),
-                              "#{via_name} joins #{lower_name} and #{upper_name} with a single via")
+                              "#{via_name} joins #{lower_name} and #{upper_name} with a single via at this landing")
       end
     end
     [markers, joints]
@@ -523,75 +731,40 @@ begin
   raise UpclatQA::Unable, "give the CDL with -rd cdl=PATH" unless cdl || row_mode
   puts "qa: #{name}: reading #{gds}"
 
-  verbose(false)
-  deep
-  source(gds, name)
-  dbu = source.layout.dbu
+  dbu = layout.dbu
+  top = layout.cell(name)
   layer_numbers = template.fetch("layers")
-  get = lambda do |layer_name|
+  layer_index = lambda do |layer_name|
     numbers = layer_numbers[layer_name] or raise UpclatQA::Unable, "#{template_path} names no layer #{layer_name}"
-    layer_name.end_with?(".label") ? labels(*numbers) : input(*numbers)
+    layout.find_layer(*numbers)
   end
 
   # Find the cell's extent, or the row's cells
-  boundary_index = source.layout.find_layer(*layer_numbers.fetch("prBoundary"))
-  top = source.cell_obj
+  boundary_index = layer_index.call("prBoundary")
   placed = []
   if row_mode
     top.each_inst do |instance|
       box = boundary_index ? instance.cell.bbox_per_layer(boundary_index) : RBA::Box.new
       raise UpclatQA::Unable, "#{instance.cell.name} in the row has no prBoundary" if box.empty?
-      placed << [instance.cell.name, box.transformed(instance.cplx_trans)]
+      placed << [instance.cell.name, box.transformed(instance.cplx_trans), instance.bbox]
     end
     raise UpclatQA::Unable, "the row #{name} places no cells" if placed.empty?
-    placed.sort_by! { |_, box| box.left }
-    extent_box = placed.map(&:last).reduce { |all, box| all + box }
+    placed.sort_by! { |_, box, _| box.left }
+    extent_box = placed.map { |entry| entry[1] }.reduce { |all, box| all + box }
   else
     extent_box = boundary_index ? top.bbox_per_layer(boundary_index) : RBA::Box.new
     raise UpclatQA::Unable, "#{name} has no prBoundary" if extent_box.empty?
   end
 
-  # Read the layers
-  activ, poly, cont, psd, nwell = %w[Activ GatPoly Cont pSD NWell].map { |layer_name| get.call(layer_name) }
-  metal1, via1, metal2, via2, metal3 = %w[Metal1 Via1 Metal2 Via2 Metal3].map { |layer_name| get.call(layer_name) }
-  polyres = get.call("PolyRes")
-  texts = %w[Metal1 Metal2 Metal3].map { |layer_name| [layer_name, get.call("#{layer_name}.label")] }
-
-  # Leave out the tie cap when judging a row's ring nets
-  excluded = extent(UpclatQA::TIE_CELL) if row_mode
-  trim = lambda { |layer| row_mode ? layer - excluded : layer }
-  nwell_net, activ_net, poly_net, cont_net = [nwell, activ, poly, cont].map(&trim)
-  metal1_net, via1_net, metal2_net, via2_net, metal3_net = [metal1, via1, metal2, via2, metal3].map(&trim)
-
-  # Derive devices and taps
-  chip = extent.sized(1.um)
-  pwell = chip - nwell_net
-  poly_conductor = poly_net - polyres
-  nactiv = activ_net - psd
-  pactiv = activ_net & psd
-  gate = poly_conductor & activ_net
-  ngate = (gate & nactiv) - nwell_net
-  pgate = gate & pactiv & nwell_net
-  nsd = (nactiv - nwell_net).interacting(ngate) - ngate
-  psd_fet = (pactiv & nwell_net).interacting(pgate) - pgate
-  ptap = pactiv - nwell_net
-  ntap = nactiv & nwell_net
-
-  # Connect the conductors
-  connect(pwell, ptap)
-  connect(nwell_net, ntap)
-  [ntap, ptap, poly_conductor, nsd, psd_fet].each { |layer| connect(layer, cont_net) }
-  connect(cont_net, metal1_net)
-  connect(metal1_net, via1_net)
-  connect(via1_net, metal2_net)
-  connect(metal2_net, via2_net)
-  connect(via2_net, metal3_net)
-  conductors = { "Metal1" => metal1_net, "Metal2" => metal2_net, "Metal3" => metal3_net }
-  texts.each { |layer_name, text_layer| connect(conductors[layer_name], text_layer) }
-  extract_devices(mos4("sg13_lv_nmos"), { "SD" => nsd, "G" => ngate, "tG" => poly_conductor, "W" => pwell })
-  extract_devices(mos4("sg13_lv_pmos"), { "SD" => psd_fet, "G" => pgate, "tG" => poly_conductor, "W" => nwell_net })
-  extracted = netlist
-  l2n = l2n_data
+  # Read the layers flat
+  layers = %w[NWell Activ GatPoly PolyRes Cont pSD Metal1 Via1 Metal2 Via2 Metal3].to_h do |layer_name|
+    index = layer_index.call(layer_name)
+    [layer_name, index ? RBA::Region.new(top.begin_shapes_rec(index)) : RBA::Region.new]
+  end
+  texts = %w[Metal1 Metal2 Metal3].to_h do |layer_name|
+    index = layer_index.call("#{layer_name}.label")
+    [layer_name, index ? RBA::Texts.new(top.begin_shapes_rec(index)) : RBA::Texts.new]
+  end
 
   # Describe the rings from the template
   bands = template.fetch("rings").fetch("bands")
@@ -606,7 +779,6 @@ begin
   problems = []
 
   # Judge the rings
-  ring_layers = { "NWell" => nwell.data, "pSD" => psd.data, "Activ" => activ.data, "Metal1" => metal1.data }
   if row_mode
     first, last = placed.first, placed.last
     ends = [[first[1].left, first[1].right, true], [last[1].left, last[1].right, true]]
@@ -619,30 +791,79 @@ begin
     right_cap = name == UpclatQA::RIGHT_CAP
     ends = [[extent_box.left, extent_box.right, left_cap], [extent_box.left, extent_box.right, right_cap]]
   end
-  ring_markers, ranges = UpclatQA.judge_rings(rings, ring_layers, ends, dbu)
+  ring_markers, ranges = UpclatQA.judge_rings(rings, layers, ends, dbu)
   markers += ring_markers
 
-  label_shapes = texts.map { |layer_name, text_layer| [layer_name, text_layer.data.each.to_a] }
-  probes = { "NWell" => nwell_net.data, "Activ" => activ_net.data }.merge(conductors.transform_values(&:data))
-  sides = row_mode ? nil : [extent_box.left, extent_box.right]
-  net_markers, notes = UpclatQA.judge_ring_nets(rings, ranges, probes, l2n, label_shapes, sides,
-                                                !row_mode && name == UpclatQA::TIE_CELL, dbu)
+  # Leave out the tie cap when judging a row's ring nets
+  excluded = RBA::Region.new
+  placed.each { |cell_name, _, bbox| excluded.insert(bbox) if cell_name == UpclatQA::TIE_CELL }
+  net_layers = layers.transform_values { |region| region - excluded }
+  chip = RBA::Region.new(top.bbox.enlarged((1.0 / dbu).round, (1.0 / dbu).round)) - excluded
+
+  # Extract the layout twice, whole and without the bands' own strips
+  strips = UpclatQA.band_strips(rings, ranges, net_layers, dbu)
+  cut_layers = net_layers.dup
+  %w[Metal1 Activ Cont Via1].each do |layer_name|
+    cut_layers[layer_name] = strips.each_value.reduce(net_layers[layer_name]) { |left, strip| left - strip[layer_name] }
+  end
+  full = UpclatQA.extract_flat(name, dbu, net_layers, texts, chip)
+  cut = UpclatQA.extract_flat(name, dbu, cut_layers, texts, chip)
+
+  net_markers, notes, attached = UpclatQA.judge_ring_nets(rings, ranges, full, cut, strips, extent_box,
+                                                          !row_mode && name == UpclatQA::TIE_CELL, !row_mode, dbu)
   markers += net_markers
   notes.each { |note| puts "qa: #{name}: note: #{note}" }
-  puts "qa: #{name}: #{rings.size} rings of #{bands.size} bands judged"
+  puts "qa: #{name}: #{rings.size} rings of #{bands.size} bands and #{UpclatQA.count(attached, 'net')} on their nets judged"
 
-  # Judge the via joints
-  via_markers, joints = UpclatQA.judge_vias([["Metal1", metal1.data, "Via1", via1.data, "Metal2", metal2.data],
-                                             ["Metal2", metal2.data, "Via2", via2.data, "Metal3", metal3.data]], dbu)
+  # Judge the via landings
+  via_markers, joints = UpclatQA.judge_vias([["Metal1", layers["Metal1"], "Via1", layers["Via1"], "Metal2", layers["Metal2"]],
+                                             ["Metal2", layers["Metal2"], "Via2", layers["Via2"], "Metal3", layers["Metal3"]]], dbu)
   markers += via_markers
-  puts "qa: #{name}: #{UpclatQA.count(joints, 'via joint')} judged"
+  puts "qa: #{name}: #{UpclatQA.count(joints, 'via landing')} judged"
 
   # Judge pairs and mirrors of a lone cell
   if row_mode
     puts "qa: #{name}: pairs and mirrors are judged in each leaf, not in the row"
   else
     begin
-      markers += UpclatQA.judge_devices(name, extracted, l2n, cdl, activ.data, dbu)
+      verbose(false)
+      deep
+      source(gds, name)
+      get = lambda do |layer_name|
+        numbers = layer_numbers.fetch(layer_name)
+        layer_name.end_with?(".label") ? labels(*numbers) : input(*numbers)
+      end
+      activ, poly, cont, psd, nwell = %w[Activ GatPoly Cont pSD NWell].map { |layer_name| get.call(layer_name) }
+      metal1, via1, metal2, via2, metal3 = %w[Metal1 Via1 Metal2 Via2 Metal3].map { |layer_name| get.call(layer_name) }
+      polyres = get.call("PolyRes")
+
+      # Derive devices and taps
+      pwell = extent.sized(1.um) - nwell
+      poly_conductor = poly - polyres
+      nactiv = activ - psd
+      pactiv = activ & psd
+      gate = poly_conductor & activ
+      ngate = (gate & nactiv) - nwell
+      pgate = gate & pactiv & nwell
+      nsd = (nactiv - nwell).interacting(ngate) - ngate
+      psd_fet = (pactiv & nwell).interacting(pgate) - pgate
+      ptap = pactiv - nwell
+      ntap = nactiv & nwell
+
+      # Connect the conductors
+      connect(pwell, ptap)
+      connect(nwell, ntap)
+      [ntap, ptap, poly_conductor, nsd, psd_fet].each { |layer| connect(layer, cont) }
+      connect(cont, metal1)
+      connect(metal1, via1)
+      connect(via1, metal2)
+      connect(metal2, via2)
+      connect(via2, metal3)
+      conductors = { "Metal1" => metal1, "Metal2" => metal2, "Metal3" => metal3 }
+      %w[Metal1 Metal2 Metal3].each { |layer_name| connect(conductors[layer_name], get.call("#{layer_name}.label")) }
+      extract_devices(mos4("sg13_lv_nmos"), { "SD" => nsd, "G" => ngate, "tG" => poly_conductor, "W" => pwell })
+      extract_devices(mos4("sg13_lv_pmos"), { "SD" => psd_fet, "G" => pgate, "tG" => poly_conductor, "W" => nwell })
+      markers += UpclatQA.judge_devices(name, netlist, l2n_data, cdl, activ.data, dbu)
     rescue UpclatQA::Unable => error
       problems << "pair.dummy and pair.centroid can't run: #{error.message}"
     end
@@ -671,7 +892,7 @@ begin
   markers.each do |marker|
     if row_mode
       centre = marker.box.center
-      owner = placed.find { |_, box| box.to_dtype(dbu).contains?(centre) }
+      owner = placed.find { |_, box, _| box.to_dtype(dbu).contains?(centre) }
       marker.text = "in #{owner[0]}: #{marker.text}" if owner
     end
     item = database.create_item(report_cell.rdb_id, categories.fetch(marker.rule).rdb_id)

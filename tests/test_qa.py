@@ -30,7 +30,9 @@ class Run:
         self.status = result.returncode
         self.output = result.stdout + result.stderr
         self.report = report
-        self.markers = [(rule, text) for _, rule, _, _, text in MARKER.findall(result.stdout)]
+        self.places = [(rule, float(x), float(y), text) for _, rule, x, y, text in MARKER.findall(result.stdout)]
+        self.markers = [(rule, text) for rule, _, _, text in self.places]
+        self.stdout = result.stdout
 
     def rules(self):
         return sorted({rule for rule, _ in self.markers})
@@ -73,6 +75,8 @@ SHIFTS = {
 }
 DRAWN = {f"pair_{case}": (cells.pair_cell, shifts, PAIR) for case, shifts in SHIFTS.items()}
 DRAWN.update({
+    "pair_clean": (cells.pair_cell, {}, PAIR),
+    "pair_tail_on_ring": (cells.pair_cell, {"tail_to_ring": True, "name": "qa_pair_short"}, CASES / "qa_pair_tail_on_ring.cdl"),
     "pair_no_dummies": (cells.pair_cell, {"dummies": False}, CASES / "qa_pair_no_dummies.cdl"),
     "pair_cdl_without_pair": (cells.pair_cell, {}, CASES / "qa_no_pair.cdl"),
     "pair_garbled_cdl": (cells.pair_cell, {}, CASES / "qa_garbled.cdl"),
@@ -82,11 +86,17 @@ DRAWN.update({
     "ring_metal1_cut": (cells.ring_cell, {"metal1_cut": ("outer_upper", 2.00, 0.20)}, EMPTY),
     "ring_inner_to_vdd": (cells.ring_cell, {"tie_to": ("inner_upper", "VDD")}, EMPTY),
     "ring_outer_to_vss": (cells.ring_cell, {"tie_to": ("outer_lower", "VSS")}, EMPTY),
+    "ring_inner_to_outer": (cells.ring_cell, {"tie_to": ("inner_lower", "outer_lower")}, EMPTY),
+    "ring_vdd_label": (cells.ring_cell, {"label": ("inner_upper", "VDD")}, EMPTY),
     "via_two_and_two": (cells.via_cell, {"via1": 2, "via2": 2}, EMPTY),
     "via_one_via1": (cells.via_cell, {"via1": 1, "via2": 2}, EMPTY),
     "via_one_via2": (cells.via_cell, {"via1": 2, "via2": 1}, EMPTY),
+    "via_landings_2_2": (cells.via_landings_cell, {"cuts": (2, 2)}, EMPTY),
+    "via_landings_1_2": (cells.via_landings_cell, {"cuts": (1, 2)}, EMPTY),
+    "via_landings_2_1": (cells.via_landings_cell, {"cuts": (2, 1)}, EMPTY),
 })
-CELL_NAMES = {cells.pair_cell: "qa_pair", cells.ring_cell: "qa_ring", cells.via_cell: "qa_via"}
+CELL_NAMES = {cells.pair_cell: "qa_pair", cells.ring_cell: "qa_ring", cells.via_cell: "qa_via", cells.via_landings_cell: "qa_via"}
+GDS = ROOT / "build" / "gds"
 
 
 @pytest.fixture(scope="module")
@@ -96,7 +106,7 @@ def runs(tmp_path_factory):
     jobs = {}
     for case, (draw, options, cdl) in DRAWN.items():
         gds = folder / f"{case}.gds"
-        draw(gds, name=CELL_NAMES[draw], **options)
+        draw(gds, **{"name": CELL_NAMES[draw], **options})
         jobs[case] = (gds, cdl, False)
 
     # Inputs that can't be read, and a row with no end caps
@@ -108,15 +118,20 @@ def runs(tmp_path_factory):
     cells.row_cell(row, [folder / "ring_gap_0.480.gds"] * 3)
     jobs["row_without_caps"] = (row, None, True)
 
-    # The clean tail cell (design review T4)
-    tail = ROOT / "build" / "gds" / "upclat_tail_1.gds"
-    assert tail.exists(), "build the views first (make views)"
-    jobs["tail"] = (tail, ROOT / "cdl" / "upclat_tail_1.cdl", False)
+    # Built leaves: the clean tail cell (design review T4), the AND gate, whose second upper pair has one device held
+    # off by its gate on VSUB, the divider and the tie cap
+    for case, cell in [("tail", "upclat_tail_1"), ("and2", "upclat_and2_1"), ("div2", "upclat_div2_1"),
+                       ("endcap_tie", "upclat_endcap_tie")]:
+        assert (GDS / f"{cell}.gds").exists(), "build the views first (make views)"
+        jobs[case] = (GDS / f"{cell}.gds", ROOT / "cdl" / f"{cell}.cdl", False)
 
-    # The AND gate, whose second upper pair has one device held off by its gate on VSUB
-    and2 = ROOT / "build" / "gds" / "upclat_and2_1.gds"
-    assert and2.exists(), "build the views first (make views)"
-    jobs["and2"] = (and2, ROOT / "cdl" / "upclat_and2_1.cdl", False)
+    # Rows of a clean pair and of the pair whose tail is shorted to the ring, between the built end caps
+    caps = [GDS / "upclat_endcap_tie.gds", GDS / "upclat_endcap.gds"]
+    assert all(cap.exists() for cap in caps), "build the views first (make views)"
+    for case, middle in [("row_clean", ["pair_clean", "pair_clean"]), ("row_tail_on_ring", ["pair_clean", "pair_tail_on_ring"])]:
+        row = folder / f"{case}.gds"
+        cells.row_cell(row, [caps[0]] + [folder / f"{tile}.gds" for tile in middle] + [caps[1]], keep_names=True)
+        jobs[case] = (row, None, True)
 
     for case in jobs:
         (folder / case).mkdir()
@@ -201,8 +216,62 @@ def test_ring_tied_to_rail(runs, case, band, rail):
     run = runs[case]
     assert run.status == 1, run.output
     assert run.rules() == ["ring.net"]
-    assert any(text.startswith(f"the {band} ") and f"tied to {rail} outside upclat_endcap_tie" in text
-               for _, text in run.markers)
+    assert len(run.places) == 1
+    _, x, y, text = run.places[0]
+    assert text.startswith(f"the {band} ") and f"tied to {rail} outside upclat_endcap_tie" in text
+
+    # The marker sits on the strap's cuts, not on the whole band
+    band_y = sum(next(entry for entry in cells.TEMPLATE["rings"]["bands"] if entry["name"] == band)["metal1"]) / 2
+    assert abs(x - 2.40) < 0.3 and abs(y - band_y) < 0.3
+
+
+# A Metal1 bridge from the ptap band to the pair's unlabelled tail fails at the bridge, alone and in a row
+def test_tail_on_ring(runs, tmp_path):
+    gates = cells.pair_cell(tmp_path / "pair.gds")
+    bridge_x, bridge_y = cells.tail_bridge(gates)
+    run = runs["pair_tail_on_ring"]
+    assert run.status == 1, run.output
+    assert run.rules() == ["ring.net"]
+    [(_, x, y, text)] = run.places
+    assert text.startswith("the inner_lower ptap band (VSUB) is tied to an unlabelled net with the source/drain of a transistor")
+    assert abs(x - bridge_x) < 0.3 and abs(y - bridge_y) < 0.3
+    assert "qa: qa_pair_short: ring.net at" in run.stdout
+
+    # In the row the marker names the shorted cell, which follows the tie cap and a clean pair
+    row = runs["row_tail_on_ring"]
+    assert row.status == 1, row.output
+    ring_places = [(x, y, text) for rule, x, y, text in row.places if rule.startswith("ring.")]
+    assert len(ring_places) == 1, row.output
+    x, y, text = ring_places[0]
+    offset = cells.boundary_width(GDS / "upclat_endcap_tie.gds") + cells.boundary_width(tmp_path / "pair.gds")
+    assert text.startswith("in qa_pair_short: the inner_lower ptap band (VSUB) is tied to an unlabelled net")
+    assert abs(x - (offset + bridge_x)) < 0.3 and abs(y - bridge_y) < 0.3
+
+
+# The same pair without the bridge passes, alone and in a row
+def test_clean_pair(runs):
+    run = runs["pair_clean"]
+    assert run.status == 0, run.output
+    assert not run.markers
+    row = runs["row_clean"]
+    assert not [rule for rule in row.rules() if rule.startswith(("ring.", "pair."))], row.output
+
+
+# A strap between the two rings fails on both, each at its own band
+def test_rings_joined(runs):
+    run = runs["ring_inner_to_outer"]
+    assert run.status == 1, run.output
+    assert sorted(text for _, _, _, text in run.places) == [
+        "the inner_lower ptap band (VSUB) is tied to the outer ring (VNW)",
+        "the outer_lower NWell band (VNW) is tied to the inner ring (VSUB)"]
+    assert all(abs(x - 2.40) < 0.3 for _, x, _, _ in run.places)
+
+
+# Another net's label on a band's own strip fails
+def test_label_on_strip(runs):
+    run = runs["ring_vdd_label"]
+    assert run.status == 1, run.output
+    assert run.markers == [("ring.net", "the inner_upper ptap band (VSUB) carries the label VDD on its own strip")]
 
 
 # A row without end caps is not closed
@@ -226,6 +295,18 @@ def test_via_single(runs, case, single):
     if single:
         categories = {item.findtext("category").strip("'") for item in ElementTree.parse(run.report).getroot().iter("item")}
         assert categories == {"via.single"}
+
+
+# Each landing needs two cuts, even where two landings join the same two shapes
+@pytest.mark.parametrize("case, single_x", [("via_landings_2_2", None), ("via_landings_1_2", 1.25), ("via_landings_2_1", 3.25)])
+def test_via_landings(runs, case, single_x):
+    run = runs[case]
+    if single_x is None:
+        assert run.status == 0, run.output
+        assert not run.markers
+    else:
+        assert run.status == 1, run.output
+        assert [(rule, round(x, 3)) for rule, x, _, _ in run.places] == [("via.single", single_x)]
 
 
 # Missing or unreadable inputs fail with a clear message
@@ -267,3 +348,75 @@ def test_device_held_off_by_its_gate_is_in_a_pair(runs):
     assert "3 pairs and 0 mirrors" in run.output
     assert run.centroids()["MM3/MM4"][-2:] == (0.0, 0.0)
     assert not run.markers
+
+
+# Built leaves: the divider passes, and the tie cap's rings pass alone with VSUB on VSS and VNW on VDD
+def test_divider_passes(runs):
+    run = runs["div2"]
+    assert run.status == 0, run.output
+    assert "qa: upclat_div2_1: pass" in run.output
+
+
+def test_tie_cap_rings(runs):
+    run = runs["endcap_tie"]
+    assert not [rule for rule in run.rules() if rule.startswith("ring.")], run.output
+
+
+# The tie cap once joined its VSUB strap to the ring at two landings of one Via1 each; one Metal2 plate now covers both
+@pytest.mark.parametrize("case", ["endcap_tie", "row_clean"])
+def test_tie_cap_passes(runs, case):
+    run = runs[case]
+    assert run.status == 0, run.output
+
+
+# The console summary keeps markers, verdicts and every reason a check could not run
+SUMMARY = ROOT / "qa" / "summary.sh"
+LOGS = CASES / "logs"
+
+
+def summarise(*logs):
+    result = subprocess.run(["sh", str(SUMMARY), *map(str, logs)], cwd=ROOT, capture_output=True, text=True)
+    print(f"qa summary of {len(logs)} logs: exit {result.returncode}")
+    return result
+
+
+def test_summary_of_a_pass():
+    result = summarise(LOGS / "qa_pass.log")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout == "qa: all 1 layouts pass\n"
+
+
+def test_summary_of_failures():
+    result = summarise(*sorted(LOGS.glob("*.log")), LOGS / "qa_missing.log")
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    text = (LOGS / "qa_cant_run.log").read_text().splitlines()
+    assert text[-2] in lines and text[-2].endswith("so its pairs and mirrors can't be judged")
+    assert text[-1] in lines
+    markers = (LOGS / "qa_markers.log").read_text().splitlines()
+    assert markers[-3:] == [line for line in lines if line.startswith("qa: qa_markers: ")]
+    stopped = (LOGS / "qa_stopped.log").read_text().splitlines()
+    assert all(line in lines for line in stopped[1:])
+    late = (LOGS / "qa_no_verdict.log").read_text().splitlines()
+    assert all(line in lines for line in late[-20:]) and late[-21] not in lines
+    assert "qa: qa_other: pass" in lines
+    assert f"qa: qa_missing: FAIL, no log {LOGS / 'qa_missing.log'}" in lines
+    failed = lines[-1]
+    assert failed.startswith("qa: FAIL in ")
+    assert sorted(failed.split(" (")[0].split()[3:]) == sorted(
+        ["qa_cant_run", "qa_empty", "qa_markers", "qa_missing", "qa_no_verdict", "qa_stopped", "qa_wrong_name"])
+
+
+def test_summary_of_no_logs():
+    assert summarise().returncode == 2
+
+
+# A reason that the deck itself gives reaches the console
+def test_summary_shows_why_a_check_could_not_run(runs, tmp_path):
+    log = tmp_path / "qa_pair.log"
+    log.write_text(runs["pair_cdl_without_pair"].stdout)
+    result = summarise(log)
+    assert result.returncode == 1
+    assert re.search(r"^qa: qa_pair: pair\.dummy and pair\.centroid can't run: .* so its pairs and mirrors can't be judged$",
+                     result.stdout, re.M), result.stdout
+    assert "qa: qa_pair: FAIL, 1 check could not run" in result.stdout

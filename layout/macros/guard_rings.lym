@@ -129,12 +129,12 @@ module Upclat
       rail_drop(x, y, "VSS", y)
 
       # Join the strap to the closing strip with a second cut, a cut pitch above the band
-      # The band has no room for a second cut beside the first, between the VNW closure and the side margin.
+      # The band has no room for a second cut beside the first, between the VNW closure and the side margin. One
+      # Metal2 plate covers both cuts, so that they land in one overlap of the two metals.
       column = (closure.vsub_metal[0] + closure.vsub_metal[1]) / 2
       second = y + Upclat::VIA + Upclat::VIA_SPACE
       square("Via1", column, second, Upclat::VIA)
-      box("Metal2", x - 0.10, y, x + 0.10, second + 0.10)
-      box("Metal2", [x, column].min - 0.10, second - 0.10, [x, column].max + Upclat::VIA / 2 + Upclat::METAL_END, second + 0.10)
+      box("Metal2", [x, column].min - 0.10, y, [x, column].max + Upclat::VIA / 2 + Upclat::METAL_END, second + 0.10)
     end
 
     # Cut a box out of every shape on a layer

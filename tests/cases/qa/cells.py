@@ -119,6 +119,7 @@ class Case:
         nets = [fingers[0][1]] + [finger[2] for finger in fingers]
         for k, finger in enumerate(fingers[1:], 1):
             assert finger[1] == fingers[k - 1][2], "touching diffusions of two fingers differ in net"
+        self.columns = [(x, y, net) for (x, y), net in zip(columns, nets)]
 
         # Wire diffusion columns up to their tracks, VSUB down to the ring band
         diffusion_nets = [net for net in dict.fromkeys(nets) if net != "VSUB"]
@@ -171,18 +172,33 @@ def pair_fingers(a_shift=(0.0, 0.0), b_shift=(0.0, 0.0), dummies=True):
     return fingers
 
 
-def pair_cell(path, name="qa_pair", a_shift=(0.0, 0.0), b_shift=(0.0, 0.0), dummies=True):
+def pair_cell(path, name="qa_pair", a_shift=(0.0, 0.0), b_shift=(0.0, 0.0), dummies=True, tail_to_ring=False):
     case = Case(name, 5.76)
     case.frame()
     gates = case.finger_row(pair_fingers(a_shift, b_shift, dummies), 1.20, PAIR_PORTS)
+
+    # Short the lower ptap band to the unlabelled TAIL diffusion with a Metal1 bridge
+    if tail_to_ring:
+        x, y, _ = next(column for column in case.columns if column[2] == "TAIL")
+        case.box("Metal1", x - 0.105, sum(case.band("inner_lower")["metal1"]) / 2, x + 0.105, y)
     case.write(path)
     return gates
 
 
+# Where pair_cell's bridge leaves the lower ptap band's strip, from the gates that pair_cell gave
+def tail_bridge(gates):
+    band = next(band for band in TEMPLATE["rings"]["bands"] if band["name"] == "inner_lower")
+    return (gates[1] + gates[2]) / 2, band["metal1"][1]
+
+
 # Ring cases on an empty ten-site tile
-def ring_cell(path, name="qa_ring", activ_gap=None, metal1_cut=None, activ_inset=None, tie_to=None):
+# tie_to joins a band to a rail or to another band over Metal2; label puts another net's label on a band's strip.
+def ring_cell(path, name="qa_ring", activ_gap=None, metal1_cut=None, activ_inset=None, tie_to=None, label=None):
     case = Case(name, 4.80)
     case.frame(activ_inset=activ_inset)
+    if label:
+        band, text = label
+        case.label("Metal1", text, 1.20, sum(case.band(band)["metal1"]) / 2)
     if activ_gap:
         band, x, width = activ_gap
         bottom, top = case.band(band)["activ"]
@@ -192,9 +208,9 @@ def ring_cell(path, name="qa_ring", activ_gap=None, metal1_cut=None, activ_inset
         bottom, top = case.band(band)["metal1"]
         case.cut("Metal1", x, bottom, x + width, top)
     if tie_to:
-        band, rail = tie_to
+        band, target = tie_to
         band_y = sum(case.band(band)["metal1"]) / 2
-        rail_y = TEMPLATE["rails"][rail]["y"]
+        rail_y = TEMPLATE["rails"][target]["y"] if target in TEMPLATE["rails"] else sum(case.band(target)["metal1"]) / 2
         x = 2.40
         for y in (band_y, rail_y):
             case.box("Metal1", x - 0.105, y - 0.35, x + 0.105, y + 0.35)
@@ -216,17 +232,46 @@ def via_cell(path, name="qa_via", via1=2, via2=2):
     case.write(path)
 
 
-# A row of case tiles, with no end caps
-def row_cell(path, tiles, name="qa_row"):
+# Two landings between one Metal1 shape and one Metal2 shape
+# The Metal1 shape is a U whose legs the Metal2 bar crosses, so the metals overlap in two separate places.
+def via_landings_cell(path, name="qa_via", cuts=(2, 2)):
+    case = Case(name, 4.80)
+    case.frame()
+    case.box("Metal1", 1.00, 3.00, 1.50, 6.00)
+    case.box("Metal1", 3.00, 3.00, 3.50, 6.00)
+    case.box("Metal1", 1.00, 3.00, 3.50, 3.30)
+    case.box("Metal2", 1.00, 4.50, 3.50, 5.50)
+    for x, count in zip((1.25, 3.25), cuts):
+        case.via_column(x, 5.00, count)
+    case.write(path)
+
+
+# Give the width of a layout's boundary in um
+def boundary_width(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    box = layout.top_cell().bbox_per_layer(layout.layer(*TEMPLATE["layers"]["prBoundary"]))
+    return box.width() * layout.dbu
+
+
+# A row of tiles abutted on their boundaries
+# Each placed cell is named after its tile and its place, or after its tile alone with keep_names.
+def row_cell(path, tiles, name="qa_row", keep_names=False):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
+    boundary = layout.layer(*TEMPLATE["layers"]["prBoundary"])
+    cells = {}
     x = 0
     for k, tile in enumerate(tiles):
         source = db.Layout()
         source.read(str(tile))
-        cell = layout.create_cell(f"{source.top_cell().name}_{k}")
-        cell.copy_tree(source.top_cell())
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
-        x += cell.bbox_per_layer(layout.layer(*TEMPLATE["layers"]["prBoundary"])).width()
+        cell_name = source.top_cell().name if keep_names else f"{source.top_cell().name}_{k}"
+        if cell_name not in cells:
+            cells[cell_name] = layout.create_cell(cell_name)
+            cells[cell_name].copy_tree(source.top_cell())
+        cell = cells[cell_name]
+        box = cell.bbox_per_layer(boundary)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
+        x += box.width()
     layout.write(str(path))

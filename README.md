@@ -425,14 +425,18 @@ its own KLayout deck, `qa/upclat_qa.lydrc`. `make qa` runs it on every cell in
 `upclat_endcap` (`build/qa/upclat_qa_row.gds`, made by `qa/row.lym`). Each run
 writes a report database and a log under `build/qa/`. Any marker fails the
 target, and each marker line names the rule, the cell and the place in um.
+For every layout that fails, the console shows its marker lines, each reason
+that a check could not run and its verdict (`qa/summary.sh` prints them). A log
+with no verdict of its own, such as that of a deck that crashed, is shown by
+its last 20 lines.
 
 | Rule | Fails when |
 |---|---|
 | `pair.dummy` | a differential pair has no dummy finger beside one of its outer fingers, on the same diffusion |
 | `pair.centroid` | the gate centroids of a pair's two halves, or of a mirror's reference and output units, are more than 5 nm apart in x or y |
 | `ring.broken` | a ring's NWell, pSD or Metal1 strip is interrupted, its Activ has a gap wider than 0.48 um (a lone cell's Activ may stop at most 0.24 um short of a side), or a row's rings are not closed by its end caps |
-| `ring.net` | a ptap band is not on VSUB, an NWell band is not on VNW, or a ring is tied to any other net outside `upclat_endcap_tie` |
-| `via.single` | a Metal1 shape and a Metal2 shape, or a Metal2 and a Metal3 shape, are joined by one via |
+| `ring.net` | a ptap band is not on VSUB, an NWell band is not on VNW, or a band is joined to any other net, labelled or not (a rail counts only outside `upclat_endcap_tie`) |
+| `via.single` | a landing, that is a connected area where a Metal1 and a Metal2 shape (or a Metal2 and a Metal3 shape) overlap, holds one via |
 
 The deck reads the cell's CDL to learn its pairs and mirrors. A pair is two
 transistors of one size that share a source and differ in gate and drain. A
@@ -442,6 +446,16 @@ the CDL's devices through a netlist comparison, and every finger that matches
 no device stops the pair rules with a message, as does a missing or garbled
 CDL or GDS. In the row, the tie cap is left out when the ring nets are judged,
 and the pair rules are left to the leaves.
+
+Ring nets are judged on two flat extractions of the layout with its MOS
+fingers. The second leaves out each band's Metal1 and tap Activ strips and the
+Cont and Via1 cuts on them, so the band's net falls apart into the pieces that
+meet the band. A piece is a fault when it carries another net's label, holds
+the source or drain of a transistor that is not a dummy, or also meets the
+other ring. Its marker is placed where it meets the band and, in the row,
+names the cell there. A gate or a body on the band's net is allowed, so a
+device held off by its gate on VSUB passes, and so does a dummy with one end on
+VSS.
 
 You can run the deck on one cell. It exits with 0 on a pass, 1 on markers and
 2 when it cannot judge the cell; add `-rd row=1` for a row.
