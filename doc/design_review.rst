@@ -390,7 +390,13 @@ buffer and bias cells.
        after 439 unit tests passed and the signoff run ended in SIGNOFF OPEN
        (12 passed, open: spec). Both environments came from the system's
        Python 3.13. The lock check was not applicable there, because no
-       ``shared/`` lies beside that clone.
+       ``shared/`` lies beside that clone. The ``.ci/run`` of commit f1c3b4c
+       on a clean clone, started with ``env -i`` and only ``PATH``,
+       ``PDK_ROOT`` and an empty HOME, passed in 813 s on eight cores. Its
+       shell set no ``PYTHONDONTWRITEBYTECODE``, and the generator's test
+       ``test_output_folder_as_tmpdir_keeps_only_the_layout`` passed with the
+       variable unset and set; the same test fails on the generator of
+       d46ac8b with the variable unset.
    * - R4
      - The loop-gain measurement forces a latch's outputs, which for the
        master are internal, so a divider whose master hold pair is W 4 um
