@@ -40,13 +40,13 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/CmlSite.lef
 KIT_LVS_DONE := $(CELLS:%=build/kit_lvs/%.ok)
 
-.PHONY: all views update pictures kit-lvs template-drc test clean venv
+.PHONY: all views update pictures kit-lvs template-drc test clean venv datasheets figures plots
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: views
 
-views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS)
+views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS) datasheets
 
 # The package's own environment, with the system's site packages for KLayout's Python module
 venv: $(PYTHON_READY)
@@ -70,12 +70,41 @@ update: views lib
 	$(MAKE) models
 	cp $(CHAR_CELLS:%=build/verilog/%.v) verilog/
 
-# Pictures of the layouts
-pictures: $(CELLS:%=build/pictures/%.png)
+# Pictures of the layouts, full size under build/pictures and within 800 by 600 pixels for the datasheets
+pictures: $(CELLS:%=build/pictures/%.png) $(CELLS:%=doc/cells/%.png)
 
 build/pictures/%.png: build/gds/%.gds layout/picture.lym
 	@mkdir -p $(@D)
 	$(OWN_TMP) $(KLAYOUT) -zz -r layout/picture.lym -rd gds=$< -rd png=$@
+
+doc/cells/%.png: build/gds/%.gds layout/picture.lym
+	$(OWN_TMP) $(KLAYOUT) -zz -r layout/picture.lym -rd gds=$< -rd png=$@ -rd width=800 -rd height=600
+
+# Datasheets, written from committed inputs only: the figures of one signoff run, the Liberty, LEF and CDL under
+# lib/, lef/ and cdl/, and the list of open items; signoff's rebuilt check holds doc/cells/*.md equal to these.
+# The committed pictures and plots are not prerequisites, so that a fresh GDS never redraws a committed picture;
+# the generator fails when one is missing.
+DATASHEET_INPUTS := doc/cells/figures.csv signoff/pending signoff/upclat.toml signoff/upclat.limits.toml \
+	$(wildcard lib/*/upclat.lib) $(CELLS:%=lef/%.lef) $(CELLS:%=cdl/%.cdl) \
+	python/upclat/datasheet.py python/upclat/netlist.py
+
+datasheets: build/datasheets/.built
+
+build/datasheets/.built: $(DATASHEET_INPUTS) | $(PYTHON_READY)
+	$(PYTHON) -m upclat.datasheet pages --out build/datasheets
+	@touch $@
+
+# Copy the figures of a whole signoff run, and draw the waveform plots from its benches; name the run's commit and
+# date, as in make figures plots RUN_COMMIT=0123abc RUN_DATE=2026-01-31
+RUN ?= build/signoff/upclat
+RUN_COMMIT ?=
+RUN_DATE ?=
+
+figures: | $(PYTHON_READY)
+	$(PYTHON) -m upclat.datasheet figures --from-run $(RUN)/spec/values.csv --commit "$(RUN_COMMIT)" --date "$(RUN_DATE)"
+
+plots: | $(PYTHON_READY)
+	$(PYTHON) -m upclat.datasheet plots --run $(RUN) --commit "$(RUN_COMMIT)" --date "$(RUN_DATE)"
 
 # Netlists from the schematics
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh xschem/xschemrc
@@ -228,6 +257,7 @@ test:
 	@echo "=== open items (signoff/pending)"
 	@cat signoff/pending
 	tests/stage.sh "signoff run" $(SIGNOFF) run signoff/upclat.toml
+	tests/stage.sh "datasheet figures against the run" $(PYTHON) -m upclat.datasheet check --run build/signoff/upclat/spec/values.csv
 	tests/stage.sh "spec on the second extraction" $(SIGNOFF) run signoff/upclat.toml -D variant=-kpex \
 		-D extracted=build/kpex/{cell}.spice --only spec
 

@@ -1,4 +1,8 @@
-* upclat_dff_1 bench: swing, clock-to-Q, tail nodes, loop gain and hold
+* upclat_dff_1 bench: swing, clock-to-Q, tail nodes, loop gain, hold and clock rate
+
+* part 0 is the walk below, the stopped clock and the loop gain, part 1 the clock rate search, with the
+* clock at rate and D alternating every cycle; the control section sets both before each reset
+.param part=0 rate=1e9
 
 * supplies and bias
 Vdd VDD 0 {vdd}
@@ -7,6 +11,7 @@ Iref VDD IREF 50u
 Xbias IREF VBN VDD VSS VDD VSS upclat_bias_1
 
 * clock and data at CML levels, each through a driving buffer
+.if (part == 0)
 * CK rises at 1, 2, 3, 4 and 5 ns, stays high to 10 ns and low to 15 ns, and rises again at 15 ns;
 * D rises at 1.5 ns, falls at 2.5 ns, rises at 3.5 ns and falls at 5.3 ns, against the stored high
 Vck CKP 0 PWL(0 {vdd-0.37} 1n {vdd-0.37} 1.02n {vdd} 1.5n {vdd} 1.52n {vdd-0.37} 2n {vdd-0.37} 2.02n {vdd}
@@ -21,6 +26,13 @@ Vd DP 0 PWL(0 {vdd-0.37} 1.5n {vdd-0.37} 1.52n {vdd} 2.5n {vdd} 2.52n {vdd-0.37}
 + 5.3n {vdd} 5.32n {vdd-0.37})
 Vdn DM 0 PWL(0 {vdd} 1.5n {vdd} 1.52n {vdd-0.37} 2.5n {vdd-0.37} 2.52n {vdd} 3.5n {vdd} 3.52n {vdd-0.37}
 + 5.3n {vdd-0.37} 5.32n {vdd})
+.else
+* D changes half a clock period after each rising clock edge, so it alternates every cycle
+Vck CKP 0 PULSE({vdd-0.37} {vdd} 100p 20p 20p {0.5/rate-20p} {1/rate})
+Vckn CKM 0 PULSE({vdd} {vdd-0.37} 100p 20p 20p {0.5/rate-20p} {1/rate})
+Vd DP 0 PULSE({vdd-0.37} {vdd} {100p+0.5/rate} 20p 20p {1/rate-20p} {2/rate})
+Vdn DM 0 PULSE({vdd} {vdd-0.37} {100p+0.5/rate} 20p 20p {1/rate-20p} {2/rate})
+.endif
 Xckbuf CKP CKM CK CKN VBN VDD VSS VDD VSS upclat_buf_1
 Xdbuf DP DM D DN VBN VDD VSS VDD VSS upclat_buf_1
 
@@ -29,6 +41,7 @@ Xdut D DN CK CKN Q QN VBN VDD VSS VDD VSS upclat_dff_1
 Xload1 Q QN L1 L1N VBN VDD VSS VDD VSS upclat_buf_1
 Xload2 Q QN L2 L2N VBN VDD VSS VDD VSS upclat_buf_1
 
+.if (part == 0)
 * a second flip-flop on the same data, clocked at its pins from sources swinging VDD to VDD - 0.30 V,
 * the only ideal clock at a cell in this bench
 Vlck LCK 0 PWL(0 {vdd-0.30} 1n {vdd-0.30} 1.02n {vdd} 1.5n {vdd} 1.52n {vdd-0.30} 2n {vdd-0.30} 2.02n {vdd}
@@ -55,6 +68,7 @@ Xgdbuf GDP GDM GD GDN VBN VDD VSS VDD VSS upclat_buf_1
 Vgq GQ VDD DC -0.18
 Vgqn GQN VDD DC -0.18
 Xgain GD GDN GCK GCKN GQ GQN GVBN VDD VSS VDD VSS upclat_dff_1
+.endif
 
 .control
 set num_threads=1
@@ -113,5 +127,56 @@ let load_plus = i(vgq) - i(vgqn)
 * the hold pair's net transconductance against the loads' conductance is its loop gain
 let loop_gain = 1 - (op1.hold_plus - op2.hold_minus) / (op4.load_plus - op3.load_minus)
 echo "loop_gain = $&loop_gain"
+
+* clock rate: the listed rates from 1 GHz, which the flip-flop passes with a wide margin, upwards in 0.25 GHz
+* steps to 7 GHz, for benches/edges.py, which reads the waveforms with the same counts; a run covers the
+* judged window, one more period and half the lowest rate's period, the longest latency that edges.py accepts
+destroy all
+let first_ghz = 1
+let last_ghz = 7
+let settle = 4
+let window = 4
+let ghz = first_ghz
+while ghz le last_ghz
+  let hz = ghz * 1e9
+  let period = 1 / hz
+  let stop = 100p + (settle + window + 1) * period + 0.5 / (first_ghz * 1e9)
+
+  * round the end up to a whole picosecond, since the tran line gets it in six digits
+  let stop = ceil(stop / 1p) * 1p
+
+  * steps of at most a 25th of a period, since only the times of the edges are judged
+  let tmax = period / 25
+  alterparam part = 1
+  alterparam rate = $&hz
+  reset
+  tran $&tmax $&stop 0 $&tmax
+  let mhz = ghz * 1000
+  let clock = v(ck) - v(ckn)
+  let data = v(d) - v(dn)
+  let output = v(q) - v(qn)
+  set file = "dff_clock_{$&mhz}mhz.txt"
+  wrdata $file clock data output
+
+  * count the output's zero crossings, each placed between its two samples, over the window's clock periods
+  * after settling; Q follows a D that alternates every cycle only with one edge a period, so any other
+  * count fails the rate and the rates above it are not run
+  let from = 100p + settle * period
+  let to = from + window * period
+  let last = length(time) - 1
+  let before = length(time) - 2
+  let flips = abs((output[1,$&last] gt 0) - (output[0,$&before] gt 0))
+  let slope = (output[1,$&last] - output[0,$&before]) / (time[1,$&last] - time[0,$&before])
+  let crossing = time[0,$&before] - flips * output[0,$&before] / (flips * slope + 1 - flips)
+  let edges = mean(flips * (crossing ge from) * (crossing lt to)) * length(flips)
+  echo "dff: clock at $&mhz MHz, $&edges output edges in $&window periods after settling"
+  if abs(edges - window) gt 0.5
+    echo "dff: $&edges output edges at $&mhz MHz where $&window belong, so no higher rate is run"
+    destroy all
+    break
+  end
+  destroy all
+  let ghz = ghz + 0.25
+end
 .endc
 .end

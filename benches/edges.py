@@ -15,6 +15,9 @@ SETTLE = 6
 ALONE_WINDOW = 8
 CHAIN_WINDOW = 16
 HOLD_STOP = {"dff": 16e-9, "div2": 14.5e-9}
+CLOCK_RATES = tuple(1 + 0.25 * k for k in range(25))
+CLOCK_SETTLE = 4
+CLOCK_WINDOW = 4
 IDLE_SETTLE = 4e-9
 IDLE_STOP = 12e-9
 
@@ -44,6 +47,17 @@ def edges_after(times, values, since):
     return sum(1 for at in range(1, len(times)) if times[at] > since and (values[at] > 0) != (values[at - 1] > 0))
 
 
+def edges_within(times, values, start, end):
+    """Output edges in [start, end), each placed between its two samples as the deck places it."""
+    return len(crossings(times, values, start, end))
+
+
+def nearest(inputs, target):
+    """The index of the input edge nearest to a time."""
+    index = bisect_left(inputs, target)
+    return min((k for k in (index - 1, index) if 0 <= k < len(inputs)), key=lambda k: abs(inputs[k] - target))
+
+
 # Edge following
 
 def judge(inputs, outputs, period, latency, step, settle, window):
@@ -65,14 +79,12 @@ def judge(inputs, outputs, period, latency, step, settle, window):
     # assign causes and check each lag
     causes = []
     for time, _ in judged:
-        target = time - latency
-        index = bisect_left(inputs, target)
-        nearest = min((k for k in (index - 1, index) if 0 <= k < len(inputs)), key=lambda k: abs(inputs[k] - target))
-        error = target - inputs[nearest]
+        cause = nearest(inputs, time - latency)
+        error = time - latency - inputs[cause]
         if abs(error) > period / 4:
-            return (f"the edge at {time * 1e9:.4f} ns lags {(time - inputs[nearest]) * 1e12:.1f} ps, "
+            return (f"the edge at {time * 1e9:.4f} ns lags {(time - inputs[cause]) * 1e12:.1f} ps, "
                     f"not {latency * 1e12:.1f} ps within a quarter period ({period / 4 * 1e12:.1f} ps)")
-        causes.append(nearest)
+        causes.append(cause)
 
     # check direction and spacing
     for (first, first_up), (second, second_up), cause, next_cause in zip(judged, judged[1:], causes, causes[1:]):
@@ -80,6 +92,21 @@ def judge(inputs, outputs, period, latency, step, settle, window):
             return f"two {'rising' if first_up else 'falling'} edges in a row at {first * 1e9:.4f} and {second * 1e9:.4f} ns"
         if next_cause - cause != step:
             return f"the edges at {first * 1e9:.4f} and {second * 1e9:.4f} ns are {next_cause - cause} input edges apart, not {step}"
+    return None
+
+
+def follows_data(times, data, inputs, outputs, period, latency, settle, window):
+    """None when each judged output edge goes the way of the data at the active input edge that caused it,
+    else the reason; the edges and their causes are those of judge."""
+    start = inputs[settle] + latency - period / 2
+    end = inputs[settle + window] + latency - period / 2
+    for time, up in outputs:
+        if start <= time < end:
+            cause = inputs[nearest(inputs, time - latency)]
+            level = value_at(times, data, cause)
+            if (level > 0) != up:
+                return (f"the output {'rises' if up else 'falls'} at {time * 1e9:.4f} ns, while D was "
+                        f"{level * 1e3:+.0f} mV at the clock edge at {cause * 1e9:.4f} ns")
     return None
 
 
@@ -196,34 +223,44 @@ def mhz(rate):
     return f"{round(rate * 1000)}"
 
 
-def alone_results(folder, lines):
-    """{rate: divides} of the divider alone, from the waveforms that the deck wrote."""
-    present, waves = [], {}
-    for rate in RATES:
-        path = folder / f"div2_alone_{mhz(rate)}mhz.txt"
+def search_runs(folder, name, rates, columns, settle, window, keeps_going):
+    """({rate: waves}, the rate after which the deck stopped or None) of a deck's rate search.
+
+    name(rate) is a run's file name. Each run covers its judged window, one more period and half the lowest
+    rate's period. A missing rate must follow the rate at which the deck stopped, which keeps_going(rate,
+    waves), the deck's own rule, gives as (False, note)."""
+    waves = {}
+    for rate in rates:
+        path = folder / name(rate)
         if not path.exists():
             break
-        period = 1 / (rate * 1e9)
-        waves[rate] = read_waves(path, ["clock", "output"])
-        require_until(path, waves[rate]["time"], FIRST_EDGE + (SETTLE + ALONE_WINDOW + 1) * period + 0.5 / (RATES[0] * 1e9))
-        present.append(rate)
-    if not present:
-        raise WaveError(f"{folder / f'div2_alone_{mhz(RATES[0])}mhz.txt'}: missing")
+        waves[rate] = read_waves(path, columns)
+        require_until(path, waves[rate]["time"],
+                      FIRST_EDGE + (settle + window + 1) / (rate * 1e9) + 0.5 / (rates[0] * 1e9))
+    if not waves:
+        raise WaveError(f"{folder / name(rates[0])}: missing")
+    if len(waves) == len(rates):
+        return waves, None
+    missing = folder / name(rates[len(waves)])
+    later = [rate for rate in rates[len(waves):] if (folder / name(rate)).exists()]
+    if later:
+        raise WaveError(f"{missing}: missing, while {later[0]} GHz was run")
+    top = rates[len(waves) - 1]
+    going, note = keeps_going(top, waves[top])
+    if going:
+        raise WaveError(f"{missing}: missing, while {top} GHz gave {note}")
+    return waves, top
 
-    # a missing rate must follow one that the deck stopped after
-    if len(present) < len(RATES):
-        missing = folder / f"div2_alone_{mhz(RATES[len(present)])}mhz.txt"
-        later = [rate for rate in RATES[len(present):] if (folder / f"div2_alone_{mhz(rate)}mhz.txt").exists()]
-        if later:
-            raise WaveError(f"{missing}: missing, while {later[0]} GHz was run")
-        top = present[-1]
-        period = 1 / (top * 1e9)
-        count = edges_after(waves[top]["time"], waves[top]["output"], FIRST_EDGE + (SETTLE - 0.5) * period)
-        if count >= ALONE_WINDOW:
-            raise WaveError(f"{missing}: missing, while {top} GHz gave {count} output edges after settling")
-        stopped = top
-    else:
-        stopped = None
+
+def alone_results(folder, lines):
+    """{rate: divides} of the divider alone, from the waveforms that the deck wrote."""
+    def keeps_going(rate, wave):
+        count = edges_after(wave["time"], wave["output"], FIRST_EDGE + (SETTLE - 0.5) / (rate * 1e9))
+        return count >= ALONE_WINDOW, f"{count} output edges after settling"
+
+    waves, stopped = search_runs(folder, lambda rate: f"div2_alone_{mhz(rate)}mhz.txt", RATES, ["clock", "output"],
+                                 SETTLE, ALONE_WINDOW, keeps_going)
+    present = list(waves)
 
     # reference latency at the lowest rate
     lowest = waves[RATES[0]]
@@ -304,9 +341,53 @@ def div2_figures(folder):
     return lines
 
 
+def clock_results(folder, lines):
+    """{rate: Q follows D} of the flip-flop's clock search, from the waveforms that the deck wrote."""
+    def counted(rate, wave):
+        start = FIRST_EDGE + CLOCK_SETTLE / (rate * 1e9)
+        count = edges_within(wave["time"], wave["output"], start, start + CLOCK_WINDOW / (rate * 1e9))
+        return count == CLOCK_WINDOW, f"{count} output edges in the {CLOCK_WINDOW} periods after settling"
+
+    waves, _ = search_runs(folder, lambda rate: f"dff_clock_{mhz(rate)}mhz.txt", CLOCK_RATES,
+                           ["clock", "data", "output"], CLOCK_SETTLE, CLOCK_WINDOW, counted)
+
+    # reference latency at the lowest rate
+    lowest = waves[CLOCK_RATES[0]]
+    latency, reason = reference_latency(rising(crossings(lowest["time"], lowest["clock"])),
+                                        crossings(lowest["time"], lowest["output"]), 1 / (CLOCK_RATES[0] * 1e9), 1,
+                                        CLOCK_SETTLE, CLOCK_WINDOW)
+    if reason:
+        lines.append(f"dff: clock at {CLOCK_RATES[0]:g} GHz gives no reference latency: {reason}")
+        return {rate: False for rate in waves}
+    lines.append(f"dff: reference latency {latency * 1e12:.1f} ps at {CLOCK_RATES[0]:g} GHz")
+
+    # the deck's count, the edges' timing and the data they carry
+    results = {}
+    for rate, wave in waves.items():
+        period = 1 / (rate * 1e9)
+        inputs = rising(crossings(wave["time"], wave["clock"]))
+        outputs = crossings(wave["time"], wave["output"])
+        counts, note = counted(rate, wave)
+        reason = None if counts else f"{note} where {CLOCK_WINDOW} belong"
+        reason = reason or judge(inputs, outputs, period, latency, 1, CLOCK_SETTLE, CLOCK_WINDOW)
+        reason = reason or follows_data(wave["time"], wave["data"], inputs, outputs, period, latency,
+                                        CLOCK_SETTLE, CLOCK_WINDOW)
+        results[rate] = reason is None
+        lines.append(f"dff: clock at {rate:g} GHz: " + (f"Q does not follow D: {reason}" if reason else "Q follows D"))
+    return results
+
+
 def dff_figures(folder):
     lines = []
     hold_figures(folder, "dff", 0, lines)
+    results = clock_results(folder, lines)
+    best = highest_rate(results)
+    if best is None:
+        lines.append("dff: the lowest listed clock rate fails, so max_clock_ghz is not printed")
+        return lines
+    if best == CLOCK_RATES[-1]:
+        lines.append(f"dff: every listed clock rate passes up to the top of the list, {best:g} GHz, which is printed")
+    lines.append(f"max_clock_ghz = {best:g}")
     return lines
 
 

@@ -152,3 +152,146 @@ def test_bias_units(tmp_path):
     assert printed["vbn_mv"] == pytest.approx(498.7)
     assert printed["itail_ua"] == pytest.approx(206.5)
 
+
+
+# Toggle searches of the buffer, latch and gate decks, run on stand-in outputs
+
+OUTPUTS = {"buf": ("Y", "YN"), "latch": ("Q", "QN"), "and2": ("Y", "YN"), "xor2": ("Y", "YN"), "mux2": ("Y", "YN")}
+GHZ = 1e9
+
+
+def search_block(bench):
+    """The deck's toggle search: its control section from the search's first comment on."""
+    control = (BENCHES / f"{bench}.sp").read_text().split(".control", 1)[1].split(".endc", 1)[0]
+    start = control.index("\n* toggle rate")
+    return control[start + 1:]
+
+
+def run_search(tmp_path, bench, limits, halve=None, outputs=None, block=None):
+    """Run a deck's toggle search on ideal outputs that swing 301 mV below limits[part] (in Hz) and 299 mV
+    above it, and toggle at half the input rate above halve; returns (figures, log lines)."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    positive, negative = OUTPUTS[bench]
+    if not isinstance(limits, dict):
+        limits = {1: limits}
+    limit = str(limits[max(limits)])
+    for part in sorted(limits, reverse=True)[1:]:
+        limit = f"(part == {part} ? {limits[part]} : {limit})"
+    halve = halve or 1e15
+    sources = [f"Vp {positive} 0 PULSE({{vdd-0.03}} {{vdd-0.03-amp}} 150p 10p 10p {{per/2-10p}} {{per}})",
+               f"Vn {negative} 0 PULSE({{vdd-0.03-amp}} {{vdd-0.03}} 150p 10p 10p {{per/2-10p}} {{per}})",
+               f"Rp {positive} 0 1meg", f"Rn {negative} 0 1meg"]
+    if outputs is not None:
+        sources = [line for line in sources if line.split()[1] in outputs]
+    deck = tmp_path / f"{bench}_search.sp"
+    deck.write_text("\n".join([
+        f"* stand-in outputs for the {bench} toggle search",
+        ".param vdd=1.2 rate=1e9 part=1",
+        f".param amp = {{rate < {limit} ? 0.301 : 0.299}}",
+        f".param per = {{rate < {halve} ? 1/rate : 2/rate}}",
+        *sources, ".control", "set num_threads=1", block or search_block(bench), ".endc", ".end", ""]))
+    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    lines = [line.strip() for line in result.stdout.splitlines()]
+    print("\n".join(line for line in lines if line.startswith(f"{bench}:") or " = " in line))
+    figures = {}
+    for line in lines:
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if match and match[1] == "max_toggle_ghz":
+            assert match[1] not in figures, "max_toggle_ghz printed twice"
+            figures[match[1]] = float(match[2])
+    return figures, [line for line in lines if line.startswith(f"{bench}:")]
+
+
+@pytest.mark.parametrize("bench, below", [("buf", 3.25), ("latch", 1.5), ("and2", 2.0), ("mux2", 1.75)])
+def test_swing_just_above_300_mv_passes_and_just_below_fails(tmp_path, bench, below):
+    """301 mV up to a listed rate and 299 mV from the next one on give that rate."""
+    figures, lines = run_search(tmp_path, bench, (below + 0.125) * GHZ)
+    assert figures == {"max_toggle_ghz": below}
+    assert any(line.startswith(f"{bench}: {below + 0.25:g} GHz fails: swing 299") for line in lines)
+    assert f"{bench}: {below + 0.5:g} GHz" not in " ".join(lines), "the search runs on after the first failing rate"
+
+
+@pytest.mark.parametrize("bench", ["buf", "latch"])
+def test_output_that_skips_edges_fails(tmp_path, bench):
+    """An output at half the input rate from 3 GHz on keeps its swing, yet fails there."""
+    figures, lines = run_search(tmp_path, bench, 100 * GHZ, halve=2.9 * GHZ)
+    assert figures == {"max_toggle_ghz": 2.75}
+    assert any(line.startswith(f"{bench}: 3 GHz fails:") and "2 output edges against 4" in line for line in lines)
+
+
+@pytest.mark.parametrize("bench, top", [("buf", 8), ("latch", 7), ("xor2", 7)])
+def test_every_listed_rate_passing_prints_the_top_and_says_so(tmp_path, bench, top):
+    figures, lines = run_search(tmp_path, bench, 100 * GHZ)
+    assert figures == {"max_toggle_ghz": top}
+    assert any(f"up to the top of the list, {top} GHz" in line for line in lines)
+
+
+@pytest.mark.parametrize("bench, lowest", [("buf", 2), ("latch", 1), ("and2", 1)])
+def test_lowest_rate_failing_prints_no_figure(tmp_path, bench, lowest):
+    figures, lines = run_search(tmp_path, bench, (lowest - 0.1) * GHZ)
+    assert figures == {}
+    assert f"{bench}: the lowest listed rate fails, so max_toggle_ghz is not printed" in lines
+
+
+@pytest.mark.parametrize("bench", ["buf", "latch", "mux2"])
+def test_missing_output_prints_no_figure(tmp_path, bench):
+    """A run without the second output cannot be judged, so it ends the search with no figure."""
+    figures, lines = run_search(tmp_path, bench, 100 * GHZ, outputs=OUTPUTS[bench][:1])
+    assert figures == {}
+    assert any("cannot be judged, so max_toggle_ghz is not printed" in line for line in lines)
+
+
+@pytest.mark.parametrize("bench", ["buf", "and2"])
+def test_run_cut_off_before_the_window_ends_prints_no_figure(tmp_path, bench):
+    """The search's own tran line, ended 50 ps early in a copy, stands for a run that stops short."""
+    block = search_block(bench)
+    assert block.count("tran $&tmax $&stop 0 $&tmax") == 1
+    block = block.replace("tran $&tmax $&stop 0 $&tmax", "let short = to - 50p\n    tran $&tmax $&short 0 $&tmax")
+    figures, lines = run_search(tmp_path, bench, 100 * GHZ, block=block)
+    assert figures == {}
+    assert any("cannot be judged" in line for line in lines)
+
+
+# The gates print the least rate over their inputs and the input that gave it
+@pytest.mark.parametrize("bench, limits, least, pin", [
+    ("and2", {1: 2.4, 2: 3.1}, 2.25, "B"),
+    ("and2", {1: 3.1, 2: 2.4}, 2.25, "A"),
+    ("xor2", {1: 2.9, 2: 2.6}, 2.5, "A"),
+    ("mux2", {1: 3.4, 2: 2.1, 3: 2.9}, 2, "A"),
+    ("mux2", {1: 3.4, 2: 2.9, 3: 2.1}, 2, "B"),
+    ("mux2", {1: 2.1, 2: 2.9, 3: 3.4}, 2, "S"),
+], ids=["and2 B lower", "and2 A lower", "xor2 A lower", "mux2 A lowest", "mux2 B lowest", "mux2 S lowest"])
+def test_gate_prints_the_least_rate_over_its_inputs(tmp_path, bench, limits, least, pin):
+    figures, lines = run_search(tmp_path, bench, {part: limit * GHZ for part, limit in limits.items()})
+    assert figures == {"max_toggle_ghz": least}
+    assert any(line.startswith(f"{bench}: the least rate is input {pin}'s") for line in lines)
+
+
+def test_gate_input_failing_at_the_lowest_rate_prints_no_figure(tmp_path):
+    """The first input searched passes up to 3 GHz; the second fails at 1 GHz."""
+    figures, lines = run_search(tmp_path, "and2", {1: 3.1 * GHZ, 2: 0.9 * GHZ})
+    assert figures == {}
+    assert "and2: the lowest listed rate fails, so max_toggle_ghz is not printed" in lines
+
+
+def test_toggle_judge_is_the_same_in_every_deck():
+    """The lines that judge a rate, with the bench's name and output nets made common."""
+    judged = {}
+    for bench, (positive, negative) in OUTPUTS.items():
+        block = search_block(bench)
+        start = block.index("tran $&tmax $&stop 0 $&tmax")
+        end = block.index("let passed = ghz", start)
+        lines = [line.strip() for line in block[start:end].splitlines()]
+        text = "\n".join(lines).replace(f"{bench}:", "BENCH:")
+        judged[bench] = text.replace(f"v({positive.lower()})", "v(P)").replace(f"v({negative.lower()})", "v(N)")
+    assert len(set(judged.values())) == 1, judged
+
+
+@pytest.mark.parametrize("bench, first, last", [("buf", 2, 8), ("latch", 1, 7), ("and2", 1, 7), ("xor2", 1, 7),
+                                                ("mux2", 1, 7)])
+def test_search_plan(bench, first, last):
+    block = search_block(bench)
+    for line in (f"let first_ghz = {first}", f"let last_ghz = {last}", "let settle = 2", "let window = 2"):
+        assert re.search(rf"^{re.escape(line)}$", block, re.M), f"{bench}.sp has no '{line}'"
+    assert "let ghz = ghz + 0.25" in block

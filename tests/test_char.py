@@ -13,7 +13,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from upclat import char, liberty  # noqa: E402
+from liberty.parser import parse_liberty  # noqa: E402
+from upclat import char, datasheet, liberty  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "char"
 TYP = char.Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -39,15 +40,15 @@ def ramp_to(final, start=None, vdd=1.2, edge_at=1e-9, duration=100e-12, stop=3e-
 # Thresholds
 
 @pytest.mark.parametrize("corner, output, lower, upper", [
-    (TYP, 87.5, 80.0, 95.0),
-    (SLOW, 100 * 0.93 / 1.08, 100 * 0.84 / 1.08, 100 * 1.02 / 1.08),
+    (TYP, 100 * 1.00 / 1.2, 80.0, 95.0),
+    (SLOW, 100 * 0.88 / 1.08, 100 * 0.84 / 1.08, 100 * 1.02 / 1.08),
 ])
 def test_threshold_percentages(corner, output, lower, upper):
     found = limits(corner)
     assert found.output_pct == pytest.approx(output, abs=1e-9)
     assert found.lower_pct == pytest.approx(lower, abs=1e-9)
     assert found.upper_pct == pytest.approx(upper, abs=1e-9)
-    assert found.input_pct == pytest.approx(100 * 0.22 / 0.37, abs=1e-9)
+    assert found.input_pct == pytest.approx(100 * 0.17 / 0.37, abs=1e-9)
     assert found.derate == pytest.approx(0.37 / corner.vdd, abs=1e-12)
     assert found.ramp_per_slew == pytest.approx(0.37 / 0.18, abs=1e-12)
 
@@ -55,10 +56,59 @@ def test_threshold_percentages(corner, output, lower, upper):
 def test_slow_percentages_are_written_with_enough_digits():
     text = char.library_text(SLOW, limits(SLOW), synthetic_cells())
     top = liberty.read(text)
-    assert float(top.attributes["output_threshold_pct_rise"]) * 1.08 / 100 == pytest.approx(0.93, abs=1e-9)
+    assert float(top.attributes["output_threshold_pct_rise"]) * 1.08 / 100 == pytest.approx(0.88, abs=1e-9)
     assert float(top.attributes["slew_lower_threshold_pct_fall"]) * 1.08 / 100 == pytest.approx(0.84, abs=1e-9)
     assert float(top.attributes["slew_upper_threshold_pct_rise"]) * 1.08 / 100 == pytest.approx(1.02, abs=1e-9)
-    assert float(top.attributes["input_threshold_pct_fall"]) * 0.37 / 100 == pytest.approx(0.22, abs=1e-9)
+    assert float(top.attributes["input_threshold_pct_fall"]) * 0.37 / 100 == pytest.approx(0.17, abs=1e-9)
+
+
+# Each committed Liberty file, read as signoff reads it: inputs as shares of their 0.37 V swing below VDD,
+# outputs as shares of VDD (design review M5)
+SIGNOFF_READING = {
+    "input_threshold_pct": ("input", 0.20),
+    "output_threshold_pct": ("output", 0.20),
+    "slew_lower_threshold_pct": ("output", 0.24),
+    "slew_upper_threshold_pct": ("output", 0.06),
+}
+
+
+def threshold_volts(library, vdd):
+    """Every threshold attribute of a library, in volts under signoff's reading."""
+    found = {}
+    for stem, (kind, _) in SIGNOFF_READING.items():
+        for edge in ("rise", "fall"):
+            text = library[f"{stem}_{edge}"]
+            if text is None:
+                raise LookupError(f"the library has no {stem}_{edge}")
+            share = float(text) / 100
+            found[f"{stem}_{edge}"] = vdd - 0.37 + share * 0.37 if kind == "input" else share * vdd
+    return found
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW], ids=lambda corner: corner.name)
+def test_written_library_under_signoffs_reading(corner):
+    path = ROOT / "lib" / corner.name / "upclat.lib"
+    library = parse_liberty(path.read_text())
+    assert float(library["nom_voltage"]) == pytest.approx(corner.vdd)
+    found = threshold_volts(library, corner.vdd)
+    for name, volts in found.items():
+        drop = SIGNOFF_READING[name.rsplit("_", 1)[0]][1]
+        print(f"{path.relative_to(ROOT)}: {name} at VDD - {corner.vdd - volts:.4f} V")
+        assert volts == pytest.approx(corner.vdd - drop, abs=1e-3), name
+
+
+def test_reading_a_threshold_off_by_2_mv_fails():
+    library = parse_liberty((ROOT / "lib" / "typ_1p20V_25C" / "upclat.lib").read_text())
+    library["output_threshold_pct_rise"] = 100 * (1.2 - 0.198) / 1.2
+    found = threshold_volts(library, 1.2)
+    assert found["output_threshold_pct_rise"] != pytest.approx(1.0, abs=1e-3)
+    assert found["output_threshold_pct_fall"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_reading_a_library_without_a_threshold_fails():
+    library = parse_liberty((ROOT / "tests" / "cases" / "char" / "no_threshold.lib").read_text())
+    with pytest.raises(LookupError, match="no slew_lower_threshold_pct_rise"):
+        threshold_volts(library, 1.2)
 
 
 def test_input_edge_crosses_its_threshold_at_the_event():
@@ -127,8 +177,8 @@ def test_edge_by_hand():
     found = limits(TYP)
     times, values = ramp_to(1.2, start=0.82, edge_at=1e-9, duration=100e-12, points=3001)
     delay, slew = char.edge(times, values, 0.98e-9, (0.5e-9, 1.5e-9), True, found, "Y")
-    # 0.82 V to 1.05 V is 0.23 of 0.38 V, so the delay threshold is crossed 60.53 ps into the edge
-    assert delay == pytest.approx(20e-12 + 100e-12 * 0.23 / 0.38, abs=0.05e-12)
+    # 0.82 V to 1.00 V is 0.18 of 0.38 V, so the delay threshold is crossed 47.37 ps into the edge
+    assert delay == pytest.approx(20e-12 + 100e-12 * 0.18 / 0.38, abs=0.05e-12)
     # 0.96 V to 1.14 V is 0.18 V of the 0.38 V edge, over the derate 0.37/1.2
     assert slew == pytest.approx(100e-12 * 0.18 / 0.38 / (0.37 / 1.2), abs=0.05e-12)
 
@@ -208,10 +258,11 @@ def test_deck_refuses_a_redirection():
         char.deck_text(plan, setup, CASES, char.CELLS["upclat_buf_1"].ports, "test")
 
 
-@pytest.mark.parametrize("gap, ckn_moves", [(300e-12, False), (330e-12, True)])
-def test_short_pulse_leaves_the_late_clock_half_standing(tmp_path, gap, ckn_moves):
-    """Each half crosses its threshold at first and first + gap, so with 800 ps edges the rising half leads by a fifth
-    of its ramp, and the falling half stands still until the pulse is longer than that lead."""
+@pytest.mark.parametrize("gap, late_moves", [(120e-12, False), (150e-12, True)])
+def test_short_pulse_leaves_the_late_clock_half_standing(tmp_path, gap, late_moves):
+    """Each half crosses its threshold at first and first + gap. The delay threshold lies below mid-swing, so with
+    800 ps edges the falling half leads by 8 % of its ramp (133 ps), and the rising half stands still until the pulse
+    is longer than that lead."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     found = limits(TYP)
     ramp = found.ramp_per_slew * 800e-12
@@ -225,11 +276,13 @@ def test_short_pulse_leaves_the_late_clock_half_standing(tmp_path, gap, ckn_move
     (init / ".spiceinit").write_text("set num_threads=1\n")
     char.run_deck(tmp_path / "run", "\n".join(lines), init)
     block, = char.read_waves(tmp_path / "run" / "waves.txt", ["v(ck)", "v(ckn)"], 1)
-    lead = found.before(True) - found.before(False)
-    assert max(block["v(ck)"]) == pytest.approx(found.input_low + (gap / ramp + lead) * found.input_swing, abs=1e-3)
+    lead = found.before(False) - found.before(True)
+    assert lead * ramp == pytest.approx(133.4e-12, abs=0.1e-12)
     assert block["v(ck)"][-1] == pytest.approx(found.input_low) and block["v(ckn)"][-1] == pytest.approx(found.input_high)
     dip = found.input_high - min(block["v(ckn)"])
-    assert dip == (pytest.approx((gap / ramp - lead) * found.input_swing, abs=1e-3) if ckn_moves else 0)
+    assert dip == pytest.approx((gap / ramp + lead) * found.input_swing, abs=1e-3)
+    rise = max(block["v(ck)"]) - found.input_low
+    assert rise == (pytest.approx((gap / ramp - lead) * found.input_swing, abs=1e-3) if late_moves else 0)
 
 
 # Worst, least and mean of several values
@@ -939,3 +992,34 @@ def test_comment_keeps_a_number_with_its_unit():
     lines = char.comment_lines("word " * 20 + "at 0.468 V, then 2 kOhm", "  ", width=60)
     assert all(len(line) <= 60 for line in lines)
     assert any("0.468 V," in line for line in lines) and any("2 kOhm" in line for line in lines)
+
+
+# A Liberty delay against a second simulation: the latch's CK to Q from its Liberty at the bench's clock transition and
+# load, against the latch bench's clk_q_ps of the run that the datasheets hold
+
+@pytest.mark.parametrize("corner", [TYP, SLOW], ids=lambda corner: corner.name)
+def test_latch_clock_to_q_against_its_bench(corner):
+    setup = datasheet.read_setup()
+    figures = datasheet.read_figures(ROOT / "doc" / "cells" / "figures.csv", setup)
+    library = datasheet.read_library(ROOT / "lib" / corner.name / "upclat.lib", ["upclat_buf_1", "upclat_latch_1"])
+    buffer, latch = library.cell("upclat_buf_1"), library.cell("upclat_latch_1")
+    buffer_inputs = datasheet.input_capacitances(library, buffer)
+    latch_inputs = datasheet.input_capacitances(library, latch)
+
+    # The clock buffer sees 20 ps source edges, steeper than any table point, so its smallest input transition is read.
+    # Its tabled output transition is on the output scale; the same edge read as an input lasts 0.37/VDD of it.
+    clock_load = latch_inputs["CK"]
+    tabled = max(
+        datasheet.table_at(library, table, 50, clock_load) * library.time
+        for timing in datasheet.pin_of(library, buffer, "Y").get_groups("timing")
+        for kind in ("rise_transition", "fall_transition") for table in timing.get_groups(kind)
+    )
+    transition = tabled * limits(corner).derate
+
+    # Q drives the A inputs of two buffers
+    load = 2 * buffer_inputs["A"]
+    delay, related, edge = datasheet.greatest_delay(library, latch, ("CK", "Q"), (transition, load))
+    bench = figures.values["latch.clk_q_ps", corner.name]
+    print(f"{corner.name}: Liberty CK to Q {delay:.1f} ps ({edge} Q, CK transition {transition:.1f} ps, "
+          f"load {load:.2f} fF; the buffer tables {tabled:.1f} ps) against the bench's {bench:.1f} ps")
+    assert delay == pytest.approx(bench, rel=0.10)

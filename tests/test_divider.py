@@ -157,6 +157,39 @@ def div2_folder(folder, alone=None, hold_master=(0.36, 0.36), hold_slave=(0.33, 
     return folder
 
 
+def clock_stop(rate):
+    period = 1 / (rate * GHZ)
+    return edges.FIRST_EDGE + (edges.CLOCK_SETTLE + edges.CLOCK_WINDOW + 1) * period + 0.5 / (edges.CLOCK_RATES[0] * GHZ)
+
+
+def write_clock(folder, rate, mode="follows", latency=LATENCY):
+    """A flip-flop's clock run: D changes half a period after each active edge, and Q takes D's level at the
+    active edge, latency later. Q lags a third of a period more when late, is inverted, drops the output edge
+    of the first judged period when skips, or stands still when stuck."""
+    period = 1 / (rate * GHZ)
+    stop = clock_stop(rate)
+    times = samples(stop, period / 50)
+    rising, clock = clock_edges(period, int(stop / period) + 2)
+    data = [time + period / 2 for time in rising]
+    lag = latency + (period / 3 if mode == "late" else 0)
+    flips = [time + lag for time in rising[1:]] if mode != "stuck" else []
+    if mode == "skips":
+        del flips[edges.CLOCK_SETTLE - 1]
+    write_wave(folder / f"dff_clock_{round(rate * 1000)}mhz.txt", times,
+               {"clock": square(times, clock, 0.36), "data": square(times, data, 0.36),
+                "output": square(times, flips, 0.37, start_high=mode == "inverted")})
+
+
+def dff_folder(folder, clock=None):
+    """Every file that benches/dff.sp writes, for a flip-flop that follows D up to 3.25 GHz and stops at 3.5 GHz."""
+    clock = clock or {rate: "follows" for rate in edges.CLOCK_RATES if rate < 3.5} | {3.5: "stuck"}
+    for rate, mode in clock.items():
+        write_clock(folder, rate, mode)
+    write_hold(folder, "dff", "buffer")
+    write_hold(folder, "dff", "swing030")
+    return folder
+
+
 def run_script(bench, folder, capsys):
     code = edges.main([bench, str(folder)])
     captured = capsys.readouterr()
@@ -347,10 +380,10 @@ def test_hold_figures_are_the_lesser_clock_level(tmp_path, capsys, bench, master
 
 
 def test_dff_prints_no_hold_figure_when_one_clock_level_flips(tmp_path, capsys):
-    write_hold(tmp_path, "dff", "buffer")
+    dff_folder(tmp_path)
     write_hold(tmp_path, "dff", "swing030", flip=7 * NS)
     code, figures, _ = run_script("dff", tmp_path, capsys)
-    assert code == 0 and figures == {}
+    assert code == 0 and figures == {"max_clock_ghz": 3.25}
 
 
 def test_no_stopped_clock_fails(tmp_path, capsys):
@@ -428,6 +461,105 @@ def test_divider_hold_flip_prints_no_hold_figure(tmp_path, capsys):
     write_hold(tmp_path, "div2", "swing030", flip=6 * NS)
     code, figures, _ = run_script("div2", tmp_path, capsys)
     assert code == 0 and "hold_master_mv" not in figures and "hold_slave_mv" not in figures
+
+
+# Flip-flop clock rate on synthetic waveforms
+
+def up_to(rate, mode="follows"):
+    return {each: mode for each in edges.CLOCK_RATES if each <= rate}
+
+
+def test_flip_flop_clock_rate(tmp_path, capsys):
+    code, figures, _ = run_script("dff", dff_folder(tmp_path), capsys)
+    assert code == 0
+    assert figures == {"max_clock_ghz": 3.25, "hold_master_mv": pytest.approx(360, abs=1e-3),
+                       "hold_slave_mv": pytest.approx(330, abs=1e-3)}
+
+
+@pytest.mark.parametrize("mode, stops", [("late", False), ("inverted", False), ("skips", True)],
+                         ids=["Q a third of a period late", "Q inverted", "Q skipping an edge"])
+def test_clock_rate_passes_just_below_a_rate_and_fails_just_above(tmp_path, capsys, mode, stops):
+    """Q follows D up to 2.75 GHz and fails at 3 GHz; a run whose edge count holds lets the deck run on to a
+    rate that stops it."""
+    clock = up_to(2.75) | {3: mode}
+    if not stops:
+        clock |= {3.25: "follows", 3.5: "stuck"}
+    code, figures, _ = run_script("dff", dff_folder(tmp_path, clock), capsys)
+    assert code == 0 and figures["max_clock_ghz"] == 2.75
+
+
+def test_clock_rate_reports_why_a_rate_fails(tmp_path, capsys):
+    dff_folder(tmp_path, up_to(2.75) | {3: "inverted", 3.25: "late", 3.5: "skips"})
+    lines = []
+    results = edges.clock_results(tmp_path, lines)
+    print("\n".join(lines))
+    assert [rate for rate, follows in results.items() if not follows] == [3, 3.25, 3.5]
+    text = "\n".join(lines)
+    assert "dff: clock at 3 GHz: Q does not follow D: the output rises" in text and "while D was -360 mV" in text
+    assert "dff: clock at 3.25 GHz: Q does not follow D: the edge at" in text and "quarter period" in text
+    assert "dff: clock at 3.5 GHz: Q does not follow D: 3 output edges in the 4 periods after settling" in text
+
+
+def test_every_clock_rate_passing_prints_the_top_and_says_so(tmp_path, capsys):
+    dff_folder(tmp_path, up_to(edges.CLOCK_RATES[-1]))
+    lines = edges.dff_figures(tmp_path)
+    print("\n".join(lines))
+    assert "max_clock_ghz = 7" in lines
+    assert "dff: every listed clock rate passes up to the top of the list, 7 GHz, which is printed" in lines
+
+
+def test_lowest_clock_rate_failing_prints_no_clock_rate(tmp_path, capsys):
+    # Q standing still at 1 GHz gives no reference latency; the hold figures stand
+    dff_folder(tmp_path, {1: "stuck"})
+    code, figures, _ = run_script("dff", tmp_path, capsys)
+    assert code == 0 and "max_clock_ghz" not in figures and "hold_master_mv" in figures
+
+
+def test_clock_run_missing_in_the_middle_prints_no_figure(tmp_path, capsys):
+    dff_folder(tmp_path)
+    (tmp_path / "dff_clock_2000mhz.txt").unlink()
+    code, figures, error = run_script("dff", tmp_path, capsys)
+    assert code == 1 and figures == {} and "dff_clock_2000mhz.txt: missing, while 2.25 GHz was run" in error
+
+
+def test_deck_stopping_after_a_clock_rate_that_counts_fails(tmp_path, capsys):
+    # The deck stops only at a rate without one output edge a period, which 2.75 GHz has
+    dff_folder(tmp_path, up_to(2.75))
+    code, figures, error = run_script("dff", tmp_path, capsys)
+    assert code == 1 and figures == {}
+    assert "dff_clock_3000mhz.txt: missing, while 2.75 GHz gave 4 output edges in the 4 periods" in error
+
+
+@pytest.mark.parametrize("name, replacement", [
+    ("dff_clock_1000mhz.txt", None),
+    ("dff_clock_2500mhz.txt", CASES / "garbled.txt"),
+    ("dff_clock_1500mhz.txt", CASES / "empty.txt"),
+], ids=["lowest rate missing", "garbled", "empty"])
+def test_flip_flop_with_a_bad_clock_file_prints_no_figure(tmp_path, capsys, name, replacement):
+    dff_folder(tmp_path)
+    (tmp_path / name).unlink()
+    if replacement:
+        (tmp_path / name).write_text(replacement.read_text())
+    code, figures, error = run_script("dff", tmp_path, capsys)
+    assert code == 1 and figures == {} and name in error
+
+
+def test_clock_file_without_the_data_column_fails(tmp_path, capsys):
+    dff_folder(tmp_path)
+    path = tmp_path / "dff_clock_1250mhz.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0].replace("data", "dat")] + lines[1:]) + "\n")
+    code, figures, error = run_script("dff", tmp_path, capsys)
+    assert code == 1 and figures == {} and "no column data" in error
+
+
+def test_truncated_clock_file_fails(tmp_path, capsys):
+    dff_folder(tmp_path)
+    path = tmp_path / "dff_clock_3000mhz.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) * 9 // 10]) + "\n")
+    code, figures, error = run_script("dff", tmp_path, capsys)
+    assert code == 1 and figures == {} and "dff_clock_3000mhz.txt" in error and "truncated" in error
 
 
 # Missing, empty, garbled and truncated waveforms
@@ -538,6 +670,16 @@ def test_flip_flop_deck_plan_matches_the_script():
     text = deck("dff.sp")
     assert re.search(r"^tran \S+ 16n ", text, re.M) and edges.HOLD_STOP["dff"] == 16e-9
     assert "wrdata dff_hold_buffer.txt clock output" in text and "wrdata dff_hold_swing030.txt clock output" in text
+    first, last = edges.CLOCK_RATES[0], edges.CLOCK_RATES[-1]
+    assert edges.CLOCK_RATES == tuple(first + 0.25 * k for k in range(round((last - first) / 0.25) + 1))
+    for name, value in (("first_ghz", first), ("last_ghz", last), ("settle", edges.CLOCK_SETTLE),
+                        ("window", edges.CLOCK_WINDOW)):
+        assert re.search(rf"^let {name} = {value:g}$", text, re.M), f"dff.sp has no 'let {name} = {value:g}'"
+    assert "let ghz = ghz + 0.25" in text
+    assert "let stop = 100p + (settle + window + 1) * period + 0.5 / (first_ghz * 1e9)" in text
+    assert "let from = 100p + settle * period" in text and "let to = from + window * period" in text
+    assert 'set file = "dff_clock_{$&mhz}mhz.txt"' in text and "wrdata $file clock data output" in text
+    assert "if abs(edges - window) gt 0.5" in text
 
 
 def test_configuration_runs_the_script_after_both_decks():

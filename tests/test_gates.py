@@ -439,7 +439,7 @@ def cell_lines(path):
 
 
 def test_delay_agrees_with_ngspice_measure(tmp_path, capsys):
-    """benches/and2.sp itself on the schematic netlists (cdl/) at the typical corner, with two lines added: an
+    """The walk of benches/and2.sp on the schematic netlists (cdl/) at the typical corner, with two lines added: an
     ngspice .meas TRIG/TARG of the case A rising with B at 1, from the rising zero crossing of v(a) - v(an) to
     the rising zero crossing of v(y) - v(yn), each the first after the case's edge. benches/gates.py reads the
     same run's waveforms; its delay for that case (input A, A rising, B at 1, Y rising) must lie within 1 % of
@@ -454,13 +454,15 @@ def test_delay_agrees_with_ngspice_measure(tmp_path, capsys):
     head = [deck[0], *char.model_lines(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     for cell in (gate.cell, "upclat_buf_1", "upclat_bias_1"):
         head += cell_lines(ROOT / "cdl" / f"{cell}.cdl")
-    end = deck.index(".endc")
+    # the walk alone: the deck's toggle search, which follows it, is left out
+    end = next(number for number, line in enumerate(deck) if line.startswith("* toggle rate"))
     measure = ["let ref_in = v(a) - v(an)", "let ref_out = v(y) - v(yn)",
                f"meas tran ref_delay TRIG ref_in VAL=0 RISE=1 TD={case.start:.6g} TARG ref_out VAL=0 RISE=1 TD={case.start:.6g}",
                'echo "deck done"']
     with capsys.disabled():
         print("\ngates: ngspice and2 bench on the schematic netlists at the typical corner", flush=True)
-        log, _ = char.run_deck(tmp_path, "\n".join(head + deck[1:end] + measure + deck[end:]), char.spice_init(tmp_path / "init"))
+        log, _ = char.run_deck(tmp_path, "\n".join(head + deck[1:end] + measure + [".endc", ".end"]),
+                               char.spice_init(tmp_path / "init"))
     found = re.search(r"^ref_delay\s*=\s*(\S+)", log, re.M)
     assert found, f"no ref_delay in {tmp_path / 'run.log'}"
     reference = float(found[1])

@@ -14,11 +14,11 @@ module upclat_and2_1 (A, AN, B, BN, VBN, Y, YN);
   assign YN = A_differs && B_differs ? ~(A & B) : 1'bx;
 
   specify
-    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.6564 fF)
-    if (B) (A => Y) = (0.088575, 0.027009);
-    if (A) (B => Y) = (0.10468, 0.043001);
-    if (B) (A => YN) = (0.071495, 0.037544);
-    if (A) (B => YN) = (0.10698, 0.046843);
+    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
+    if (B) (A => Y) = (0.045229, 0.06351);
+    if (A) (B => Y) = (0.054019, 0.088886);
+    if (B) (A => YN) = (0.019791, 0.082683);
+    if (A) (B => YN) = (0.055985, 0.092114);
   endspecify
 endmodule
 `endcelldefine

@@ -13,9 +13,9 @@ module upclat_buf_1 (A, AN, VBN, Y, YN);
   assign YN = A_differs ? ~A : 1'bx;
 
   specify
-    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.6564 fF)
-    (A => Y) = (0.06626, 0.013797);
-    (A => YN) = (0.071231, 0.018007);
+    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
+    (A => Y) = (0.024275, 0.052158);
+    (A => YN) = (0.028788, 0.056894);
   endspecify
 endmodule
 `endcelldefine

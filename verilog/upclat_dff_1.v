@@ -36,15 +36,15 @@ module upclat_dff_1 (D, DN, CK, CKN, VBN, Q, QN);
   assign QN = IQN;
 
   specify
-    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.6564 fF)
-    (posedge CK => (Q : D)) = (0.16343, 0.079932);
-    (posedge CK => (QN : D)) = (0.16337, 0.079894);
+    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
+    (posedge CK => (Q : D)) = (0.11825, 0.1179);
+    (posedge CK => (QN : D)) = (0.11827, 0.11781);
     // Setup and hold at related pin slew 0.2 ns (the middle entry) and constrained pin slew 0.2 ns (the middle entry)
-    $setuphold(posedge CK, posedge D, 0.052622, -0.034254);
-    $setuphold(posedge CK, negedge D, 0.052622, -0.034254);
+    $setuphold(posedge CK, posedge D, 0.07099, -0.043438);
+    $setuphold(posedge CK, negedge D, 0.061806, -0.043438);
     // Pulse widths at constrained pin slew 0.2 ns (the middle entry)
-    $width(posedge CK, 0.13691);
-    $width(negedge CK, 0.15184);
+    $width(posedge CK, 0.15931);
+    $width(negedge CK, 0.16677);
   endspecify
 endmodule
 `endcelldefine

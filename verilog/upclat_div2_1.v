@@ -41,12 +41,12 @@ module upclat_div2_1 (CK, CKN, VBN, Q, QN);
   assign QN = IQN;
 
   specify
-    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.6564 fF)
-    (posedge CK => (Q : IQN)) = (0.18649, 0.092541);
-    (posedge CK => (QN : IQN)) = (0.18822, 0.095845);
+    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
+    (posedge CK => (Q : IQN)) = (0.13589, 0.13462);
+    (posedge CK => (QN : IQN)) = (0.13723, 0.13814);
     // Pulse widths at constrained pin slew 0.2 ns (the middle entry)
-    $width(posedge CK, 0.15931);
-    $width(negedge CK, 0.15184);
+    $width(posedge CK, 0.17424);
+    $width(negedge CK, 0.16677);
   endspecify
 endmodule
 `endcelldefine

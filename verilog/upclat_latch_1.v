@@ -24,16 +24,16 @@ module upclat_latch_1 (D, DN, CK, CKN, VBN, Q, QN);
   assign QN = IQN;
 
   specify
-    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.6564 fF)
-    (D => Q) = (0.17561, 0.071234);
-    (posedge CK => (Q : D)) = (0.18186, 0.099732);
-    (D => QN) = (0.17573, 0.071505);
-    (posedge CK => (QN : D)) = (0.18231, 0.099526);
+    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
+    (D => Q) = (0.12175, 0.11744);
+    (posedge CK => (Q : D)) = (0.12954, 0.13892);
+    (D => QN) = (0.12188, 0.11778);
+    (posedge CK => (QN : D)) = (0.12997, 0.13871);
     // Setup and hold at related pin slew 0.2 ns (the middle entry) and constrained pin slew 0.2 ns (the middle entry)
-    $setuphold(negedge CK, posedge D, 0.07099, -0.043438);
-    $setuphold(negedge CK, negedge D, 0.07099, -0.043438);
+    $setuphold(negedge CK, posedge D, 0.080174, -0.052622);
+    $setuphold(negedge CK, negedge D, 0.080174, -0.052622);
     // Pulse widths at constrained pin slew 0.2 ns (the middle entry)
-    $width(posedge CK, 0.16677);
+    $width(posedge CK, 0.17424);
   endspecify
 endmodule
 `endcelldefine

@@ -15,19 +15,19 @@ module upclat_mux2_1 (A, AN, B, BN, S, SN, VBN, Y, YN);
   assign YN = A_differs && B_differs && S_differs ? ~((S & B) | (~S & A)) : 1'bx;
 
   specify
-    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.6564 fF)
-    if (~B & ~S) (A => Y) = (0.089115, 0.027778);
-    if (B & ~S) (A => Y) = (0.072368, 0.038171);
-    if (~A & S) (B => Y) = (0.088607, 0.02704);
-    if (A & S) (B => Y) = (0.071733, 0.037747);
-    if (~A & B) (S => Y) = (0.10465, 0.043191);
-    if (A & ~B) (S => Y) = (0.1078, 0.047117);
-    if (~B & ~S) (A => YN) = (0.071539, 0.037432);
-    if (B & ~S) (A => YN) = (0.088218, 0.027031);
-    if (~A & S) (B => YN) = (0.07175, 0.037771);
-    if (A & S) (B => YN) = (0.088479, 0.026946);
-    if (~A & B) (S => YN) = (0.1075, 0.046869);
-    if (A & ~B) (S => YN) = (0.1045, 0.043074);
+    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
+    if (~B & ~S) (A => Y) = (0.045626, 0.064808);
+    if (B & ~S) (A => Y) = (0.021081, 0.083663);
+    if (~A & S) (B => Y) = (0.04524, 0.063577);
+    if (A & S) (B => Y) = (0.02, 0.082967);
+    if (~A & B) (S => Y) = (0.053825, 0.089112);
+    if (A & ~B) (S => Y) = (0.056568, 0.092544);
+    if (~B & ~S) (A => YN) = (0.020282, 0.082908);
+    if (B & ~S) (A => YN) = (0.044748, 0.064073);
+    if (~A & S) (B => YN) = (0.020023, 0.08294);
+    if (A & S) (B => YN) = (0.045086, 0.06343);
+    if (~A & B) (S => YN) = (0.056303, 0.092263);
+    if (A & ~B) (S => YN) = (0.053702, 0.088973);
   endspecify
 endmodule
 `endcelldefine

@@ -14,15 +14,15 @@ module upclat_xor2_1 (A, AN, B, BN, VBN, Y, YN);
   assign YN = A_differs && B_differs ? ~(A ^ B) : 1'bx;
 
   specify
-    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.6564 fF)
-    if (~B) (A => Y) = (0.068846, 0.029231);
-    if (B) (A => Y) = (0.067582, 0.027968);
-    if (~A) (B => Y) = (0.099413, 0.039268);
-    if (A) (B => Y) = (0.10133, 0.041734);
-    if (~B) (A => YN) = (0.079948, 0.037577);
-    if (B) (A => YN) = (0.084823, 0.038936);
-    if (~A) (B => YN) = (0.11396, 0.052074);
-    if (A) (B => YN) = (0.11201, 0.049641);
+    // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
+    if (~B) (A => Y) = (0.01626, 0.072205);
+    if (B) (A => Y) = (0.015265, 0.070157);
+    if (~A) (B => Y) = (0.049204, 0.0844);
+    if (A) (B => Y) = (0.050906, 0.086542);
+    if (~B) (A => YN) = (0.025076, 0.081528);
+    if (B) (A => YN) = (0.028349, 0.08266);
+    if (~A) (B => YN) = (0.06187, 0.098131);
+    if (A) (B => YN) = (0.060174, 0.096003);
   endspecify
 endmodule
 `endcelldefine

@@ -9,9 +9,8 @@ import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
-from xml.sax.saxutils import escape
 
-from . import char
+from . import char, svgplot
 from .files import write_atomic
 
 COMMAND = "python -m upclat.latch_study"
@@ -457,9 +456,6 @@ def table(gathered, keys):
     return "\n".join(lines)
 
 
-COLOURS = ("#1f4e79", "#b03a2e", "#1e8449", "#7d3c98", "#b9770e", "#111111", "#17a2b8")
-
-
 def svg(fronts, caption, run="", width=640, height=420):
     """A plot of loop gain against clock-to-Q at the slow corner, one marked line for each topology's front."""
     left, right, top, bottom = 60, 170, 20, 60
@@ -468,49 +464,18 @@ def svg(fronts, caption, run="", width=640, height=420):
     gains = [y for _, y in values] + [2.0]
     x_low, x_high = 10 * math.floor(min(speeds) / 10), 10 * math.ceil(max(speeds) / 10)
     y_low, y_high = math.floor(min(gains) * 2) / 2, math.ceil(max(gains) * 2) / 2
-    plot_width, plot_height = width - left - right, height - top - bottom
-
-    def x(value):
-        return left + (value - x_low) / (x_high - x_low) * plot_width
-
-    def y(value):
-        return top + (y_high - value) / (y_high - y_low) * plot_height
-
-    parts = [f"<!-- written by {COMMAND} -->",
-             f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="11">',
-             *([f"<desc>run: {escape(run)}</desc>"] if run else []),
-             f'<rect x="{left}" y="{top}" width="{plot_width}" height="{plot_height}" fill="none" stroke="#000"/>']
     step = 10 if x_high - x_low <= 120 else 20
-    for tick in range(int(x_low), int(x_high) + 1, step):
-        parts.append(f'<line x1="{x(tick):.1f}" y1="{top + plot_height}" x2="{x(tick):.1f}" y2="{top + plot_height + 4}" stroke="#000"/>')
-        parts.append(f'<text x="{x(tick):.1f}" y="{top + plot_height + 16}" text-anchor="middle">{tick}</text>')
-    tick = y_low
+    y_ticks, tick = [], y_low
     while tick <= y_high + 1e-9:
-        parts.append(f'<line x1="{left - 4}" y1="{y(tick):.1f}" x2="{left}" y2="{y(tick):.1f}" stroke="#000"/>')
-        parts.append(f'<text x="{left - 7}" y="{y(tick) + 4:.1f}" text-anchor="end">{tick:.1f}</text>')
+        y_ticks.append((tick, f"{tick:.1f}"))
         tick += 0.5
-    parts.append(f'<line x1="{x(55):.1f}" y1="{top}" x2="{x(55):.1f}" y2="{top + plot_height}" stroke="#888" stroke-dasharray="4 3"/>')
-    parts.append(f'<line x1="{left}" y1="{y(2):.1f}" x2="{left + plot_width}" y2="{y(2):.1f}" stroke="#888" stroke-dasharray="4 3"/>')
-    parts.append(f'<text x="{x(55) + 3:.1f}" y="{top + 12}" fill="#555">55 ps</text>')
-    parts.append(f'<text x="{left + plot_width - 3}" y="{y(2) - 4:.1f}" text-anchor="end" fill="#555">loop gain 2</text>')
-    parts.append(f'<text x="{left + plot_width / 2}" y="{height - 22}" text-anchor="middle">clock to Q at the slow corner (ps)</text>')
-    parts.append(f'<text x="16" y="{top + plot_height / 2}" text-anchor="middle" transform="rotate(-90 16 {top + plot_height / 2})">'
-                 'loop gain at the slow corner</text>')
-    parts.append(f'<text x="{left}" y="{height - 6}" fill="#555">{caption}</text>')
-    for index, (name, line) in enumerate(fronts.items()):
-        colour = COLOURS[index % len(COLOURS)]
-        ordered = sorted(line)
-        if len(ordered) > 1:
-            path = " ".join(f"{x(a):.1f},{y(b):.1f}" for a, b in ordered)
-            parts.append(f'<polyline points="{path}" fill="none" stroke="{colour}" stroke-width="1.5"/>')
-        parts += [f'<circle cx="{x(a):.1f}" cy="{y(b):.1f}" r="3" fill="{colour}"/>' for a, b in ordered]
-        legend_y = top + 14 + 16 * index
-        parts.append(f'<line x1="{left + plot_width + 12}" y1="{legend_y - 4}" x2="{left + plot_width + 30}" y2="{legend_y - 4}" '
-                     f'stroke="{colour}" stroke-width="2"/>')
-        parts.append(f'<circle cx="{left + plot_width + 21}" cy="{legend_y - 4}" r="3" fill="{colour}"/>')
-        parts.append(f'<text x="{left + plot_width + 34}" y="{legend_y}">{name}</text>')
-    parts.append("</svg>")
-    return "\n".join(parts) + "\n"
+    panel = svgplot.Panel(
+        left, top, width - left - right, height - top - bottom, (x_low, x_high), (y_low, y_high),
+        [(tick, f"{tick}") for tick in range(int(x_low), int(x_high) + 1, step)], y_ticks,
+        "clock to Q at the slow corner (ps)", "loop gain at the slow corner",
+        [svgplot.Line(name, sorted(line)) for name, line in fronts.items()],
+        [svgplot.Guide("x", 55, "55 ps"), svgplot.Guide("y", 2, "loop gain 2")])
+    return svgplot.chart([panel], width, height, COMMAND, caption, run)
 
 
 def write_points(runs, path):

@@ -34,8 +34,8 @@ Twelve cells are built now.
 | `upclat_endcap` | right end of a row: closes both rings | 1.92 um (4 sites) | VBN VDD VSS VNW VSUB |
 
 The rest of the planned library is not built yet: the CML-to-CMOS output
-stage. It is listed in `signoff/pending` until it is built, as are the
-datasheets and the macro tiler.
+stage. It is listed in `signoff/pending` until it is built, as is the macro
+tiler. Each leaf has a one-page datasheet in `doc/cells/`.
 
 The routed block `block/upclat_block.v` uses every row cell. It is a
 selectable clock divider. A `upclat_and2_1` enables the input clock, two
@@ -338,14 +338,14 @@ signoff sim signoff/upclat.toml latch --corner slow_1p08V_125C
 
 | Bench | Figures |
 |---|---|
-| `buf.sp` | `delay_ps` (the slower edge, between differential zero crossings), `swing_mv` (the smaller of Y and YN), `itail_ua`, with a fan-out of two buffers |
-| `latch.sp` | `hold_mv` (Q minus QN after 5 ns of hold against opposing data), `clk_q_ps` (the slower edge), `swing_mv`, `tail_node_mv` (the lowest tail node while switching), `itail_ua`, `loop_gain` |
+| `buf.sp` | `delay_ps` (the slower edge, between differential zero crossings), `swing_mv` (the smaller of Y and YN), `itail_ua`, with a fan-out of two buffers; `max_toggle_ghz`, the highest input rate of a list from 2 to 8 GHz, 0.25 GHz apart, at which that rate and every lower one keep a peak-to-peak swing of 300 mV on Y and on YN with one output edge for each input edge, over two input periods after two settling periods; the search stops at the first rate that fails, and a run that cannot be judged prints no figure |
+| `latch.sp` | `hold_mv` (Q minus QN after 5 ns of hold against opposing data), `clk_q_ps` (the slower edge), `swing_mv`, `tail_node_mv` (the lowest tail node while switching), `itail_ua`, `loop_gain`; `max_toggle_ghz`, as the buffer's for D from 1 to 7 GHz with the clock held high through its buffer |
 | `tail.sp` | `iout_ua` (OUT at 0.60 V), `iout_low_ua` (OUT at 0.20 V), `ratio_error_pct`, each with 50 uA into IIN |
 | `bias.sp` | `vbn_mv`, and `itail_ua` of a four-unit tail on that VBN with its drain at 0.60 V |
-| `and2.sp` | `delay_ps` (the greatest over every input, output edge and sensitising state), `swing_mv` and `tail_node_mv` (the least over the same cases), with a fan-out of two buffers; figures from `benches/gates.py` |
-| `xor2.sp` | as `and2.sp`, over the eight cases of A and B, all sensitising |
-| `mux2.sp` | as `and2.sp`, over the 24 edges of A, B and S, twelve of them sensitising |
-| `dff.sp` | `clk_q_ps` (CK to Q, the slower edge), `swing_mv`, `tail_node_mv` (the lower of the two latches' tail nodes), `loop_gain` (the slave's, with its outputs forced and its clock held low), `hold_master_mv` and `hold_slave_mv` |
+| `and2.sp` | `delay_ps` (the greatest over every input, output edge and sensitising state), `swing_mv` and `tail_node_mv` (the least over the same cases), with a fan-out of two buffers; figures from `benches/gates.py`; `max_toggle_ghz`, the least over the inputs of the buffer's search from 1 to 7 GHz, each input toggled with the other at 1, the log naming the input that gave it; an input's search also stops once it passes the least rate of the inputs searched before it |
+| `xor2.sp` | as `and2.sp`, over the eight cases of A and B, all sensitising; each input's toggle search holds the other at 0 |
+| `mux2.sp` | as `and2.sp`, over the 24 edges of A, B and S, twelve of them sensitising; the toggle searches run S with A at 0 and B at 1, A with B and S at 0, and B with A at 0 and S at 1 |
+| `dff.sp` | `clk_q_ps` (CK to Q, the slower edge), `swing_mv`, `tail_node_mv` (the lower of the two latches' tail nodes), `loop_gain` (the slave's, with its outputs forced and its clock held low), `hold_master_mv` and `hold_slave_mv`; `max_clock_ghz`, the highest clock rate of a list from 1 to 7 GHz, 0.25 GHz apart, at which that rate and every lower one pass, with D from its own buffer changing half a period after each rising clock edge; a rate passes when Q makes one edge a period over four periods after four settling periods, each edge following its rising clock edge as a divider's must (below) and taking D's level at that edge. The deck stops at the first rate with another count of edges |
 | `div2.sp` | `divides` (a div2, a buffer and a second div2 divide 3 GHz by four from each of the four start states), `max_toggle_ghz` (the highest of 1 to 8 GHz below which every rate of the list divides), `swing_mv` at 3 GHz, `idd_ua` at 3 GHz, `power_uw` at 1 GHz, `hold_master_mv`, `hold_slave_mv` and `self_osc_ghz` |
 | `kit_div2.sp` | `max_toggle_ghz` (the highest of 1 to 8 GHz at which the kit's `sg13g2_dfrbp_1` with QN fed back to D divides by two), `power_uw` (its own supply at 1 GHz); stretch rows only, for comparison with the CML divider |
 
@@ -522,19 +522,84 @@ Verilog model as `START` 0. The divider's clock pins carry a
 near balance, where the divider runs by itself (`self_osc_ghz`), so one slow
 edge can toggle it twice.
 
-The thresholds follow the 300 mV swing floor. An output's delay point is
-VDD − 0.15 V and its transition points VDD − 0.24 V and VDD − 0.06 V, each
-written as a percentage of that corner's VDD. signoff reads an input's
-thresholds as shares of its stated swing (VDD − 0.37 V to VDD), so the input
-threshold is written as the share that also falls at VDD − 0.15 V. The
-characteriser fails when a settled output lies within 20 mV of a threshold,
-and whenever a measure fails or a deck's output is missing or garbled.
+Delays are timed at the nominal mid-swing, VDD − 0.20 V, for inputs and
+outputs alike, so a Liberty delay is close to the delay between differential
+zero crossings that the benches measure, and a rising and a falling output are
+timed at the same point of their swing. A threshold above mid-swing times the
+rising output late on its settling tail and the falling one early. At
+VDD − 0.15 V, where the library timed its outputs before, the latch's D to Q
+read 123 ps rising and 49 ps falling at the smallest table point although the
+circuit is symmetric. The transition points follow the 300 mV swing floor, so
+that every output crosses them at both corners: VDD − 0.24 V and
+VDD − 0.06 V.
+
+Liberty has one set of threshold attributes. signoff reads an input's
+thresholds as shares of its stated swing (VDD − 0.37 V to VDD) and an
+output's as shares of the corner's VDD, so each corner's file writes them in
+that form: the delay threshold is 45.9 % for inputs and 83.3 % (typical) or
+81.5 % (slow) for outputs, and the transition thresholds are 80 % and 95 %
+(typical) or 77.8 % and 94.4 % (slow). OpenSTA reads every threshold as a
+share of VDD, which puts its input thresholds below the CML low level, so its
+figures are a reading of the tables and not a timing of the circuit.
+`tests/test_char.py` reads each committed file back under signoff's reading
+and finds VDD − 0.20 V, VDD − 0.24 V and VDD − 0.06 V within 1 mV at each
+corner. The characteriser fails when a settled output lies within 20 mV of a
+threshold, and whenever a measure fails or a deck's output is missing or
+garbled.
 
 Note that a table transition stands for a slower input ramp than the output
 edge that produced it, by VDD/0.37 (3.2 at the typical corner), because the
 input's and the output's transition thresholds are read on different scales.
 Static timing through a chain of CML cells therefore overstates transitions
 and delays. This is listed in `signoff/pending`.
+
+## Datasheets
+
+Each leaf has a one-page datasheet, `doc/cells/CELL.md`, and
+`doc/cells/README.md` indexes them. A page gives the cell's function, its
+ports with their Liberty input capacitances, a picture of its layout, the
+figures of one whole `signoff run` with a column for each corner, the Liberty
+thresholds and, for the latch and the flip-flop, the greatest setup and hold,
+the kit's nearest cell from the kit's own LEF and Liberty at the same corner,
+and a waveform plot from the cell's bench. The divider's page also sets the
+`kit_div2` bench's figures beside its own. A figure that the run did not
+measure reads "not measured" with its row's reason from `signoff/pending`, and
+a figure that misses its limit is marked with the reason. A page fails to build
+when `signoff/pending` lists no row for either.
+
+The pages are views. `make` writes them into `build/datasheets/` from
+committed inputs only (`doc/cells/figures.csv`, the Liberty in `lib/`, the
+LEF, the CDL and `signoff/pending`), and signoff's `rebuilt` check holds
+`doc/cells/*.md` equal to them. After the sign-off run, `make test` runs
+`python -m upclat.datasheet check`, which compares the run's
+`spec/values.csv` with `doc/cells/figures.csv`. It fails when a figure has
+moved by more than 1 % of its committed value (or 0.5 ps for a figure in ps,
+where that is looser), when either side lacks a figure, and when a leaf has no
+page.
+
+After a change that moves a figure, renew the figures, plots and pages from
+one whole run. The plots are drawn from the waveform files that the benches of
+that run left in its folder, at the typical corner, so that the figures and the
+plots come from the same run and nothing is simulated twice. Every run empties
+its folder, so draw the plots before the next run.
+
+```sh
+signoff run signoff/upclat.toml
+make figures plots RUN_COMMIT=$(git rev-parse --short HEAD) RUN_DATE=$(date +%F)
+make datasheets && cp build/datasheets/*.md doc/cells/
+```
+
+| Target | Writes |
+|---|---|
+| `make figures` | `doc/cells/figures.csv` from `$(RUN)/spec/values.csv` (`RUN` is `build/signoff/upclat` unless given), with the run's commit and date |
+| `make plots` | `doc/cells/CELL.svg` from the bench's waveform file in `$(RUN)/spec/BENCH/typ_1p20V_25C/` |
+| `make pictures` | `doc/cells/CELL.png` within 800 by 600 pixels (and `build/pictures/CELL.png` at full size) |
+| `make datasheets` | `build/datasheets/CELL.md` and `README.md` |
+
+The datasheets read Liberty with the PyPI package `liberty-parser` (import
+name `liberty`), the committed files and the kit's alike, and LEF with
+KLayout's LEF reader. The characteriser and the Verilog generator keep the
+project's own Liberty reader, `upclat.liberty`.
 
 ## Layout scripts
 

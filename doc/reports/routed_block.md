@@ -277,3 +277,43 @@ Each stack counts its whole current through one side, which is again an upper
 bound, since the cell's two stacks share it. The supply via stacks now carry
 two Via1 cuts each, and `block/rails.py` still allows one cut's 0.4 mA, so
 this limit is held twice as tight as the cuts need.
+
+## Static timing
+
+`block/sta.tcl` reads both corners' Liberty into OpenSTA with the block's
+netlist and clocks CLK at 3 GHz (333.33 ps), with 50 ps input transitions, EN
+held high and 8 fF on every output. The wires carry no parasitics, only the
+pins' loads. It prints the quadrature latch's D to Q as OpenSTA computes it in
+place, and the setup slack at the retimer's D. A divider's own loop, from its
+QN back to its D, lies inside `upclat_div2_1`, whose Liberty has CK to Q
+only, so the script also times `block/divider_loop.v`, a `upclat_dff_1` with
+QN fed back to D, which is the same loop in a cell that OpenSTA can see.
+
+```sh
+sta -no_init -no_splash -exit block/sta.tcl
+```
+
+The table gives the run on the Liberty timed at VDD − 0.15 V (commit f1c3b4c)
+and on the Liberty timed at the mid-swing, VDD − 0.20 V (`make lib` of the
+working tree that became the datasheet commit), beside the extracted benches'
+figures from `signoff sim` of the same tree.
+
+| Figure | Corner | VDD − 0.15 V | VDD − 0.20 V | Extracted bench |
+|---|---|---|---|---|
+| Latch D to Q, rising / falling | typical | 256.8 / 49.6 ps | 134.1 / 118.8 ps | 103.3 ps (`latch.dq_ps`) |
+| Latch D to Q, rising / falling | slow | 284.8 / 56.5 ps | 146.1 / 135.5 ps | 114.0 ps |
+| Divider loop setup slack at 3 GHz | typical | 101.6 ps | 127.5 ps | divides 3 GHz (`div2.max_toggle_ghz` 3.5) |
+| Divider loop setup slack at 3 GHz | slow | 71.9 ps | 112.0 ps | divides 3 GHz (`div2.max_toggle_ghz` 3.0) |
+| Retimer setup slack at 3 GHz | typical | −156.3 ps | −178.1 ps | |
+| Retimer setup slack at 3 GHz | slow | −303.4 ps | −301.9 ps | |
+
+At the mid-swing threshold a rising and a falling output are timed at the same
+point of their swing, so the latch's two edges now lie within 11 % of each
+other in place, where they differed by a factor of five. OpenSTA still reads
+the latch's D to Q 20 to 30 % above the bench, because the transition that
+reaches D is tabled on the output scale and read on the input scale, 765 ps
+for the divider's rising Q. That is the `tool:` row on slew semantics in
+`signoff/pending`. The retimer's path runs through the divider and the MUX2,
+whose tabled transitions grow the same way (6.1 ns at the MUX2's output at
+the typical corner and 6.0 ns at the slow one), so OpenSTA finds no slack there
+at 3 GHz. The macro's benches, not OpenSTA, decide the macros' rates.
