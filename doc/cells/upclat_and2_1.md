@@ -12,8 +12,8 @@ Layout of `upclat_and2_1` in the kit's layer colours, drawn from `build/gds/upcl
 | Port | Direction | Use | Capacitance, typ_1p20V_25C | Capacitance, slow_1p08V_125C |
 |---|---|---|---|---|
 | A | input | data input, true half | 7.72 fF | 7.47 fF |
-| AN | input | data input, inverted half | 7.77 fF | 7.53 fF |
-| B | input | data input, true half | 7.78 fF | 7.5 fF |
+| AN | input | data input, inverted half | 7.78 fF | 7.53 fF |
+| B | input | data input, true half | 7.78 fF | 7.49 fF |
 | BN | input | data input, inverted half | 7.57 fF | 7.3 fF |
 | Y | output | output, true half | not an input in Liberty | not an input in Liberty |
 | YN | output | output, inverted half | not an input in Liberty | not an input in Liberty |
@@ -25,7 +25,7 @@ Layout of `upclat_and2_1` in the kit's layer colours, drawn from `build/gds/upcl
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit b9bfc37 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|
@@ -33,6 +33,9 @@ The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 202
 | Delay (`and2.delay_ps`) | the `and2` bench | 71.85 ps, misses its limit (1) | 80.63 ps, misses its limit (1) | at most 50 ps |
 | Lowest tail node (`and2.tail_node_mv`) | the `and2` bench | 310.9 mV | 195.3 mV | at least 180 mV |
 | Tail current (`and2.itail_ua`) | tail current averaged over the bench's walk through every case | 189.9 uA | 173.6 uA | no limit |
+| Highest toggle rate (`and2.max_toggle_ghz`) | least over the inputs, each toggled with the other at a sensitising state, of the highest listed rate at which that rate and every lower one keep 300 mV on Y and YN with one output edge for each input edge | 2 GHz | 1.75 GHz | no limit |
+
+A toggle or clock rate is the highest rate of the bench's list, 0.25 GHz apart, at which that rate and every lower one pass; the search stops at the first rate that fails.
 
 Open items from `signoff/pending`:
 
@@ -44,10 +47,10 @@ The input capacitances in the port table and the figures here come from the comm
 
 | Attribute | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| `output_threshold_pct_rise` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `output_threshold_pct_fall` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `input_threshold_pct_rise` | 59.46 % | 59.46 % |
-| `input_threshold_pct_fall` | 59.46 % | 59.46 % |
+| `output_threshold_pct_rise` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `output_threshold_pct_fall` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `input_threshold_pct_rise` | 45.95 % | 45.95 % |
+| `input_threshold_pct_fall` | 45.95 % | 45.95 % |
 
 ## Beside the kit
 
@@ -57,13 +60,13 @@ The nearest cell of the kit is `sg13g2_and2_1`, read from the kit's LEF and from
 |---|---|---|
 | Area, from the LEF | 227.4 um² | 9.072 um² |
 | Input capacitance, typ_1p20V_25C | 7.78 fF (B) | 2.59 fF (B) |
-| Slowest delay, typ_1p20V_25C | 77.5 ps (B to Y, Y rising) | 124 ps (B to X, X rising) |
+| Slowest delay, typ_1p20V_25C | 66.9 ps (B to Y, Y falling) | 124 ps (B to X, X rising) |
 | Static power, typ_1p20V_25C | 228 uW | 138 pW |
-| Greatest internal energy of an output edge, typ_1p20V_25C | -4.37 fJ | 7.81 fJ |
+| Greatest internal energy of an output edge, typ_1p20V_25C | -4.74 fJ | 7.81 fJ |
 | Input capacitance, slow_1p08V_125C | 7.53 fF (AN) | 2.4 fF (B) |
-| Slowest delay, slow_1p08V_125C | 89.8 ps (B to Y, Y rising) | 182 ps (B to X, X rising) |
+| Slowest delay, slow_1p08V_125C | 73.8 ps (B to Y, Y falling) | 182 ps (B to X, X rising) |
 | Static power, slow_1p08V_125C | 189 uW | 635 pW |
-| Greatest internal energy of an output edge, slow_1p08V_125C | -3.31 fJ | 6.21 fJ |
+| Greatest internal energy of an output edge, slow_1p08V_125C | -3.9 fJ | 6.21 fJ |
 
 ## Waveform
 

@@ -23,13 +23,16 @@ Layout of `upclat_buf_1` in the kit's layer colours, drawn from `build/gds/upcla
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit b9bfc37 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|
 | Output swing (`buf.swing_mv`) | single-ended output swing, driven by and loading upclat_buf_1 | 380.7 mV | 388.7 mV | at least 300, at most 500 mV |
 | Delay (`buf.delay_ps`) | differential input to output delay, fan-out of two buffers | 35.74 ps, misses its goal | 39.63 ps, misses its goal | at most 45 ps; goal at most 30 ps |
 | Tail current (`buf.itail_ua`) | tail current with VBN from upclat_bias_1 at 50 uA | 196.4 uA | 183.8 uA | at least 170, at most 230 uA |
+| Highest toggle rate (`buf.max_toggle_ghz`) | highest listed input rate at which that rate and every lower one keep 300 mV on Y and YN with one output edge for each input edge, fan-out of two buffers | 4 GHz | 3.75 GHz | no limit |
+
+A toggle or clock rate is the highest rate of the bench's list, 0.25 GHz apart, at which that rate and every lower one pass; the search stops at the first rate that fails.
 
 ## Liberty
 
@@ -37,10 +40,10 @@ The input capacitances in the port table and the figures here come from the comm
 
 | Attribute | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| `output_threshold_pct_rise` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `output_threshold_pct_fall` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `input_threshold_pct_rise` | 59.46 % | 59.46 % |
-| `input_threshold_pct_fall` | 59.46 % | 59.46 % |
+| `output_threshold_pct_rise` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `output_threshold_pct_fall` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `input_threshold_pct_rise` | 45.95 % | 45.95 % |
+| `input_threshold_pct_fall` | 45.95 % | 45.95 % |
 
 ## Beside the kit
 
@@ -50,14 +53,16 @@ The nearest cell of the kit is `sg13g2_buf_1`, read from the kit's LEF and from 
 |---|---|---|
 | Area, from the LEF | 135.48 um² | 7.2576 um² |
 | Input capacitance, typ_1p20V_25C | 7.83 fF (A) | 2.29 fF (A) |
-| Slowest delay, typ_1p20V_25C | 41.1 ps (A to Y, Y rising) | 105 ps (A to X, X rising) |
+| Slowest delay, typ_1p20V_25C | 33.3 ps (A to Y, Y falling) | 105 ps (A to X, X rising) |
 | Static power, typ_1p20V_25C | 237 uW | 110 pW |
-| Greatest internal energy of an output edge, typ_1p20V_25C | -5.38 fJ | 5.55 fJ |
+| Greatest internal energy of an output edge, typ_1p20V_25C | -5.84 fJ | 5.55 fJ |
 | Input capacitance, slow_1p08V_125C | 7.67 fF (A) | 2.15 fF (A) |
-| Slowest delay, slow_1p08V_125C | 48.2 ps (A to Y, Y rising) | 149 ps (A to X, X rising) |
+| Slowest delay, slow_1p08V_125C | 34.8 ps (A to Y, Y falling) | 149 ps (A to X, X rising) |
 | Static power, slow_1p08V_125C | 200 uW | 532 pW |
-| Greatest internal energy of an output edge, slow_1p08V_125C | -4.26 fJ | 4.47 fJ |
+| Greatest internal energy of an output edge, slow_1p08V_125C | -4.8 fJ | 4.47 fJ |
 
 ## Waveform
 
-No waveform is plotted yet, because benches/buf.sp writes no waveform file yet.
+![Waveforms of the buf bench](upclat_buf_1.svg)
+
+The `buf` bench at typ_1p20V_25C: input and output of the buffer under test, fan-out of two buffers. `python -m upclat.datasheet plots` draws it from the bench's `buf_waves.txt`, and the picture's header names the run.

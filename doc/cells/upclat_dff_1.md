@@ -25,22 +25,23 @@ Layout of `upclat_dff_1` in the kit's layer colours, drawn from `build/gds/upcla
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit b9bfc37 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|
 | Output swing (`dff.swing_mv`) | the `dff` bench | 431.3 mV | 430.9 mV | at least 300, at most 500 mV |
 | Clock to Q (`dff.clk_q_ps`) | the `dff` bench | 122 ps, misses its limit (1) | 136 ps, misses its limit (1) | at most 60 ps |
 | Lowest tail node (`dff.tail_node_mv`) | the `dff` bench | 316.2 mV | 202.4 mV | at least 180 mV |
-| Highest clock rate (`dff.max_clock_ghz`) | highest listed clock rate at which Q follows a D that alternates every cycle | not measured (2) | not measured (2) | at least 3 GHz |
+| Highest clock rate (`dff.max_clock_ghz`) | highest listed clock rate at which Q follows a D that alternates every cycle | 4 GHz | 3.5 GHz | at least 3 GHz |
 | Loop gain (`dff.loop_gain`) | small-signal loop gain of the slave's hold pair at balance, clock held low through upclat_buf_1 | 2.287 | 2.124 | at least 2 |
 | Master hold (`dff.hold_master_mv`) | Q minus QN after 5 ns with the clock stopped high, the lesser of the two clock levels | 430.4 mV | 428.1 mV | at least 250 mV |
 | Slave hold (`dff.hold_slave_mv`) | Q minus QN after 5 ns with the clock stopped low, the lesser of the two clock levels | 382 mV | 360.1 mV | at least 250 mV |
 
+A toggle or clock rate is the highest rate of the bench's list, 0.25 GHz apart, at which that rate and every lower one pass; the search stops at the first rate that fails.
+
 Open items from `signoff/pending`:
 
 1. `upclat:spec:dff_clk_q`: 122 ps typical and 136 ps slow against 60 ps (signoff sim dff, extracted, with the QA deck's second vias and the rerouted clocks). Attempts: the latch's own sizes in both latches (W 12 um hold pairs, 2.2 kOhm loads) gave 138 and 155 ps; W 8 um hold pairs with 2.4 kOhm loads gave 124 and 138 ps at a loop gain of 2.22 (slow); W 8 um with 2.3 kOhm loads, now drawn, gave 120 and 134 ps at a loop gain of 2.12 before the clocks were rerouted for two vias at every joint, which added about 3 fF to each clock net and moved it to 122 and 136 ps. Each latch is one latch_1 with its wiring (10 to 16 fF on each output), so the flip-flop inherits the latch's miss, and the latch study (its report Latch study, section Choice) found no latch of the allowed topologies under 112 ps at the slow corner with a loop gain of 2
-2. `upclat:spec:dff_max_clock`: flip-flop clock rate: the dff bench does not print max_clock_ghz yet (the highest listed clock rate at which Q follows a D that alternates every cycle); it comes with the datasheets
 
 ## Liberty
 
@@ -48,15 +49,15 @@ The input capacitances in the port table and the figures here come from the comm
 
 | Attribute | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| `output_threshold_pct_rise` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `output_threshold_pct_fall` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `input_threshold_pct_rise` | 59.46 % | 59.46 % |
-| `input_threshold_pct_fall` | 59.46 % | 59.46 % |
+| `output_threshold_pct_rise` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `output_threshold_pct_fall` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `input_threshold_pct_rise` | 45.95 % | 45.95 % |
+| `input_threshold_pct_fall` | 45.95 % | 45.95 % |
 
 | Constraint, greatest over the table | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| Setup of D before CK rises | 85.59 ps (CK 200 ps, D 800 ps) | 93.09 ps (CK 50 ps, D 800 ps) |
-| Hold of D after CK rises | 136.6 ps (CK 800 ps, D 50 ps) | 154.4 ps (CK 800 ps, D 50 ps) |
+| Setup of D before CK rises | 111.7 ps (CK 200 ps, D 800 ps) | 111.7 ps (CK 200 ps, D 800 ps) |
+| Hold of D after CK rises | 100.8 ps (CK 800 ps, D 50 ps) | 118.7 ps (CK 800 ps, D 50 ps) |
 
 ## Beside the kit
 
@@ -66,13 +67,13 @@ The nearest cell of the kit is `sg13g2_dfrbp_1`, read from the kit's LEF and fro
 |---|---|---|
 | Area, from the LEF | 532.22 um² | 52.618 um² |
 | Input capacitance, typ_1p20V_25C | 25.9 fF (CKN) | 2.97 fF (CLK) |
-| Slowest delay, typ_1p20V_25C | 144 ps (CK to Q, Q rising) | 247 ps (CLK to Q, Q rising) |
+| Slowest delay, typ_1p20V_25C | 107 ps (CK to Q, Q falling) | 247 ps (CLK to Q, Q rising) |
 | Static power, typ_1p20V_25C | 459 uW | 567 pW |
-| Greatest internal energy of an output edge, typ_1p20V_25C | -5.11 fJ | 35.7 fJ |
+| Greatest internal energy of an output edge, typ_1p20V_25C | -5.95 fJ | 35.7 fJ |
 | Input capacitance, slow_1p08V_125C | 25.3 fF (CKN) | 2.79 fF (CLK) |
-| Slowest delay, slow_1p08V_125C | 161 ps (CK to Q, Q rising) | 368 ps (CLK to Q, Q rising) |
+| Slowest delay, slow_1p08V_125C | 117 ps (CK to Q, Q falling) | 368 ps (CLK to Q, Q rising) |
 | Static power, slow_1p08V_125C | 381 uW | 2.63 nW |
-| Greatest internal energy of an output edge, slow_1p08V_125C | -4.06 fJ | 28.5 fJ |
+| Greatest internal energy of an output edge, slow_1p08V_125C | -5.3 fJ | 28.5 fJ |
 
 ## Waveform
 

@@ -23,7 +23,7 @@ Layout of `upclat_div2_1` in the kit's layer colours, drawn from `build/gds/upcl
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit b9bfc37 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|
@@ -36,6 +36,8 @@ The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 202
 | Supply current (`div2.idd_ua`) | supply current of the divider alone at a 3 GHz input | 372.7 uA | 333.9 uA | no limit |
 | Power (`div2.power_uw`) | supply power of the divider alone at a 1 GHz input, for comparison with kit_div2_power | 455.5 uW | 374.4 uW | no limit |
 
+The divider's toggle rate is the highest of the list 1, 1.5, 2, 2.5, 3, 3.5, 4, 4.5, 5, 5.5, 6, 7 and 8 GHz at which that rate and every lower one divide.
+
 Open items from `signoff/pending`:
 
 1. `upcla*t:spec:div2_swing`: 251 mV at a 3 GHz input at the slow corner against 300 mV (314 mV typical; signoff sim div2, extracted, with the QA deck's second vias and the rerouted clocks). Attempts: W 12 um hold pairs with 2.2 kOhm loads gave 227 mV and stopped dividing above 2.5 GHz; W 8 um with 2.4 kOhm gave 261 mV; W 8 um with 2.3 kOhm, now drawn, gave 262 mV and divides up to 3.0 GHz, and 251 mV once the clocks were rerouted for two vias at every joint. At 3 GHz a half period (167 ps) is about one output time constant (2.3 kOhm against about 16 fF of wiring and 30 fF of devices on Q, QN, MQ and MQN), so the output does not settle; a smaller layout of the master-slave wiring is the next attempt. The key's pattern names the sign-off run alone: on the second extraction (variant -kpex) klayout-pex's smaller capacitance gives 310 mV, which meets the row
@@ -46,10 +48,10 @@ The input capacitances in the port table and the figures here come from the comm
 
 | Attribute | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| `output_threshold_pct_rise` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `output_threshold_pct_fall` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `input_threshold_pct_rise` | 59.46 % | 59.46 % |
-| `input_threshold_pct_fall` | 59.46 % | 59.46 % |
+| `output_threshold_pct_rise` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `output_threshold_pct_fall` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `input_threshold_pct_rise` | 45.95 % | 45.95 % |
+| `input_threshold_pct_fall` | 45.95 % | 45.95 % |
 
 ## Beside the kit
 
@@ -59,13 +61,13 @@ The nearest cell of the kit is `sg13g2_dfrbp_1`, read from the kit's LEF and fro
 |---|---|---|
 | Area, from the LEF | 532.22 um² | 52.618 um² |
 | Input capacitance, typ_1p20V_25C | 25.9 fF (CKN) | 2.97 fF (CLK) |
-| Slowest delay, typ_1p20V_25C | 163 ps (CK to Q, Q rising) | 247 ps (CLK to Q, Q rising) |
+| Slowest delay, typ_1p20V_25C | 120 ps (CK to Q, Q falling) | 247 ps (CLK to Q, Q rising) |
 | Static power, typ_1p20V_25C | 459 uW | 567 pW |
-| Greatest internal energy of an output edge, typ_1p20V_25C | -5.67 fJ | 35.7 fJ |
+| Greatest internal energy of an output edge, typ_1p20V_25C | -6.48 fJ | 35.7 fJ |
 | Input capacitance, slow_1p08V_125C | 25.5 fF (CKN) | 2.79 fF (CLK) |
-| Slowest delay, slow_1p08V_125C | 183 ps (CK to Q, Q rising) | 368 ps (CLK to Q, Q rising) |
+| Slowest delay, slow_1p08V_125C | 134 ps (CK to Q, Q rising) | 368 ps (CLK to Q, Q rising) |
 | Static power, slow_1p08V_125C | 379 uW | 2.63 nW |
-| Greatest internal energy of an output edge, slow_1p08V_125C | -4.37 fJ | 28.5 fJ |
+| Greatest internal energy of an output edge, slow_1p08V_125C | -5.57 fJ | 28.5 fJ |
 
 The `kit_div2` bench runs `sg13g2_dfrbp_1` as a divide-by-2 in the same run, with QN fed back to D, so its figures stand beside the divider's own.
 

@@ -14,10 +14,10 @@ Layout of `upclat_latch_1` in the kit's layer colours, drawn from `build/gds/upc
 | D | input | data input, true half | 8.08 fF | 7.86 fF |
 | DN | input | data input, inverted half | 7.92 fF | 7.7 fF |
 | CK | input | clock, true half | 8.32 fF | 8 fF |
-| CKN | input | clock, inverted half | 6.53 fF | 6.33 fF |
+| CKN | input | clock, inverted half | 6.54 fF | 6.33 fF |
 | Q | output | output, true half | not an input in Liberty | not an input in Liberty |
 | QN | output | output, inverted half | not an input in Liberty | not an input in Liberty |
-| VBN | input | bias track, drives every tail gate | 79.8 fF | 83.3 fF |
+| VBN | input | bias track, drives every tail gate | 79.8 fF | 83.1 fF |
 | VDD | inout | supply | supply pin | supply pin |
 | VSS | inout | ground | supply pin | supply pin |
 | VNW | inout | outer guard ring (NWell band) | supply pin | supply pin |
@@ -25,7 +25,7 @@ Layout of `upclat_latch_1` in the kit's layer colours, drawn from `build/gds/upc
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit b9bfc37 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|
@@ -35,7 +35,11 @@ The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 202
 | Lowest tail node (`latch.tail_node_mv`) | lowest tail node voltage while switching | 321 mV | 204.3 mV | at least 180 mV |
 | Hold (`latch.hold_mv`) | stored difference after 5 ns of hold against opposing data, clock from upclat_buf_1 | 412.5 mV | 417.5 mV | at least 250 mV |
 | Input offset (`latch_offset.offset_mv`) | differential D at which the latch's decision flips, clocked from upclat_buf_1; a tenth of the input swing | not measured (2) | not run at this corner | at most 37 mV |
+| dq_ps (`latch.dq_ps`) | D to Q while transparent, between differential zero crossings, the slower edge, D at 1 GHz through upclat_buf_1 | 103.3 ps | 114 ps | no limit |
 | Loop gain (`latch.loop_gain`) | small-signal loop gain of the hold pair at balance on the extracted cell, clock from upclat_buf_1 | 2.482 | 2.333 | at least 2 |
+| Highest toggle rate (`latch.max_toggle_ghz`) | highest listed rate of D, the clock held high, at which that rate and every lower one keep 300 mV on Q and QN with one output edge for each input edge, fan-out of two buffers | 1.5 GHz | 1.5 GHz | no limit |
+
+A toggle or clock rate is the highest rate of the bench's list, 0.25 GHz apart, at which that rate and every lower one pass; the search stops at the first rate that fails.
 
 Open items from `signoff/pending`:
 
@@ -48,15 +52,15 @@ The input capacitances in the port table and the figures here come from the comm
 
 | Attribute | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| `output_threshold_pct_rise` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `output_threshold_pct_fall` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `input_threshold_pct_rise` | 59.46 % | 59.46 % |
-| `input_threshold_pct_fall` | 59.46 % | 59.46 % |
+| `output_threshold_pct_rise` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `output_threshold_pct_fall` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `input_threshold_pct_rise` | 45.95 % | 45.95 % |
+| `input_threshold_pct_fall` | 45.95 % | 45.95 % |
 
 | Constraint, greatest over the table | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| Setup of D before CK falls | 98.63 ps (CK 200 ps, D 800 ps) | 98.63 ps (CK 200 ps, D 800 ps) |
-| Hold of D after CK falls | 65.14 ps (CK 800 ps, D 50 ps) | 100.8 ps (CK 800 ps, D 50 ps) |
+| Setup of D before CK falls | 120.8 ps (CK 800 ps, D 800 ps) | 111.7 ps (CK 200 ps, D 800 ps) |
+| Hold of D after CK falls | 47.28 ps (CK 800 ps, D 50 ps) | 65.14 ps (CK 800 ps, D 50 ps) |
 
 ## Beside the kit
 
@@ -66,14 +70,16 @@ The nearest cell of the kit is `sg13g2_dlhq_1`, read from the kit's LEF and from
 |---|---|---|
 | Area, from the LEF | 266.11 um² | 30.845 um² |
 | Input capacitance, typ_1p20V_25C | 8.32 fF (CK) | 2.58 fF (GATE) |
-| Slowest delay, typ_1p20V_25C | 161 ps (CK to Q, Q rising) | 214 ps (GATE to Q, Q falling) |
+| Slowest delay, typ_1p20V_25C | 122 ps (CK to Q, Q falling) | 214 ps (GATE to Q, Q falling) |
 | Static power, typ_1p20V_25C | 231 uW | 369 pW |
-| Greatest internal energy of an output edge, typ_1p20V_25C | -7.01 fJ | 13.7 fJ |
+| Greatest internal energy of an output edge, typ_1p20V_25C | -7.41 fJ | 13.7 fJ |
 | Input capacitance, slow_1p08V_125C | 8 fF (CK) | 2.42 fF (GATE) |
-| Slowest delay, slow_1p08V_125C | 182 ps (CK to Q, Q rising) | 322 ps (GATE to Q, Q falling) |
+| Slowest delay, slow_1p08V_125C | 134 ps (CK to Q, Q falling) | 322 ps (GATE to Q, Q falling) |
 | Static power, slow_1p08V_125C | 193 uW | 1.7 nW |
-| Greatest internal energy of an output edge, slow_1p08V_125C | -5.16 fJ | 10.3 fJ |
+| Greatest internal energy of an output edge, slow_1p08V_125C | -5.74 fJ | 10.3 fJ |
 
 ## Waveform
 
-No waveform is plotted yet, because benches/latch.sp writes no waveform file yet.
+![Waveforms of the latch bench](upclat_latch_1.svg)
+
+The `latch` bench at typ_1p20V_25C: clock, data and output of the latch under test, fan-out of two buffers. `python -m upclat.datasheet plots` draws it from the bench's `latch_waves.txt`, and the picture's header names the run.

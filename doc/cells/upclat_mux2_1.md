@@ -11,12 +11,12 @@ Layout of `upclat_mux2_1` in the kit's layer colours, drawn from `build/gds/upcl
 
 | Port | Direction | Use | Capacitance, typ_1p20V_25C | Capacitance, slow_1p08V_125C |
 |---|---|---|---|---|
-| A | input | data input, true half | 7.43 fF | 7.19 fF |
+| A | input | data input, true half | 7.42 fF | 7.18 fF |
 | AN | input | data input, inverted half | 8.18 fF | 7.94 fF |
 | B | input | data input, true half | 7.74 fF | 7.5 fF |
 | BN | input | data input, inverted half | 7.59 fF | 7.35 fF |
-| S | input | select, true half (B when S is high) | 7.79 fF | 7.51 fF |
-| SN | input | select, inverted half | 7.57 fF | 7.3 fF |
+| S | input | select, true half (B when S is high) | 7.79 fF | 7.5 fF |
+| SN | input | select, inverted half | 7.57 fF | 7.29 fF |
 | Y | output | output, true half | not an input in Liberty | not an input in Liberty |
 | YN | output | output, inverted half | not an input in Liberty | not an input in Liberty |
 | VBN | input | bias track, drives every tail gate | 78.9 fF | 82.6 fF |
@@ -27,7 +27,7 @@ Layout of `upclat_mux2_1` in the kit's layer colours, drawn from `build/gds/upcl
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit b9bfc37 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|
@@ -35,6 +35,9 @@ The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 202
 | Delay (`mux2.delay_ps`) | the `mux2` bench | 72.31 ps, misses its limit (1) | 80.63 ps, misses its limit (1) | at most 50 ps |
 | Lowest tail node (`mux2.tail_node_mv`) | the `mux2` bench | 308.2 mV | 193.1 mV | at least 180 mV |
 | Tail current (`mux2.itail_ua`) | tail current averaged over the bench's walk through every case | 189.9 uA | 173.4 uA | no limit |
+| Highest toggle rate (`mux2.max_toggle_ghz`) | least over the inputs, each toggled with the others at a sensitising state, of the highest listed rate at which that rate and every lower one keep 300 mV on Y and YN with one output edge for each input edge | 2 GHz | 1.75 GHz | no limit |
+
+A toggle or clock rate is the highest rate of the bench's list, 0.25 GHz apart, at which that rate and every lower one pass; the search stops at the first rate that fails.
 
 Open items from `signoff/pending`:
 
@@ -46,10 +49,10 @@ The input capacitances in the port table and the figures here come from the comm
 
 | Attribute | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| `output_threshold_pct_rise` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `output_threshold_pct_fall` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `input_threshold_pct_rise` | 59.46 % | 59.46 % |
-| `input_threshold_pct_fall` | 59.46 % | 59.46 % |
+| `output_threshold_pct_rise` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `output_threshold_pct_fall` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `input_threshold_pct_rise` | 45.95 % | 45.95 % |
+| `input_threshold_pct_fall` | 45.95 % | 45.95 % |
 
 ## Beside the kit
 
@@ -59,13 +62,13 @@ The nearest cell of the kit is `sg13g2_mux2_1`, read from the kit's LEF and from
 |---|---|---|
 | Area, from the LEF | 227.4 um² | 18.144 um² |
 | Input capacitance, typ_1p20V_25C | 8.18 fF (AN) | 5.1 fF (S) |
-| Slowest delay, typ_1p20V_25C | 80.6 ps (S to Y, Y rising) | 194 ps (S to X, X falling) |
+| Slowest delay, typ_1p20V_25C | 70.8 ps (S to Y, Y falling) | 194 ps (S to X, X falling) |
 | Static power, typ_1p20V_25C | 228 uW | 246 pW |
-| Greatest internal energy of an output edge, typ_1p20V_25C | -5.24 fJ | 9.48 fJ |
+| Greatest internal energy of an output edge, typ_1p20V_25C | -5.61 fJ | 9.48 fJ |
 | Input capacitance, slow_1p08V_125C | 7.94 fF (AN) | 4.7 fF (S) |
-| Slowest delay, slow_1p08V_125C | 93.3 ps (S to Y, Y rising) | 290 ps (S to X, X falling) |
+| Slowest delay, slow_1p08V_125C | 78.3 ps (S to Y, Y falling) | 290 ps (S to X, X falling) |
 | Static power, slow_1p08V_125C | 189 uW | 1.06 nW |
-| Greatest internal energy of an output edge, slow_1p08V_125C | -4.05 fJ | 7.71 fJ |
+| Greatest internal energy of an output edge, slow_1p08V_125C | -4.64 fJ | 7.71 fJ |
 
 ## Waveform
 

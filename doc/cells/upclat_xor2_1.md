@@ -13,11 +13,11 @@ Layout of `upclat_xor2_1` in the kit's layer colours, drawn from `build/gds/upcl
 |---|---|---|---|---|
 | A | input | data input, true half | 11.5 fF | 11.2 fF |
 | AN | input | data input, inverted half | 15.6 fF | 15.3 fF |
-| B | input | data input, true half | 7.79 fF | 7.51 fF |
+| B | input | data input, true half | 7.79 fF | 7.5 fF |
 | BN | input | data input, inverted half | 7.76 fF | 7.48 fF |
 | Y | output | output, true half | not an input in Liberty | not an input in Liberty |
 | YN | output | output, inverted half | not an input in Liberty | not an input in Liberty |
-| VBN | input | bias track, drives every tail gate | 78.6 fF | 82.1 fF |
+| VBN | input | bias track, drives every tail gate | 78.8 fF | 82.2 fF |
 | VDD | inout | supply | supply pin | supply pin |
 | VSS | inout | ground | supply pin | supply pin |
 | VNW | inout | outer guard ring (NWell band) | supply pin | supply pin |
@@ -25,7 +25,7 @@ Layout of `upclat_xor2_1` in the kit's layer colours, drawn from `build/gds/upcl
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit b9bfc37 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|
@@ -33,6 +33,9 @@ The figures come from `signoff run signoff/upclat.toml` of commit e7471f6 on 202
 | Delay (`xor2.delay_ps`) | the `xor2` bench | 70.53 ps, misses its limit (1) | 78.54 ps, misses its limit (1) | at most 50 ps |
 | Lowest tail node (`xor2.tail_node_mv`) | the `xor2` bench | 300.4 mV | 186.7 mV | at least 180 mV |
 | Tail current (`xor2.itail_ua`) | tail current averaged over the bench's walk through every case | 189.8 uA | 173.4 uA | no limit |
+| Highest toggle rate (`xor2.max_toggle_ghz`) | least over the inputs, each toggled with the other at a sensitising state, of the highest listed rate at which that rate and every lower one keep 300 mV on Y and YN with one output edge for each input edge | 2 GHz | 1.75 GHz | no limit |
+
+A toggle or clock rate is the highest rate of the bench's list, 0.25 GHz apart, at which that rate and every lower one pass; the search stops at the first rate that fails.
 
 Open items from `signoff/pending`:
 
@@ -44,10 +47,10 @@ The input capacitances in the port table and the figures here come from the comm
 
 | Attribute | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| `output_threshold_pct_rise` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `output_threshold_pct_fall` | 87.5 % of VDD (VDD − 0.150 V) | 86.11 % of VDD (VDD − 0.150 V) |
-| `input_threshold_pct_rise` | 59.46 % | 59.46 % |
-| `input_threshold_pct_fall` | 59.46 % | 59.46 % |
+| `output_threshold_pct_rise` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `output_threshold_pct_fall` | 83.33 % of VDD (VDD − 0.200 V) | 81.48 % of VDD (VDD − 0.200 V) |
+| `input_threshold_pct_rise` | 45.95 % | 45.95 % |
+| `input_threshold_pct_fall` | 45.95 % | 45.95 % |
 
 ## Beside the kit
 
@@ -57,13 +60,13 @@ The nearest cell of the kit is `sg13g2_xor2_1`, read from the kit's LEF and from
 |---|---|---|
 | Area, from the LEF | 227.4 um² | 14.515 um² |
 | Input capacitance, typ_1p20V_25C | 15.6 fF (AN) | 5.81 fF (A) |
-| Slowest delay, typ_1p20V_25C | 74 ps (B to Y, Y rising) | 151 ps (A to X, X rising) |
+| Slowest delay, typ_1p20V_25C | 65.2 ps (B to Y, Y falling) | 151 ps (A to X, X rising) |
 | Static power, typ_1p20V_25C | 228 uW | 185 pW |
-| Greatest internal energy of an output edge, typ_1p20V_25C | -4.09 fJ | 8.35 fJ |
+| Greatest internal energy of an output edge, typ_1p20V_25C | -4.46 fJ | 8.35 fJ |
 | Input capacitance, slow_1p08V_125C | 15.3 fF (AN) | 5.41 fF (A) |
-| Slowest delay, slow_1p08V_125C | 85.8 ps (B to Y, Y rising) | 220 ps (A to X, X rising) |
+| Slowest delay, slow_1p08V_125C | 72.1 ps (B to Y, Y falling) | 220 ps (A to X, X rising) |
 | Static power, slow_1p08V_125C | 189 uW | 862 pW |
-| Greatest internal energy of an output edge, slow_1p08V_125C | -3.04 fJ | 6.61 fJ |
+| Greatest internal energy of an output edge, slow_1p08V_125C | -3.63 fJ | 6.61 fJ |
 
 ## Waveform
 
