@@ -416,3 +416,97 @@ buffer and bias cells.
        signoff's ``faults`` check passed 8 of 8, with ``weak_master`` caught:
        at the slow corner its divider flips while the 0.30 V clock is stopped, so no hold
        figure is printed and the row fails.
+
+Review of the macro, datasheet and release-4 plan
+=================================================
+
+Before the macro was built, the plan gained the datasheets with mid-swing
+delay thresholds, the macro's receiver, slices, rate rule, configuration,
+benches and ``make shuttle``, the two-level gates' remedy and the release-4
+cells. One reviewer worked cases through the changed parts at the slow
+corner on schematic netlists with the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 22 22 14
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - The receiver as first planned, a cross-coupled pair on one mirror
+       unit, held nothing at the slow corner, and a divider still ran by
+       itself with a static clock difference of 150 mV.
+     - Serious
+     - The receiver ``upclat_rx_1`` keeps one sign of output difference in
+       both idle cases with an offset pair whose second gate sits on a
+       reference below VDD, and two buffers follow it on every path to a
+       clock pin.
+     - The ``rx`` bench's ``hold_mv`` row (``rx_hold``, at least 50 mV of
+       one sign), the macros' idle rows, and the planted fault
+       ``rx_no_idle_pair``, which removes the second pair in schematic and
+       layout and must fail ``rx_hold``.
+     - Not run yet. The receiver's cell and bench are being built; listed in
+       ``signoff/pending`` as ``upclat:spec:rx_*``.
+   * - M2
+     - Idle cases that start balanced at time zero sit on the metastable
+       point and measure only the simulator's noise.
+     - Serious
+     - Each idle case starts from a running clock stopped in each phase,
+       counts output edges from 2 ns after the stop, and then moves both
+       pins from VDD to the common mode together.
+     - The ``rx`` bench's and the ``clkdivN`` benches' stopped-clock cases,
+       with a test of the idle-edge count on stand-in waveforms.
+     - Not run yet, as for M1; the macro benches are listed in
+       ``signoff/pending`` under ``upclat_macro``.
+   * - M3
+     - With rates listed up to the first failure, the rate figure named the
+       failing rate, and the stated rate was never simulated.
+     - Serious
+     - ``max_rate_ghz`` is the highest listed rate at which that rate and
+       every lower one divide, each corner's stated rate is on its list, and
+       the receiver's toggle rate is a fourth term of the rate rule.
+     - A unit test of the rate picker on a list that fails at its last point
+       and on unequal corners in both orders, and the project test that the
+       stated rate is at most ``max_rate_ghz``.
+     - Not built yet; the macro benches and ``upclat.rates`` are listed in
+       ``signoff/pending``. The leaves' new toggle and clock searches
+       already report the highest rate below the first failure, and
+       ``tests/test_benches.py`` holds the buffer's and gates' searches to
+       it with stand-in outputs of 301 and 299 mV.
+   * - M4
+     - The macro benches as first planned took 200 s for one start state
+       and one waveform of a schematic ``clkdiv8`` at the slow corner, far
+       over the macro stage's budget.
+     - Serious
+     - Each corner runs 1 GHz, the stated rate and 0.25 GHz above it from
+       both starts, for three output periods after settling, and the sine at
+       the stated rate alone; the budget is rebuilt from measured stage
+       times.
+     - CI's stage timer on eight and on two cores, and the timing of one
+       extracted ``clkdiv8`` run at the slow corner.
+     - Not run yet; the macro benches do not exist.
+   * - M5
+     - Liberty holds one set of threshold attributes, which OpenSTA reads as
+       shares of VDD, while signoff reads input thresholds as shares of the
+       input swing.
+     - Medium
+     - Each corner's file writes the thresholds in signoff's reading (the
+       delay threshold at VDD − 0.20 V is 45.9 % of the input swing and
+       83.3 % or 81.5 % of VDD for outputs), and the README states that
+       OpenSTA's figures are a reading of the tables.
+     - ``tests/test_char.py::test_written_library_under_signoffs_reading``
+       reads each committed Liberty file with ``liberty-parser`` under
+       signoff's reading and finds VDD − 0.20 V, VDD − 0.24 V and
+       VDD − 0.06 V within 1 mV at each corner, and signoff's ``liberty``
+       and ``arcs`` checks at both corners.
+     - Held, and fixed. In the signoff run of commit b9bfc37 (the datasheet
+       figures' run) ``liberty`` passed 98 of 98 and ``arcs`` 493 of 493 on
+       the mid-swing thresholds, and the test passed on the committed files.
+       ``tests/test_char.py::test_latch_clock_to_q_against_its_bench`` reads
+       the latch's CK to Q from its Liberty at the bench's clock transition
+       and load: 133.2 ps against the bench's 136.2 ps typical and 145.0 ps
+       against 152.4 ps slow.
