@@ -35,6 +35,7 @@ def loaded(setup, tmp_path_factory):
     assets = tmp_path_factory.mktemp("assets")
     for name in ("upclat_buf_1", "upclat_latch_1"):
         (assets / f"{name}.png").write_bytes(b"")
+        (assets / f"{name}.svg").write_text("<svg/>\n")
     figures = datasheet.read_figures(CASES / "figures.csv", setup)
     pending = datasheet.read_pending(CASES / "pending")
     return datasheet.load_sources(setup, pending, figures, ROOT / "lef", ROOT / "cdl", assets)
