@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/python$(if $(PYTHONPATH),:$(PYTHONPATH))
 KIT_DRC := $(KLAYOUT_PATH)/tech/drc/run_drc.py
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 
-CELLS := upclat_buf_1 upclat_latch_1 upclat_and2_1 upclat_xor2_1 upclat_mux2_1 upclat_dff_1 upclat_div2_1 upclat_tail_1 upclat_bias_1 upclat_spacer_1 upclat_endcap_tie upclat_endcap
+CELLS := upclat_buf_1 upclat_latch_1 upclat_and2_1 upclat_xor2_1 upclat_mux2_1 upclat_dff_1 upclat_div2_1 upclat_rx_1 upclat_tail_1 upclat_bias_1 upclat_spacer_1 upclat_endcap_tie upclat_endcap
 MACROS := $(wildcard layout/macros/*.lym)
 TEMPLATE := layout/template.yaml
 
@@ -211,14 +211,14 @@ block-budget: build/block/rails.md
 
 build/block/rails.md: build/block/upclat_block.gds block/rails.py | $(PYTHON_READY)
 	@# A row that misses its limit makes signoff sim exit 1, but its currents still stand in values.csv.
-	$(SIGNOFF) sim signoff/upclat.toml buf latch and2 xor2 mux2 tail div2 --out build/block/sim || \
+	$(SIGNOFF) sim signoff/upclat.toml buf rx latch and2 xor2 mux2 tail div2 --out build/block/sim || \
 		echo "block budget: signoff sim ended with rows out of their limits; the currents come from its values.csv"
 	$(PYTHON) block/rails.py build/block/upclat_block.def $(CELLS:%=--lef lef/%.lef) \
 		--values build/block/sim/spec/values.csv --output $@
 
 # Liberty at each corner, characterised on the netlists that signoff extracts: timing of the buffer, the gates, the latch, the flip-flop and the divider,
 # area and pins of the tail current cell and the bias mirror
-CHAR_CELLS := upclat_buf_1 upclat_and2_1 upclat_xor2_1 upclat_mux2_1 upclat_latch_1 upclat_dff_1 upclat_div2_1
+CHAR_CELLS := upclat_buf_1 upclat_and2_1 upclat_xor2_1 upclat_mux2_1 upclat_latch_1 upclat_dff_1 upclat_div2_1 upclat_rx_1
 CHAR_CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(CHAR_CORNERS:%=build/lib/%/upclat.lib)
 ANALOG_CELLS := upclat_tail_1 upclat_bias_1

@@ -24,6 +24,7 @@ REFERENCE_UA = 50.0
 # The flip-flop is two latches, each with its own tail.
 CELL_ROWS = {
     "upclat_buf_1": ("buf_itail", 1, 0.0),
+    "upclat_rx_1": ("rx_idd", 1, 0.0),
     "upclat_latch_1": ("latch_itail", 1, 0.0),
     "upclat_and2_1": ("and2_itail", 1, 0.0),
     "upclat_xor2_1": ("xor2_itail", 1, 0.0),

@@ -18,8 +18,8 @@ set route_iterations [setting UPCLAT_BLOCK_ROUTE_ITERATIONS 64]
 set python [setting PYTHON python3]
 set pdk_root [setting PDK_ROOT /opt/pdk]
 set tech_lef $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-set cells {upclat_buf_1 upclat_latch_1 upclat_dff_1 upclat_div2_1 upclat_and2_1 upclat_xor2_1 upclat_mux2_1 upclat_tail_1
-  upclat_bias_1 upclat_spacer_1 upclat_endcap_tie upclat_endcap}
+set cells {upclat_buf_1 upclat_latch_1 upclat_dff_1 upclat_div2_1 upclat_and2_1 upclat_xor2_1 upclat_mux2_1 upclat_rx_1
+  upclat_tail_1 upclat_bias_1 upclat_spacer_1 upclat_endcap_tie upclat_endcap}
 
 # Floorplan in sites and tracks
 set site_width 0.48

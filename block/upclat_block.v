@@ -17,6 +17,7 @@ module upclat_block (
     output DIVQN,
     output IOUT
 );
+    wire input_clock, input_clock_n;
     wire gated_clock, gated_clock_n;
     wire half_rate, half_rate_n;
     wire chain_clock, chain_clock_n;
@@ -32,9 +33,13 @@ module upclat_block (
     upclat_bias_1 bias (.IREF(IREF), .VBN(VBN));
     upclat_tail_1 tail (.IIN(IIN), .OUT(IOUT), .VBN(VBN));
 
+    // Receive the input clock, which holds its output high while CLK and CLKN stand at one level
+    upclat_rx_1 clock_receiver (.A(CLK), .AN(CLKN), .Y(input_clock), .YN(input_clock_n), .VBN(VBN));
+
     // Enable the input clock
     // EN is static, so it drives the slower lower pair. Change it while CLK is low, or the gate passes a short pulse.
-    upclat_and2_1 enable_gate (.A(CLK), .AN(CLKN), .B(EN), .BN(ENN), .Y(gated_clock), .YN(gated_clock_n), .VBN(VBN));
+    upclat_and2_1 enable_gate (.A(input_clock), .AN(input_clock_n), .B(EN), .BN(ENN), .Y(gated_clock), .YN(gated_clock_n),
+        .VBN(VBN));
 
     // Divide by 2, then by 2 again through a buffer
     upclat_div2_1 half_divider (.CK(gated_clock), .CKN(gated_clock_n), .Q(half_rate), .QN(half_rate_n), .VBN(VBN));
@@ -47,7 +52,8 @@ module upclat_block (
         .S(SEL), .SN(SELN), .Y(selected), .YN(selected_n), .VBN(VBN));
 
     // Retime the selected output on the rising edge of the input clock
-    upclat_buf_1 retime_clock_buffer (.A(CLK), .AN(CLKN), .Y(retime_clock), .YN(retime_clock_n), .VBN(VBN));
+    upclat_buf_1 retime_clock_buffer (.A(input_clock), .AN(input_clock_n), .Y(retime_clock), .YN(retime_clock_n),
+        .VBN(VBN));
     upclat_dff_1 retimer (.D(selected), .DN(selected_n), .CK(retime_clock), .CKN(retime_clock_n),
         .Q(retimed), .QN(retimed_n), .VBN(VBN));
 

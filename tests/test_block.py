@@ -357,7 +357,8 @@ def test_greatest_corner_current_either_order(tmp_path, order):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\n" + "\n".join(rows + [
         "latch_itail,typ,100,uA,layout", "and2_itail,typ,100,uA,layout", "xor2_itail,typ,100,uA,layout",
-        "mux2_itail,typ,100,uA,layout", "tail_iout,typ,100,uA,layout", "div2_idd,typ,300,uA,layout"]) + "\n")
+        "mux2_itail,typ,100,uA,layout", "tail_iout,typ,100,uA,layout", "div2_idd,typ,300,uA,layout",
+        "rx_idd,typ,300,uA,layout"]) + "\n")
     assert rails.read_currents(values)["upclat_buf_1"] == 151
 
 

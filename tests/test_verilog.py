@@ -156,9 +156,11 @@ def test_only_the_divider_has_a_start_parameter(models):
 # Specify values
 
 def test_buffer_delays_at_middle_slew_and_load_nearest_two_buffers(models):
-    # Middle slew 40 ps; two A inputs of 3.1 fF are 6.2 fF, nearer the 8 fF entry than the 4 fF one
+    # Middle slew 40 ps; two A inputs of 3.1 fF are 6.2 fF, nearer the 8 fF entry than the 4 fF one. There Y rises in
+    # 40 ps and falls in 34 ps, YN rises in 41 ps and falls in 33 ps, and each half takes the mean of its own edge and
+    # its partner's opposite one.
     text = (models / "upclat_buf_1.v").read_text()
-    assert specify_paths(text) == {("A", "Y"): [0.04, 0.034], ("A", "YN"): [0.041, 0.033]}
+    assert specify_paths(text) == {("A", "Y"): [0.0365, 0.0375], ("A", "YN"): [0.0375, 0.0365]}
     assert "input slew 0.04 ns (the middle entry) and load 8 fF (the entry nearest 2 x upclat_buf_1/A, 6.2 fF)" in text
 
 
@@ -191,8 +193,9 @@ def test_checks_at_middle_slews(models, cell, lines):
         assert setups[0] <= float(setup) <= setups[1] and holds[0] <= float(hold) <= holds[1]
 
 
-# Two inputs of 2.99 fF (5.98 fF) are nearer the 4 fF entry, two of 3.01 fF (6.02 fF) nearer 8 fF
-@pytest.mark.parametrize("capacitance, delays", [("2.99", [0.034, 0.029]), ("3.01", [0.04, 0.034])], ids=["nearer 4 fF", "nearer 8 fF"])
+# Two inputs of 2.99 fF (5.98 fF) are nearer the 4 fF entry (Y 34 and 29 ps, YN 35 and 28 ps), two of 3.01 fF
+# (6.02 fF) nearer 8 fF (Y 40 and 34 ps, YN 41 and 33 ps)
+@pytest.mark.parametrize("capacitance, delays", [("2.99", [0.031, 0.032]), ("3.01", [0.0365, 0.0375])], ids=["nearer 4 fF", "nearer 8 fF"])
 def test_load_entry_just_either_side_of_the_middle(tmp_path, capacitance, delays):
     liberty = variant(tmp_path, "capacitance : 3.1;", f"capacitance : {capacitance};")
     text = verilog.models(liberty, ["upclat_buf_1"])["upclat_buf_1"]
@@ -204,7 +207,7 @@ def test_load_entry_just_either_side_of_the_middle(tmp_path, capacitance, delays
 def test_greater_edge_capacitance_sets_the_load(tmp_path, rise, fall):
     liberty = variant(tmp_path, "capacitance : 3.1;", f"rise_capacitance : {rise};\n      fall_capacitance : {fall};")
     text = verilog.models(liberty, ["upclat_buf_1"])["upclat_buf_1"]
-    assert specify_paths(text)[("A", "Y")] == [0.04, 0.034]
+    assert specify_paths(text)[("A", "Y")] == [0.0365, 0.0375]
 
 
 @pytest.mark.parametrize("index, target, expected", [
@@ -227,7 +230,7 @@ def test_nanosecond_and_picofarad_units(tmp_path):
     liberty = tmp_path / "units.lib"
     liberty.write_text(text)
     model = verilog.models(liberty, ["upclat_buf_1"])["upclat_buf_1"]
-    assert specify_paths(model)[("A", "Y")] == [40.0, 34.0]
+    assert specify_paths(model)[("A", "Y")] == [36.5, 37.5]
     assert "load 8 fF" in model
 
 
@@ -239,7 +242,8 @@ def test_when_gives_a_state_dependent_path(tmp_path):
     assert verilog.main([str(liberty), str(out), "--cells", "upclat_and2_1"]) == 0
     text = (out / "upclat_and2_1.v").read_text()
     assert "    if (B) (A => Y) = (0.046, 0.04);" in text
-    assert "    (B => Y) = (0.05, 0.043);" in text
+    # B to Y (50 and 43 ps) and to YN (51 and 42 ps) share their condition, so both halves take the means
+    assert "    (B => Y) = (0.046, 0.047);" in text and "    (B => YN) = (0.047, 0.046);" in text
     bench = """`timescale 1ns/1ps
 module bench;
   reg A = 1'b0, AN = 1'b1, B = 1'b1, BN = 1'b0;
@@ -317,8 +321,8 @@ endmodule
 """
     rows = printed(simulate(models, bench, ["upclat_buf_1"], specify=True))
     print(rows)
-    # 0.04 and 0.033 ns on the model's 10 ps grid
-    assert ["@", "1.040", "Y", "1"] in rows and ["@", "1.030", "YN", "0"] in rows
+    # Both halves at 0.0365 ns, on the model's 10 ps grid
+    assert ["@", "1.040", "Y", "1"] in rows and ["@", "1.040", "YN", "0"] in rows
 
 
 LATCH_BENCH = """`timescale 1ns/1ps
@@ -753,3 +757,14 @@ def test_refuses_a_load_pin_without_capacitance(tmp_path, capsys):
     liberty = variant(tmp_path, "capacitance : 3.1;", "max_transition : 80;")
     assert verilog.main([str(liberty), str(tmp_path / "out")]) == 1
     assert "upclat_buf_1/A has no capacitance" in capsys.readouterr().err
+
+
+def test_differential_halves_switch_together(models):
+    """Neither half of a differential output may stand at its partner's level while the other has switched."""
+    for cell in ("upclat_buf_1", "upclat_and2_1", "upclat_latch_1", "upclat_dff_1", "upclat_div2_1"):
+        paths = specify_paths((models / f"{cell}.v").read_text())
+        for (source, target), (rise, fall) in paths.items():
+            if target.endswith("N") and (source, target[:-1]) in paths:
+                true_rise, true_fall = paths[source, target[:-1]]
+                print(f"{cell} {source}: {target[:-1]} {true_rise}/{true_fall}, {target} {rise}/{fall}")
+                assert (true_rise, true_fall) == (fall, rise)

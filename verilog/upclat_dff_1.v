@@ -36,9 +36,10 @@ module upclat_dff_1 (D, DN, CK, CKN, VBN, Q, QN);
   assign QN = IQN;
 
   specify
+    // Both halves of a differential output switch together, at the mean of their own delays
     // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
-    (posedge CK => (Q : D)) = (0.11825, 0.1179);
-    (posedge CK => (QN : D)) = (0.11827, 0.11781);
+    (posedge CK => (Q : D)) = (0.11803, 0.118085);
+    (posedge CK => (QN : D)) = (0.118085, 0.11803);
     // Setup and hold at related pin slew 0.2 ns (the middle entry) and constrained pin slew 0.2 ns (the middle entry)
     $setuphold(posedge CK, posedge D, 0.07099, -0.043438);
     $setuphold(posedge CK, negedge D, 0.061806, -0.043438);

@@ -41,9 +41,10 @@ module upclat_div2_1 (CK, CKN, VBN, Q, QN);
   assign QN = IQN;
 
   specify
+    // Both halves of a differential output switch together, at the mean of their own delays
     // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
-    (posedge CK => (Q : IQN)) = (0.13589, 0.13462);
-    (posedge CK => (QN : IQN)) = (0.13723, 0.13814);
+    (posedge CK => (Q : IQN)) = (0.137015, 0.135925);
+    (posedge CK => (QN : IQN)) = (0.135925, 0.137015);
     // Pulse widths at constrained pin slew 0.2 ns (the middle entry)
     $width(posedge CK, 0.17424);
     $width(negedge CK, 0.16677);

@@ -15,19 +15,20 @@ module upclat_mux2_1 (A, AN, B, BN, S, SN, VBN, Y, YN);
   assign YN = A_differs && B_differs && S_differs ? ~((S & B) | (~S & A)) : 1'bx;
 
   specify
+    // Both halves of a differential output switch together, at the mean of their own delays
     // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
-    if (~B & ~S) (A => Y) = (0.045626, 0.064808);
-    if (B & ~S) (A => Y) = (0.021081, 0.083663);
-    if (~A & S) (B => Y) = (0.04524, 0.063577);
-    if (A & S) (B => Y) = (0.02, 0.082967);
-    if (~A & B) (S => Y) = (0.053825, 0.089112);
-    if (A & ~B) (S => Y) = (0.056568, 0.092544);
-    if (~B & ~S) (A => YN) = (0.020282, 0.082908);
-    if (B & ~S) (A => YN) = (0.044748, 0.064073);
-    if (~A & S) (B => YN) = (0.020023, 0.08294);
-    if (A & S) (B => YN) = (0.045086, 0.06343);
-    if (~A & B) (S => YN) = (0.056303, 0.092263);
-    if (A & ~B) (S => YN) = (0.053702, 0.088973);
+    if (~B & ~S) (A => Y) = (0.064267, 0.042545);
+    if (B & ~S) (A => Y) = (0.042577, 0.064205);
+    if (~A & S) (B => Y) = (0.06409, 0.0418);
+    if (A & S) (B => Y) = (0.041715, 0.064027);
+    if (~A & B) (S => Y) = (0.073044, 0.072707);
+    if (A & ~B) (S => Y) = (0.072771, 0.073123);
+    if (~B & ~S) (A => YN) = (0.042545, 0.064267);
+    if (B & ~S) (A => YN) = (0.064205, 0.042577);
+    if (~A & S) (B => YN) = (0.0418, 0.06409);
+    if (A & S) (B => YN) = (0.064027, 0.041715);
+    if (~A & B) (S => YN) = (0.072707, 0.073044);
+    if (A & ~B) (S => YN) = (0.073123, 0.072771);
   endspecify
 endmodule
 `endcelldefine

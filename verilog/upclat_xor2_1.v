@@ -14,15 +14,16 @@ module upclat_xor2_1 (A, AN, B, BN, VBN, Y, YN);
   assign YN = A_differs && B_differs ? ~(A ^ B) : 1'bx;
 
   specify
+    // Both halves of a differential output switch together, at the mean of their own delays
     // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
-    if (~B) (A => Y) = (0.01626, 0.072205);
-    if (B) (A => Y) = (0.015265, 0.070157);
-    if (~A) (B => Y) = (0.049204, 0.0844);
-    if (A) (B => Y) = (0.050906, 0.086542);
-    if (~B) (A => YN) = (0.025076, 0.081528);
-    if (B) (A => YN) = (0.028349, 0.08266);
-    if (~A) (B => YN) = (0.06187, 0.098131);
-    if (A) (B => YN) = (0.060174, 0.096003);
+    if (~B) (A => Y) = (0.048894, 0.048641);
+    if (B) (A => Y) = (0.048962, 0.049253);
+    if (~A) (B => Y) = (0.073667, 0.073135);
+    if (A) (B => Y) = (0.073455, 0.073358);
+    if (~B) (A => YN) = (0.048641, 0.048894);
+    if (B) (A => YN) = (0.049253, 0.048962);
+    if (~A) (B => YN) = (0.073135, 0.073667);
+    if (A) (B => YN) = (0.073358, 0.073455);
   endspecify
 endmodule
 `endcelldefine

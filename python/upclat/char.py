@@ -286,6 +286,9 @@ CELLS = {
     # to 600 ps that turn back near balance fail while shorter and longer ones store, which bisection cannot follow.
     "upclat_div2_1": Cell("upclat_div2_1", "divider", ("CK", "CKN", "Q", "QN", "VBN", *SUPPLIES), (("CK", "CKN"),), (("Q", "QN"),),
                           SUPPLIES, (50e-12, 100e-12, 200e-12, 250e-12, 300e-12)),
+    # The receiver's skewed pair only sets Y while A equals AN, which no legal input does, so it times as a buffer
+    "upclat_rx_1": Cell("upclat_rx_1", "gate", ("A", "AN", "Y", "YN", "VBN", *SUPPLIES), (("A", "AN"),), (("Y", "YN"),), SUPPLIES,
+                        function="A"),
 }
 
 

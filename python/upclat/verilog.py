@@ -542,6 +542,20 @@ class Cell:
             else:
                 self.fail(group.line, f"timing_type {kind} of {self.name}/{pin.name} is not modelled")
 
+        # A differential output switches where its two halves cross, so both halves take the mean of their delays;
+        # halves timed apart would stand at one level in between, which a CML input reads as no value
+        joined = False
+        for (condition, edge, source, target), entry in delays.items():
+            inverted = delays.get((condition, edge, source, target + "N"))
+            if inverted is None or self.pins[target + "N"].direction != "output":
+                continue
+            for mine, theirs in (("rise", "fall"), ("fall", "rise")):
+                if mine in entry and theirs in inverted:
+                    mean = (entry[mine][0] + inverted[theirs][0]) / 2
+                    entry[mine] = (mean, entry[mine][1])
+                    inverted[theirs] = (mean, inverted[theirs][1])
+                    joined = True
+
         paths = []
         for (condition, edge, source, target), entry in delays.items():
             found = [entry[transition] for transition in ("rise", "fall") if transition in entry]
@@ -575,6 +589,8 @@ class Cell:
         if not (paths or holds or widths):
             return []
         lines = ["", "  specify"]
+        if joined:
+            lines.append("    // Both halves of a differential output switch together, at the mean of their own delays")
         for title, entries in (("Delays", paths), ("Setup and hold", holds), ("Pulse widths", widths)):
             if not entries:
                 continue

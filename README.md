@@ -16,7 +16,7 @@ template, and `signoff` judges the result.
 
 ## Cells
 
-Twelve cells are built now.
+Thirteen cells are built now.
 
 | Cell | Function | Width | Ports |
 |---|---|---|---|
@@ -27,6 +27,7 @@ Twelve cells are built now.
 | `upclat_mux2_1` | CML MUX2, Y = S ? B : A | 22.56 um (47 sites) | A AN B BN S SN Y YN VBN VDD VSS VNW VSUB |
 | `upclat_dff_1` | master-slave D flip-flop, rising edge of CK | 52.80 um (110 sites) | D DN CK CKN Q QN VBN VDD VSS VNW VSUB |
 | `upclat_div2_1` | divide-by-2: the flip-flop with QN fed back to D, no reset | 52.80 um (110 sites) | CK CKN Q QN VBN VDD VSS VNW VSUB |
+| `upclat_rx_1` | CML receiver with a defined idle state, the macros' input stage | 23.52 um (49 sites) | A AN Y YN VBN VDD VSS VNW VSUB |
 | `upclat_tail_1` | 1:4 common-centroid NMOS mirror for a block with its own reference | 8.16 um (17 sites) | IIN OUT VBN VDD VSS VNW VSUB |
 | `upclat_bias_1` | bias mirror: IREF to the bias track, with 1.2 pF of MOS decoupling | 31.68 um (66 sites) | IREF VBN VDD VSS VNW VSUB |
 | `upclat_spacer_1` | one-site spacer that continues the rails, bands, rings and bias track | 0.48 um (1 site) | VBN VDD VSS VNW VSUB |
@@ -103,6 +104,22 @@ loop gain, but its upper head then comes within 0.18 um of the master's output
 wire at y 8.00 um (M1.b). The figures are those of `signoff sim` on the
 extracted cells; `signoff/pending` lists each size tried with what it measured.
 
+The receiver `upclat_rx_1` is the macros' input stage. It is a buffer whose
+main pair (A and AN, W 4 um each, 200 uA) shares its 1.10 kOhm loads with a
+skewed pair on a tail of its own (200 uA), whose A half is W 12 um with its
+drain on YN and whose AN half is W 4 um with its drain on Y. While the clock
+runs, the input difference switches both pairs fully. When the clock stops and
+A equals AN, the main pair splits evenly and the skewed pair by its width
+ratio, so Y stays about 95 mV above YN, with both inputs at VDD or at the
+common mode, and two buffers after it bring that past the 200 mV that stops a
+divider. The plan's first choice, an offset pair with its second gate on a
+reference at VDD − 0.26 V, held as much in a schematic sweep, but its high
+output sat 35 to 88 mV below VDD at the slow corner, outside the levels that
+`logic` and the characteriser require of a 1. `doc/reports/receiver.md` gives
+the sweep (`python -m upclat.rx_sweep`), the idle bench and the figures. Note
+that the skewed pair loads A with more gate than AN (28.5 and 19.5 fF at the
+slow corner in the Liberty).
+
 ## Figures
 
 These come from the `.ci/run` of commit 13423d9 on a clean clone (extracted
@@ -116,6 +133,7 @@ run, are in `doc/reports/central_cells.md`.
 | `upclat_latch_1` | 266.1 um2 | 136 / 152 ps (CK to Q) | 193 / 178 uA |
 | `upclat_dff_1` | 532.2 um2 | 122 / 136 ps (CK to Q) | two latches |
 | `upclat_div2_1` | 532.2 um2 | divides up to 3.5 / 3.0 GHz | 373 / 334 uA (455 / 374 uW at 1 GHz) |
+| `upclat_rx_1` | 237.1 um2 | 46.7 / 51.3 ps (A to Y, falling Y) | 395 / 370 uA at 1 GHz |
 | `upclat_and2_1` | 227.4 um2 | 71.9 / 80.6 ps (B to Y) | 200 uA tail |
 | `upclat_xor2_1` | 227.4 um2 | 70.5 / 78.5 ps (B to Y) | 200 uA tail |
 | `upclat_mux2_1` | 227.4 um2 | 72.3 / 80.6 ps (S to Y) | 200 uA tail |
@@ -300,7 +318,7 @@ the cell name.
 | Second extraction | `make kpex` | `build/kpex/CELL.spice`, after klayout-pex's own LVS matches the CDL; `CELL.miss` for a listed miss (`KPEX_MISSES`) |
 | Template DRC | `make template-drc` | `build/template/drc/`, fails on any marker |
 | Committed views | `make update` | copies of the CDL in `cdl/` and of the LEF in `lef/` |
-| Characterisation | `make lib` (`python -m upclat.char`) | `build/lib/CORNER/upclat.lib`: timing of the buffer, the AND2, XOR2 and MUX2 gates, the latch, the flip-flop and the divider, area and pins (with each input's capacitance at 50 uA) of the tail current cell and the bias mirror, committed under `lib/` |
+| Characterisation | `make lib` (`python -m upclat.char`) | `build/lib/CORNER/upclat.lib`: timing of the buffer, the receiver, the AND2, XOR2 and MUX2 gates, the latch, the flip-flop and the divider, area and pins (with each input's capacitance at 50 uA) of the tail current cell and the bias mirror, committed under `lib/` |
 | Models | `make models` (`python -m upclat.verilog`) | `build/verilog/CELL.v` from the typical Liberty, with specify delays, committed under `verilog/` |
 | Pictures | `make pictures` | `build/pictures/CELL.png`, each layout in the kit's layer colours |
 | Sign-off | `signoff run signoff/upclat.toml` | `build/signoff/upclat/report.json` |
@@ -347,6 +365,7 @@ signoff sim signoff/upclat.toml latch --corner slow_1p08V_125C
 | `mux2.sp` | as `and2.sp`, over the 24 edges of A, B and S, twelve of them sensitising; the toggle searches run S with A at 0 and B at 1, A with B and S at 0, and B with A at 0 and S at 1 |
 | `dff.sp` | `clk_q_ps` (CK to Q, the slower edge), `swing_mv`, `tail_node_mv` (the lower of the two latches' tail nodes), `loop_gain` (the slave's, with its outputs forced and its clock held low), `hold_master_mv` and `hold_slave_mv`; `max_clock_ghz`, the highest clock rate of a list from 1 to 7 GHz, 0.25 GHz apart, at which that rate and every lower one pass, with D from its own buffer changing half a period after each rising clock edge; a rate passes when Q makes one edge a period over four periods after four settling periods, each edge following its rising clock edge as a divider's must (below) and taking D's level at that edge. The deck stops at the first rate with another count of edges |
 | `div2.sp` | `divides` (a div2, a buffer and a second div2 divide 3 GHz by four from each of the four start states), `max_toggle_ghz` (the highest of 1 to 8 GHz below which every rate of the list divides), `swing_mv` at 3 GHz, `idd_ua` at 3 GHz, `power_uw` at 1 GHz, `hold_master_mv`, `hold_slave_mv` and `self_osc_ghz` |
+| `rx.sp` | `swing_mv` and `delay_ps` (the slower edge) at 1 GHz, `max_toggle_ghz` (from 1 GHz in 0.25 GHz steps, stopping at the first rate under a 300 mV swing or without an output edge for each input edge), `idd_ua` at 1 GHz, `hold_mv` (the least of four idle readings, Y above YN counted positive) and `idle_edges`; the idle cases stop the running clock once in each phase, hold both inputs at VDD and then at the common mode for 20 ns each, and `benches/rx.py` judges them |
 | `kit_div2.sp` | `max_toggle_ghz` (the highest of 1 to 8 GHz at which the kit's `sg13g2_dfrbp_1` with QN fed back to D divides by two), `power_uw` (its own supply at 1 GHz); stretch rows only, for comparison with the CML divider |
 
 The same benches also run on klayout-pex's netlists through the configuration's
