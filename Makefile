@@ -46,7 +46,7 @@ KIT_LVS_DONE := $(CELLS:%=build/kit_lvs/%.ok)
 
 all: views
 
-views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS) datasheets
+views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS) datasheets macros
 
 # The package's own environment, with the system's site packages for KLayout's Python module
 venv: $(PYTHON_READY)
@@ -65,6 +65,8 @@ $(VENV_STAMP): pyproject.toml tests/find_python.sh
 update: views lib
 	cp $(CDLS) cdl/
 	cp $(LEFS) lef/
+	cp $(MACRO_CDLS) cdl/
+	cp $(MACRO_LEFS) lef/
 	cp build/lib/typ_1p20V_25C/upclat.lib lib/typ_1p20V_25C/
 	cp build/lib/slow_1p08V_125C/upclat.lib lib/slow_1p08V_125C/
 	$(MAKE) models
@@ -129,6 +131,37 @@ build/lef/CmlSite.lef: $(TEMPLATE) python/upclat/lef.py python/upclat/template.p
 build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl $(TEMPLATE) python/upclat/lef.py python/upclat/template.py | $(PYTHON_READY)
 	@mkdir -p $(@D)
 	$(PYTHON) -m upclat.lef --template $(TEMPLATE) --cdl build/cdl/$*.cdl $< $@
+
+# Clock-divider macros: the schematics in macro/ and the tiler, which abuts the leaves' GDS by their committed LEF
+MACRO_CELLS := upclat_clkdiv2 upclat_clkdiv4 upclat_clkdiv8
+MACRO_LEAVES := upclat_endcap_tie upclat_bias_1 upclat_rx_1 upclat_buf_1 upclat_div2_1 upclat_dff_1 upclat_endcap
+MACRO_CDLS := $(MACRO_CELLS:%=build/cdl/%.cdl)
+MACRO_GDS := $(MACRO_CELLS:%=build/gds/%.gds)
+MACRO_LEFS := $(MACRO_CELLS:%=build/lef/%.lef)
+
+.PHONY: macros
+
+macros: $(MACRO_CDLS) $(MACRO_GDS) $(MACRO_LEFS)
+
+build/cdl/upclat_clkdiv%.cdl: macro/upclat_clkdiv%.sch $(MACRO_LEAVES:%=xschem/%.sch) $(MACRO_LEAVES:%=xschem/%.sym) \
+		xschem/netlist.sh xschem/xschemrc
+	sh xschem/netlist.sh --cdl upclat_clkdiv$* build/cdl
+
+build/gds/upclat_clkdiv%.gds build/lef/upclat_clkdiv%.lef build/macro/upclat_clkdiv%.md: macro/tiler.py macro/slices.yaml \
+		build/cdl/upclat_clkdiv%.cdl $(MACRO_LEAVES:%=build/gds/%.gds) $(MACRO_LEAVES:%=lef/%.lef) $(TEMPLATE) \
+		python/upclat/lef.py python/upclat/template.py | $(PYTHON_READY)
+	$(PYTHON) macro/tiler.py upclat_clkdiv$*
+
+# The macros' rail-current budget from the leaves' bench currents
+.PHONY: macro-budget
+
+macro-budget: build/macro/rails.md
+
+build/macro/rails.md: $(MACRO_GDS) macro/rails.py | $(PYTHON_READY)
+	@# A row that misses its limit makes signoff sim exit 1, but its currents still stand in values.csv.
+	$(SIGNOFF) sim signoff/upclat.toml buf latch div2 rx --out build/macro/sim || \
+		echo "macro budget: signoff sim ended with rows out of their limits; the currents come from its values.csv"
+	$(PYTHON) macro/rails.py $(MACRO_GDS) --values build/macro/sim/spec/values.csv --output $@
 
 # The kit's KLayout LVS on every cell
 # A lone cell holds two separate VNW wells, and a spacer two VSUB strips with no tap between them; the row joins both.
@@ -260,6 +293,7 @@ test:
 	tests/stage.sh "datasheet figures against the run" $(PYTHON) -m upclat.datasheet check --run build/signoff/upclat/spec/values.csv
 	tests/stage.sh "spec on the second extraction" $(SIGNOFF) run signoff/upclat.toml -D variant=-kpex \
 		-D extracted=build/kpex/{cell}.spice --only spec
+	tests/stage.sh "signoff run, macros" $(SIGNOFF) run signoff/upclat_macro.toml
 
 clean:
 	rm -rf build

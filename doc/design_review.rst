@@ -62,12 +62,18 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        Metal3 followpins with Metal4 straps.
      - The supply current in each cell's datasheet, and a written rail current
        budget for each macro, checked by hand against the process limits.
-     - Partly run. ``make block-budget`` writes the routed block's budget
+     - Run. ``make block-budget`` writes the routed block's budget
        (``doc/reports/routed_block.md``) from the benches' tail currents: the
        greatest rail stretch between two Metal4 straps carries 0.78 mA
        against 2.0 mA for the Metal1 rail and Metal3 band together, and the
-       whole block draws 1.87 mA. The datasheets and the macros' budgets are
-       not built yet.
+       whole block draws 1.87 mA. The macros' budget
+       (``doc/reports/macros.md``, ``macro/rails.py`` on each macro's GDS with
+       the leaves' bench currents) puts at most 1.161 mA on a stretch between
+       two strap feeds against 2.0 mA, 0.489 mA on the Metal1 rail against
+       0.58 mA and 1.730 mA on a Metal4 strap and its six Via3 against 2.8
+       and 2.4 mA; the whole ``upclat_clkdiv8`` draws 3.127 mA. Each leaf's
+       datasheet gives its supply current. The budget is a calculation from
+       the layout's feeds; no IR drop was simulated.
    * - T4
      - In D T T R T T D the reference unit shares diffusion on one side only,
        so its pitch differs and the output centroid lands 275 nm from the

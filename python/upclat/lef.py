@@ -14,6 +14,9 @@ from .netlist import NetlistError, read_netlist
 from .template import TemplateError, load as load_template
 
 METALS = ("Metal1", "Metal2", "Metal3")
+BLOCK_METALS = METALS + ("Metal4",)
+# The row template has no Metal4, so a block's Metal4 layers are the kit's (drawing, pin, label)
+METAL4_LAYERS = ((50, 0), (50, 2), (50, 25))
 USES = {"VDD": "POWER", "VNW": "POWER", "VSS": "GROUND", "VSUB": "GROUND"}
 ABUTMENT_PINS = ("VDD", "VSS")
 ENDCAPS = {"upclat_endcap_tie": "ENDCAP PRE", "upclat_endcap": "ENDCAP POST"}
@@ -236,11 +239,12 @@ def read_width(path, layout, cell, rules):
     return box.width()
 
 
-def read_pins(path, layout, cell, rules, ports):
+def read_pins(path, layout, cell, rules, ports, metals=METALS, layers=None):
+    layers = layers or rules.layers
     pins = []
     errors = []
-    for metal in METALS:
-        _, pin_spec, label_spec = rules.layers[metal]
+    for metal in metals:
+        _, pin_spec, label_spec = layers[metal]
         boxes = []
         for shape in own_shapes(layout, cell, pin_spec):
             if shape.is_text():
@@ -336,9 +340,9 @@ def check_pins(path, layout, cell, rules, pins):
     return drawing
 
 
-def obstructions(drawing, pins):
+def obstructions(drawing, pins, metals=METALS):
     result = {}
-    for metal in METALS:
+    for metal in metals:
         pin_region = kdb.Region()
         for pin in pins:
             if pin.layer == metal:
@@ -440,6 +444,90 @@ def site_lef(site):
         "END LIBRARY",
         "",
     ]
+    return "\n".join(lines)
+
+
+# Blocks tiled from row cells
+
+@dataclass(frozen=True)
+class BlockPort:
+    name: str
+    direction: str
+    gate_area: Decimal = Decimal(0)
+
+
+def read_block_size(path, layout, cell, rules):
+    region = kdb.Region()
+    for shape in own_shapes(layout, cell, rules.boundary):
+        if shape.polygon is not None:
+            region.insert(shape.polygon)
+    region.merge()
+    if region.count() != 1 or not region.is_box():
+        raise LefError(f"{path}: the boundary of {cell.name} is not one rectangle on prBoundary")
+    box = region.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{path}: the boundary of {cell.name} starts at ({um(box.left)}, {um(box.bottom)}), not at the origin")
+    outside = [metal for metal in BLOCK_METALS if not (tree_region(layout, cell, block_layers(rules)[metal][0]) - kdb.Region(box)).is_empty()]
+    if outside:
+        raise LefError(f"{path}: {', '.join(outside)} of {cell.name} reaches outside its boundary {box_text(box)}")
+    return box.width(), box.height()
+
+
+def block_layers(rules):
+    return {**rules.layers, "Metal4": METAL4_LAYERS}
+
+
+def block_abstract(path, layout, cell, ports, rules):
+    """The abstract of a block: its boundary, its labelled pins on Metal1 to Metal4 and every other metal as obstruction."""
+    layers = block_layers(rules)
+    width, height = read_block_size(path, layout, cell, rules)
+    pins = read_pins(path, layout, cell, rules, [port.name for port in ports], BLOCK_METALS, layers)
+    drawing = {metal: tree_region(layout, cell, layers[metal][0]) for metal in BLOCK_METALS}
+    errors = [
+        f"{path}: pin {pin.name} on {pin.layer} at {box_text(pin.box)} does not lie on {pin.layer} drawing"
+        for pin in pins if not (kdb.Region(pin.box) - drawing[pin.layer]).is_empty()
+    ]
+    for first, pin in enumerate(pins):
+        for other in pins[first + 1:]:
+            if pin.layer == other.layer and pin.name != other.name and pin.box.touches(other.box):
+                errors.append(f"{path}: pins {pin.name} and {other.name} touch on {pin.layer} at {box_text(pin.box)}")
+    if errors:
+        raise LefError("\n".join(errors))
+    return Abstract(cell.name, width, pins, obstructions(drawing, pins, BLOCK_METALS)), height
+
+
+def block_lef(abstract, height, ports, header):
+    """LEF text of a block: CLASS BLOCK, no site, its wells tied inside, so only signal and supply pins."""
+    name = abstract.name
+    lines = lef_preamble(header)
+    lines += [
+        f"MACRO {name}",
+        "  CLASS BLOCK ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {um(abstract.width)} BY {um(height)} ;",
+        "  SYMMETRY X Y ;",
+    ]
+    for port in ports:
+        boxes = {metal: [pin.box for pin in abstract.pins if pin.name == port.name and pin.layer == metal] for metal in BLOCK_METALS}
+        layers = [metal for metal in BLOCK_METALS if boxes[metal]]
+        lines += [f"  PIN {port.name}", f"    DIRECTION {port.direction} ;", f"    USE {USES.get(port.name, 'SIGNAL')} ;"]
+        if port.gate_area > 0:
+            lines.append("    ANTENNAMODEL OXIDE1 ;")
+            lines += [f"      ANTENNAGATEAREA {lef_number(port.gate_area)} LAYER {metal} ;" for metal in layers]
+        lines.append("    PORT")
+        for metal in layers:
+            lines.append(f"      LAYER {metal} ;")
+            lines += [rect_line(box, "        ") for box in sorted_boxes(boxes[metal])]
+        lines += ["    END", f"  END {port.name}"]
+    if abstract.obstructions:
+        lines.append("  OBS")
+        for metal in BLOCK_METALS:
+            if metal in abstract.obstructions:
+                lines.append(f"    LAYER {metal} ;")
+                lines += [rect_line(box, "      ") for box in abstract.obstructions[metal]]
+        lines.append("  END")
+    lines += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
 

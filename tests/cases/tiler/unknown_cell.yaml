@@ -1,0 +1,24 @@
+# Tiler case: the divider slice names upclat_div3_1, which is no leaf
+slices:
+  tie:
+    - {name: tie, cell: upclat_endcap_tie, x: 0}
+  bias:
+    - {name: bias, cell: upclat_bias_1, x: 0}
+  input:
+    - {name: receiver, cell: upclat_rx_1, x: 0}
+    - {name: first, cell: upclat_buf_1, x: 23.52}
+    - {name: second, cell: upclat_buf_1, x: 36.96}
+  divider:
+    - {name: divider, cell: upclat_div3_1, x: 0}
+    - {name: buffer, cell: upclat_buf_1, x: 52.80}
+  retiming:
+    - {name: buffer, cell: upclat_buf_1, x: 0}
+    - {name: flop, cell: upclat_dff_1, x: 13.44}
+  cap:
+    - {name: cap, cell: upclat_endcap, x: 0}
+
+# Divider slices of each macro
+macros:
+  upclat_clkdiv2: 1
+  upclat_clkdiv4: 2
+  upclat_clkdiv8: 3

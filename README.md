@@ -35,8 +35,9 @@ Thirteen cells are built now.
 | `upclat_endcap` | right end of a row: closes both rings | 1.92 um (4 sites) | VBN VDD VSS VNW VSUB |
 
 The rest of the planned library is not built yet: the CML-to-CMOS output
-stage. It is listed in `signoff/pending` until it is built, as is the macro
-tiler. Each leaf has a one-page datasheet in `doc/cells/`.
+stage. It is listed in `signoff/pending` until it is built. Each leaf has a
+one-page datasheet in `doc/cells/`. The clock-divider macros are tiled from
+the leaves (see Macros).
 
 The routed block `block/upclat_block.v` uses every row cell. It is a
 selectable clock divider. A `upclat_and2_1` enables the input clock, two
@@ -210,6 +211,96 @@ The ring Activ ends 0.24 um short of each side and the first and last site carry
 no ring contact, so a lone cell meets NW.e and pSD.c1. The wells, implants and
 Metal1 strips run the full width, so they are unbroken in a row.
 
+## Macros
+
+Three clock-divider macros are tiled from the leaves, each in one row:
+
+    upclat_endcap_tie | bias | input | divider slice x N | retiming | upclat_endcap
+
+| Macro | Divider slices | Divides by | Size |
+|---|---|---|---|
+| `upclat_clkdiv2` | 1 | 2 | 218.40 by 11.08 um |
+| `upclat_clkdiv4` | 2 | 4 | 284.64 by 11.08 um |
+| `upclat_clkdiv8` | 3 | 8 | 350.88 by 11.08 um |
+
+| Slice | Leaves, left to right | Width | Role |
+|---|---|---|---|
+| bias | `upclat_bias_1` | 31.68 um | VBN for the row from 50 uA into IREF |
+| input | `upclat_rx_1`, two `upclat_buf_1` | 50.40 um | the receiver drives the first buffer, which drives the second buffer (the first divider's clock) and the retiming clock line |
+| divider | `upclat_div2_1`, `upclat_buf_1` | 66.24 um | divides by two; the buffer clocks the next slice's divider, or drives the flip-flop's data in the last slice |
+| retiming | `upclat_buf_1`, `upclat_dff_1` | 66.24 um | the buffer restores the clock line, and the flip-flop retimes the last divider's output to the input clock |
+
+| Port | Direction | Pin |
+|---|---|---|
+| CK, CKN | input | Metal2, the receiver's A and AN pins |
+| OUT, OUTN | output | Metal2, the flip-flop's Q and QN pins |
+| IREF | input | Metal2, the bias cell's IREF pin; 50 uA into the macro |
+| VDD, VSS | inout | the Metal4 straps |
+
+The last buffer's YN drives the flip-flop's D, so OUT is the inverse of the
+last divider's Q, retimed to CK. VBN, VNW and VSUB are internal. The rings of
+all leaves join by abutment, and `upclat_endcap_tie` ties VNW to VDD and VSUB
+to VSS, so the macro's LEF is CLASS BLOCK with its wells tied inside.
+
+The tiler draws the wiring on Metal3 over the leaves. Each jumper runs on a
+free horizontal track (y = k · 0.42 um, tracks 2 to 11 below the bias track
+and 13 to 22 above it) and lands on each Metal2 pin with two Via2 cuts on
+neighbouring tracks. The bias track divides Metal3 into two halves, so a
+jumper from an output below it to an input above it (the receiver's YN to the
+first buffer's AN, and each divider's QN to its buffer's AN) crosses it on
+Metal4, with two Via3 at each end. The retiming clock line runs from the first
+input buffer over the divider slices to the retiming buffer, one net below the
+bias track and one above it. At every slice boundary a VSS strap and a VDD
+strap, each 1.40 um of Metal4 centred 0.96 um to either side of the boundary,
+meet their own supply band through six Via3. The row sits 0.50 um above the
+macro's origin, so the supply bands lie inside its boundary.
+
+`make macros`, which `make views` runs, builds the macros. For each one it
+writes the CDL from the schematic and then runs the tiler:
+
+```sh
+sh xschem/netlist.sh --cdl upclat_clkdiv4 build/cdl
+python macro/tiler.py upclat_clkdiv4
+```
+
+The tiler reads the slice list `macro/slices.yaml`, the leaves' GDS from
+`build/gds/` and their LEF from `lef/`, and takes the macro's ports and their
+directions from its CDL. It writes `build/gds/upclat_clkdiv4.gds`,
+`build/lef/upclat_clkdiv4.lef` and the placement report
+`build/macro/upclat_clkdiv4.md`, each through a temporary file, and prints
+each net's tracks as it routes. It refuses the following, names the cause and
+writes nothing.
+
+| Refused | Example |
+|---|---|
+| a gap between two leaves of a slice | a leaf at x 52.90 um after one that ends at 52.80 um |
+| an overlap | a leaf at x 52.32 um over one that ends at 52.80 um |
+| an unknown cell | a cell with no LEF in `lef/` or no GDS in `build/gds/` |
+| a macro with no, or more than three, divider slices | `upclat_clkdiv16: 4` in the slice list |
+| a leaf whose LEF disagrees with its GDS | a rebuilt leaf whose LEF was not copied with `make update` |
+| nets that find no route in 40 orders of routing | |
+| wiring under the kit's Metal3 or Metal4 width or space, or its Via2 or Via3 space | |
+
+These are the macros' views.
+
+| View | File | Made by |
+|---|---|---|
+| Schematic | `macro/upclat_clkdivN.sch` | drawn in xschem from the leaves' symbols |
+| CDL | `cdl/upclat_clkdivN.cdl` | `xschem/netlist.sh`, committed |
+| Slice list | `macro/slices.yaml` | written |
+| Layout | `build/gds/upclat_clkdivN.gds` | `macro/tiler.py`, not committed |
+| LEF | `lef/upclat_clkdivN.lef` | `macro/tiler.py`, committed |
+| Placement report | `build/macro/upclat_clkdivN.md` | `macro/tiler.py` |
+
+`signoff run signoff/upclat_macro.toml` signs the macros off as cells with
+`row = false` under the locked limits `signoff/upclat_macro.limits.toml`, and
+`make test` runs it after the leaves' sign-off. Its drc, lvs, pex, lef,
+original, rebuilt and faults pass. Its spec and logic stay open in
+`signoff/pending` until the macros' benches `clkdiv2`, `clkdiv4` and `clkdiv8`
+exist. `make macro-budget` writes the rail-current budget
+`build/macro/rails.md` from the leaves' bench currents, and
+`doc/reports/macros.md` gives the budget and the kit's DRC runs on each macro.
+
 ## Setting up
 
 You need these tools on the machine.
@@ -250,6 +341,7 @@ stages, printing the elapsed time of each.
 | One slow-corner transient of the extracted buffer | `signoff sim signoff/upclat.toml buf --corner slow_1p08V_125C` |
 | Sign-off | `signoff run signoff/upclat.toml` |
 | Spec on the second extraction | `signoff run signoff/upclat.toml -D variant=-kpex -D extracted=build/kpex/{cell}.spice --only spec` |
+| Sign-off of the macros | `signoff run signoff/upclat_macro.toml` |
 
 In the `.ci/run` of commit 13423d9 on a clean clone with eight cores and an
 empty HOME, the whole run took 967 s. The longest stages were the sign-off run
@@ -434,6 +526,7 @@ rebuilds and requires the named check to fail.
 | `broken_ring` | cuts the lower ptap band of `upclat_latch_1` over 1 um | `make qa` (`ring.broken`) |
 | `ring_wrong_net` | ties the inner ring of `upclat_buf_1` to the VDD rail | `make qa` (`ring.net`), and `lvs`, which finds VDD shorted to VSUB |
 | `centroids` | orders the data pair of `upclat_latch_1` as D A A B B D, with the dummies' drains moved in the schematic and the CDL so lvs passes | `make qa` (`pair.centroid`) |
+| `jumper_cut` | the tiler leaves out the Metal3 jumpers from the first divider slice to the second in `upclat_clkdiv4` (entry in `signoff/upclat_macro.toml`) | `lvs` |
 
 ## QA deck
 
@@ -666,6 +759,7 @@ and the wiring. The macros in `layout/macros/` provide these calls.
 | `layout/cells/` | one layout script per cell |
 | `python/upclat/` | netlist reader, device generator, template reader, LEF writer, second extraction, Verilog generator, characteriser |
 | `block/` | the routed block: its Verilog, the OpenROAD script, the GDS streamer and the rail budget |
+| `macro/` | the macros' schematics, the slice list, the tiler and the macros' rail budget |
 | `cdl/` | committed CDL, generated from the schematics |
 | `lef/` | committed LEF of every cell and of `CmlSite` |
 | `verilog/` | behavioural models: those of the buffer, the gates, the latch, the flip-flop and the divider generated from the typical Liberty, the others (no logic) written by hand |
