@@ -455,8 +455,18 @@ corner on schematic netlists with the kit's models.
        one sign), the macros' idle rows, and the planted fault
        ``rx_no_idle_pair``, which removes the second pair in schematic and
        layout and must fail ``rx_hold``.
-     - Not run yet. The receiver's cell and bench are being built; listed in
-       ``signoff/pending`` as ``upclat:spec:rx_*``.
+     - Held, and fixed, for the receiver; the macros' idle rows wait for the
+       macro benches. A schematic sweep (``python -m upclat.rx_sweep``,
+       ``doc/reports/receiver.md``) found the offset pair's high output 35 to
+       88 mV below VDD at the slow corner, outside the levels of a 1, so
+       ``upclat_rx_1`` holds its sign with a skewed pair instead (W 12 um on
+       A against W 4 um on AN, on a tail of its own). In the signoff run on a
+       clean clone of commit 4fc8418 it held 94.9 mV typical and 97.0 mV slow
+       (``rx_hold``), with no idle edge, a 430.6 and 433.1 mV swing and a
+       toggle rate of 4.0 and 3.5 GHz, and ``faults`` passed 9 of 9 with
+       ``rx_no_idle_pair`` caught by ``rx_hold``. After two extracted buffers
+       the held difference is 285 mV typical and 255 mV slow (the receiver
+       report).
    * - M2
      - Idle cases that start balanced at time zero sit on the metastable
        point and measure only the simulator's noise.
@@ -466,8 +476,12 @@ corner on schematic netlists with the kit's models.
        pins from VDD to the common mode together.
      - The ``rx`` bench's and the ``clkdivN`` benches' stopped-clock cases,
        with a test of the idle-edge count on stand-in waveforms.
-     - Not run yet, as for M1; the macro benches are listed in
-       ``signoff/pending`` under ``upclat_macro``.
+     - Run for the receiver: the ``rx`` bench stops a running clock once in
+       each phase, holds both inputs at VDD and then at the common mode for
+       20 ns each, and counts edges from 2 ns after the stop;
+       ``tests/test_rx.py`` holds the count to stand-in waveforms with a
+       crossing just after and just before 2 ns, and fails a garbled one. The
+       macro benches are not built yet (``signoff/pending``, ``upclat_macro``).
    * - M3
      - With rates listed up to the first failure, the rate figure named the
        failing rate, and the stated rate was never simulated.

@@ -8,12 +8,14 @@ structural Verilog in `block/upclat_block.v`, and `block/route.tcl` builds it.
 
 ## Circuit
 
-The block is a selectable clock divider. A `upclat_and2_1` passes the input
-clock CLK while EN is high. A `upclat_div2_1` divides the enabled clock by two,
+The block is a selectable clock divider. The input clock enters through a
+`upclat_rx_1`, which holds its output high while CLK and CLKN stand at one
+level, so that the dividers behind it do not run by themselves. A
+`upclat_and2_1` passes the received clock while EN is high. A `upclat_div2_1` divides the enabled clock by two,
 and a second one, clocked through a buffer as in a divider chain, divides it
 by four. A `upclat_mux2_1` selects the divide-by-2 output while SEL is low and
 the divide-by-4 output while SEL is high. A `upclat_dff_1`, clocked by its own
-buffer from CLK, retimes the selected output on the rising edge of CLK, and a
+buffer from the received clock, retimes the selected output on the rising edge of CLK, and a
 `upclat_xor2_1` compares the retimed output with the selected one for LOCK. A
 `upclat_latch_1` that is transparent while the enabled clock is low takes the
 divide-by-2 output half an input period later, which is its quadrature phase.
@@ -23,12 +25,13 @@ to the current output IOUT.
 
 | Instance | Cell | Inputs | Output |
 |---|---|---|---|
-| `enable_gate` | `upclat_and2_1` | CLK on A, EN on B | the enabled clock |
+| `clock_receiver` | `upclat_rx_1` | CLK | the received clock |
+| `enable_gate` | `upclat_and2_1` | the received clock on A, EN on B | the enabled clock |
 | `half_divider` | `upclat_div2_1` | the enabled clock | the divide-by-2 output |
 | `chain_buffer` | `upclat_buf_1` | the divide-by-2 output | the second divider's clock |
 | `quarter_divider` | `upclat_div2_1` | the chain buffer | the divide-by-4 output |
 | `rate_select` | `upclat_mux2_1` | divide-by-2 on A, divide-by-4 on B, SEL on S | the selected output |
-| `retime_clock_buffer` | `upclat_buf_1` | CLK | the retimer's clock |
+| `retime_clock_buffer` | `upclat_buf_1` | the received clock | the retimer's clock |
 | `retimer` | `upclat_dff_1` | the selected output, on the rising edge of CLK | the retimed output |
 | `lock_detect` | `upclat_xor2_1` | the retimed output on A, the selected output on B | high while the two differ |
 | `quadrature_latch` | `upclat_latch_1` | the divide-by-2 output, transparent while the enabled clock is low | the quadrature phase |
@@ -42,7 +45,8 @@ Every signal is a differential pair, and each instance takes both halves, so
 the table names the true half only. EN and SEL drive the lower pair of their
 gate, which is the slower input, since they are static. The placer adds the end caps (`upclat_endcap_tie` on the left of each
 row, `upclat_endcap` on the right) and fills every gap with `upclat_spacer_1`,
-so the block holds 189 instances in all, of which 14 are logic cells.
+so the block holds 141 instances in all (the DEF of the build of commit
+4fc8418), of which 15 are logic cells.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -193,11 +197,12 @@ gds = "build/block/upclat_block.gds"
 ```
 
 In the runs named above, and in the `.ci/run` of commit e317eee, it passed
-14 of 14 items.
+14 of 14 items. With the receiver in the block, the signoff run on a clean
+clone of commit 4fc8418 passed 15 of 15.
 
 | Item | Result |
 |---|---|
-| `uses/` each of the twelve row cells | pass, as now drawn |
+| `uses/` each of the row cells (thirteen since the receiver) | pass, as now drawn |
 | `lvs` | pass, 194 devices match |
 | `drc/KLayout` | pass, no violation |
 
@@ -214,9 +219,9 @@ Each cell draws its tail currents from VDD to VSS. The tail current cell sinks
 its output current and its reference into VSS, and the bias mirror sinks
 IREF. The currents below are the greatest of the typical
 (`typ_1p20V_25C`) and slow (`slow_1p08V_125C`) corners in the run of
-`make block-budget` (`signoff sim signoff/upclat.toml buf latch and2 xor2 mux2 tail div2`)
-on the extracted cells, in the working tree that was then committed as
-e317eee. The flip-flop has no current row of its own, and its two latches are
+`make block-budget` (`signoff sim signoff/upclat.toml buf rx latch and2 xor2 mux2 tail div2`)
+on the extracted cells, on a clean clone of commit 4fc8418, where the
+receiver joined the block. The flip-flop has no current row of its own, and its two latches are
 counted as two latch currents. Each gate's figure is its tail current averaged
 over the bench's walk through every case.
 
@@ -226,6 +231,7 @@ over the bench's walk through every case.
 | `upclat_latch_1` | `latch.itail_ua` | 192.8 uA | 178.4 uA | 0.193 mA |
 | `upclat_dff_1` | twice `latch.itail_ua` | 385.6 uA | 356.8 uA | 0.386 mA |
 | `upclat_div2_1` | `div2.idd_ua` at 3 GHz | 372.7 uA | 333.9 uA | 0.373 mA |
+| `upclat_rx_1` | `rx.idd_ua` at 1 GHz | 395.2 uA | 370.2 uA | 0.395 mA |
 | `upclat_and2_1` | `and2.itail_ua` | 189.9 uA | 173.6 uA | 0.190 mA |
 | `upclat_xor2_1` | `xor2.itail_ua` | 189.8 uA | 173.4 uA | 0.190 mA |
 | `upclat_mux2_1` | `mux2.itail_ua` | 189.9 uA | 173.4 uA | 0.190 mA |
@@ -240,20 +246,19 @@ bound. It fails when a stretch, a feed, a strap or a cell is over its limit.
 
 | Row (bottom edge) | Cells that draw current | Current |
 |---|---|---|
-| y = 10.08 um | `enable_gate`, `rate_select` | 0.380 mA |
-| y = 20.16 um | `chain_buffer`, `quarter_divider` | 0.569 mA |
-| y = 30.24 um | `half_divider`, `quadrature_buffer` | 0.569 mA |
+| y = 10.08 um | `chain_buffer`, `enable_gate`, `lock_detect` | 0.576 mA |
+| y = 20.16 um | `quarter_divider`, `retime_clock_buffer` | 0.569 mA |
+| y = 30.24 um | `half_divider`, `output_buffer` | 0.569 mA |
 | y = 40.32 um | `lock_buffer`, `retimer` | 0.582 mA |
-| y = 50.40 um | `bias`, `lock_detect`, `tail` | 0.500 mA |
-| y = 60.48 um | `output_buffer`, `quadrature_latch`, `retime_clock_buffer` | 0.586 mA |
-| Block | | 3.185 mA |
+| y = 50.40 um | `bias`, `clock_receiver`, `tail` | 0.705 mA |
+| y = 60.48 um | `quadrature_buffer`, `quadrature_latch`, `rate_select` | 0.579 mA |
+| Block | | 3.580 mA |
 
 The longest stretch of a rail between two Metal4 straps is 20.16 um, the
 strap pitch. The most loaded one is the VDD rail shared by the third and
-fourth rows (y = 40.32 um) from x = 19.68 to 39.84 um, at 1.151 mA, under
-`half_divider`, `retimer`, `lock_buffer` and `quadrature_buffer`. The longest
-stretch fed from one strap only is 14.88 um, at the left end of each VDD
-rail, with at most 0.393 mA.
+fourth rows (y = 40.32 um) from x = 19.68 to 39.84 um, at 1.151 mA. The
+longest stretch fed from one strap only is 14.88 um, at the left end of each
+VDD rail, with at most 0.592 mA (the rail at y = 60.48 um).
 
 | Limit | Process figure | Block's greatest |
 |---|---|---|
@@ -261,8 +266,8 @@ rail, with at most 0.393 mA.
 | Metal1 rail alone, 0.60 um at 1 mA/um | 0.58 mA | 0.36 mA (see below) |
 | Metal3 band, 1.00 um at 2 mA/um | 2.0 mA | 1.151 mA |
 | Via3 array at a feed, 8 cuts at 0.4 mA | 3.2 mA | 1.909 mA, both stretches beside it |
-| Metal4 strap, 2.00 um at 2 mA/um | 4.0 mA | 3.185 mA, the whole block |
-| Via1, one cell's supply via stack | 0.4 mA | 0.386 mA, `upclat_dff_1` |
+| Metal4 strap, 2.00 um at 2 mA/um | 4.0 mA | 3.580 mA, the whole block |
+| Via1, one cell's supply via stack | 0.4 mA | 0.395 mA, `upclat_rx_1` |
 
 Every cell joins its Metal1 rail to the Metal3 band through its via stacks at
 both sides, so the two share a stretch's current in proportion to their
@@ -272,7 +277,8 @@ the 1.151 mA stretch. This split is a hand calculation and is not part of
 `block/rails.py`.
 
 The flip-flop draws both latches' current through the via stacks of one cell,
-0.386 mA against the 0.4 mA of one Via1, and so does the divider (0.373 mA).
+0.386 mA against the 0.4 mA of one Via1, and so do the divider (0.373 mA)
+and the receiver (0.395 mA).
 Each stack counts its whole current through one side, which is again an upper
 bound, since the cell's two stacks share it. The supply via stacks now carry
 two Via1 cuts each, and `block/rails.py` still allows one cut's 0.4 mA, so
