@@ -46,7 +46,7 @@ KIT_LVS_DONE := $(CELLS:%=build/kit_lvs/%.ok)
 
 all: views
 
-views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS) datasheets macros
+views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS) datasheets macros macro-benches
 
 # The package's own environment, with the system's site packages for KLayout's Python module
 venv: $(PYTHON_READY)
@@ -138,10 +138,21 @@ MACRO_LEAVES := upclat_endcap_tie upclat_bias_1 upclat_rx_1 upclat_buf_1 upclat_
 MACRO_CDLS := $(MACRO_CELLS:%=build/cdl/%.cdl)
 MACRO_GDS := $(MACRO_CELLS:%=build/gds/%.gds)
 MACRO_LEFS := $(MACRO_CELLS:%=build/lef/%.lef)
+MACRO_BENCH_LEAVES := $(patsubst %,build/extracted/%.spice,upclat_buf_1 upclat_bias_1)
 
 .PHONY: macros
 
 macros: $(MACRO_CDLS) $(MACRO_GDS) $(MACRO_LEFS)
+
+# What the macro benches read besides the macros: the stated input rates, from the committed Liberty and bench
+# figures (the benches read the committed copy, macro/rates.csv), and the extracted buffers that load each output
+.PHONY: macro-benches
+
+macro-benches: build/macro/rates.csv $(MACRO_BENCH_LEAVES)
+
+build/macro/rates.csv: $(wildcard lib/*/upclat.lib) doc/cells/figures.csv macro/slices.yaml signoff/upclat.toml \
+		signoff/upclat.limits.toml python/upclat/rates.py python/upclat/datasheet.py | $(PYTHON_READY)
+	$(PYTHON) -m upclat.rates --out $@
 
 build/cdl/upclat_clkdiv%.cdl: macro/upclat_clkdiv%.sch $(MACRO_LEAVES:%=xschem/%.sch) $(MACRO_LEAVES:%=xschem/%.sym) \
 		xschem/netlist.sh xschem/xschemrc
@@ -151,6 +162,13 @@ build/gds/upclat_clkdiv%.gds build/lef/upclat_clkdiv%.lef build/macro/upclat_clk
 		build/cdl/upclat_clkdiv%.cdl $(MACRO_LEAVES:%=build/gds/%.gds) $(MACRO_LEAVES:%=lef/%.lef) $(TEMPLATE) \
 		python/upclat/lef.py python/upclat/template.py | $(PYTHON_READY)
 	$(PYTHON) macro/tiler.py upclat_clkdiv$*
+
+# Shuttle checks, reported in build/shuttle/report.md. The kit's filler fills a copy of each macro, signoff's shuttle
+# variant runs the kit's DRC with the density rules on the copies, and the kit's antenna deck runs on each macro.
+.PHONY: shuttle
+
+shuttle: macros | $(PYTHON_READY)
+	$(OWN_TMP) $(PYTHON) macro/shuttle.py $(MACRO_CELLS) --signoff $(SIGNOFF) --klayout $(KLAYOUT)
 
 # The macros' rail-current budget from the leaves' bench currents
 .PHONY: macro-budget
@@ -276,10 +294,12 @@ $(LIBS) &: $(CHAR_NETLISTS) $(CHAR_CELLS:%=lef/%.lef) $(ANALOG_CELLS:%=lef/%.lef
 	$(PYTHON) -m upclat.char --jobs $(JOBS)
 
 # Tests, the kit's checks and sign-off, each stage timed
+# The test of the stated rates reads the macro run, so it runs after that run
+MACRO_RUN_TEST := tests/test_rates.py::test_stated_rate_within_max_rate
 test:
 	tests/stage.sh "python environments" $(MAKE) venv kpex-venv
 	tests/stage.sh "views" $(MAKE) -j$(JOBS) views
-	tests/stage.sh "unit tests" $(PYTHON) -m pytest -q tests
+	tests/stage.sh "unit tests" $(PYTHON) -m pytest -q tests --deselect $(MACRO_RUN_TEST)
 	tests/stage.sh "kit LVS" $(MAKE) -j$(JOBS) kit-lvs
 	tests/stage.sh "second extraction (kpex)" $(MAKE) -j$(JOBS) kpex
 	tests/stage.sh "template DRC" $(MAKE) template-drc
@@ -294,6 +314,8 @@ test:
 	tests/stage.sh "spec on the second extraction" $(SIGNOFF) run signoff/upclat.toml -D variant=-kpex \
 		-D extracted=build/kpex/{cell}.spice --only spec
 	tests/stage.sh "signoff run, macros" $(SIGNOFF) run signoff/upclat_macro.toml
+	tests/stage.sh "stated rates against the macro run" $(PYTHON) -m pytest -q $(MACRO_RUN_TEST)
+	tests/stage.sh "shuttle" $(MAKE) shuttle
 
 clean:
 	rm -rf build

@@ -295,11 +295,180 @@ These are the macros' views.
 `signoff run signoff/upclat_macro.toml` signs the macros off as cells with
 `row = false` under the locked limits `signoff/upclat_macro.limits.toml`, and
 `make test` runs it after the leaves' sign-off. Its drc, lvs, pex, lef,
-original, rebuilt and faults pass. Its spec and logic stay open in
-`signoff/pending` until the macros' benches `clkdiv2`, `clkdiv4` and `clkdiv8`
-exist. `make macro-budget` writes the rail-current budget
+original, rebuilt and faults pass. Its spec and logic run the benches
+`clkdiv2`, `clkdiv4` and `clkdiv8` (below), and the rows that they miss stand in
+`signoff/pending`. `make macro-budget` writes the rail-current budget
 `build/macro/rails.md` from the leaves' bench currents, and
 `doc/reports/macros.md` gives the budget and the kit's DRC runs on each macro.
+
+### Stated rates
+
+The retiming flip-flop samples the last divider's output with the input
+clock. Both paths start at the output of the first input buffer. The clock
+reaches the flip-flop through the retiming buffer, t_clk later. The data passes
+the second input buffer and then, in each of the N divider slices, a divider
+and its buffer, so it arrives D = t_buf + N (t_cq + t_buf) later. Setup at the
+next input edge needs D + t_setup − t_clk < T_in, and hold needs
+D > t_clk + t_hold. Each macro states its upper input rate at each corner as
+the least of four rates, less a margin of 10 %, rounded down to a multiple of
+0.05 GHz so that it is one rate of the bench's list.
+
+| Term | Source |
+|---|---|
+| `setup` | 1 / (D + t_setup − t_clk), from the committed Liberty |
+| `div2.max_toggle_ghz` | the divider's bench, from the committed figures `doc/cells/figures.csv` |
+| `dff.max_clock_ghz` | the flip-flop's bench, from the same file |
+| `rx.max_toggle_ghz` | the receiver's bench, from the same file |
+
+`python -m upclat.rates` writes the stated rates to `macro/rates.csv`, each
+with its limiting term, the setup rate, the three bench rates, D, t_clk,
+t_setup, t_hold and the hold margin. It fails on a missing or garbled figure,
+a table point outside a Liberty table, or a macro whose data path misses the
+hold time. `make views` writes `build/macro/rates.csv` (target
+`macro-benches`), and signoff's rebuilt holds the committed file equal to it.
+
+Each delay is the slower of the rising and falling edge, and of Q and QN for the
+divider. The loads are 30 fF on each buffer, which drives a divider's or the
+flip-flop's clock pins (24 to 25 fF) or two buffer inputs, with the jumper,
+and 15 fF on the receiver, on each divider and on the last slice's buffer,
+which drive one buffer input or the flip-flop's D (8 fF) with the jumper.
+The tables give a transition on the output scale and read it on the 0.37 V
+input scale (see Liberty for CML), so the transition at each input is its
+driver's tabled output transition times 0.37/VDD, the greater of the rising
+and falling one. The receiver is read at the tables' least transition, 50 ps,
+since the sources' 30 ps edges are 15 ps on the input scale. A transition so
+taken includes the slow settling tail of the output edge, so the rule is a
+little slower than the circuit: a divider slice (t_cq + t_buf) reads 226 ps
+at the slow corner, against 210 ps between zero crossings in a run by hand
+of the extracted `upclat_clkdiv8` at 1 GHz.
+
+| Macro | Typical: setup rate, stated rate, limit | Slow: setup rate, stated rate, limit |
+|---|---|---|
+| `upclat_clkdiv2` | 3.845, 3.15 GHz, `div2.max_toggle_ghz` | 3.533, 2.70 GHz, `div2.max_toggle_ghz` |
+| `upclat_clkdiv4` | 2.092, 1.85 GHz, `setup` | 1.913, 1.70 GHz, `setup` |
+| `upclat_clkdiv8` | 1.437, 1.25 GHz, `setup` | 1.312, 1.15 GHz, `setup` |
+
+### Benches
+
+The benches `clkdiv2`, `clkdiv4` and `clkdiv8` are signoff command benches.
+`benches/clkdiv.py` writes their decks around the extracted macro and the
+corner's header, runs them two at a time with one ngspice thread each, and
+judges the waveforms. The macro's pins are driven by ideal CML sources with
+30 ps edges between VDD − 0.37 V and VDD, IREF takes 50 uA, and the macro's
+VDD has a source of its own, so that its current can be read. OUT and OUTN are
+each loaded by two extracted `upclat_buf_1` with a bias mirror of their own
+(`build/extracted/upclat_buf_1.spice` and `upclat_bias_1.spice`, which the
+target `macro-benches` writes). The bench reads the corner's stated rate from
+`macro/rates.csv` and runs these transients:
+
+| Runs | Clock | Start states |
+|---|---|---|
+| 6 | square, at 1 GHz, at the stated rate and 0.25 GHz above it | 0 and 1 |
+| 1 | sine of the same swing, at the stated rate | 0 |
+| 4 | 1 GHz, stopped high or low at 3.6 ns, both pins at VDD for 20 ns, then both at VDD − 0.18 V for 20 ns | 0 and 1 |
+
+The dividers have no reset, so `.ic` sets every divider's Q and QN, its
+master (MQ, MQN), OUT and OUTN and the flip-flop's master. In start state 0
+every Q and OUT is low, in state 1 high. The input clock starts low, so the
+first divider's master holds QN, every later divider's master (its clock is
+the previous Q) holds high, and the flip-flop's master holds D, the last
+divider's QN. Each square and sine run settles four input periods and is
+judged over three output periods.
+
+| Figure | How it is judged |
+|---|---|
+| `divides` | 1 when every run at 1 GHz and at the stated rate, from both start states, and the sine pass the edge judge below |
+| `max_rate_ghz` | the highest listed rate at which every run of that rate and of each lower listed rate passes |
+| `idle_edges` | OUT edges from 2 ns after the stop to the end of the run, over the four idle runs |
+| `swing_mv` | the smaller peak-to-peak of OUT and OUTN over the judged window, at the stated rate from state 0 |
+| `idd_ua` | the mean current of the macro's VDD over the same window |
+| `latency_ps` | the greatest lag from a rising CK edge to an OUT crossing at the stated rate, both start states |
+
+The edge judge is that of the flip-flop and divider benches
+(`benches/edges.py`). At 1 GHz from state 0 each OUT edge is taken to follow
+the latest rising edge of CK − CKN before it, and the mean lag is the latency,
+which must be under half an input period. In every run, exactly six OUT
+edges must lie in the window. Each edge's cause is the rising input edge
+nearest to the edge's time less the latency, and the edge must lag its cause
+by the latency to within a quarter input period. Successive edges must
+alternate and lie 2^(N−1) input periods apart. An OUT
+that follows the falling input edge, skips an edge or divides by another
+ratio fails. The idle runs are checked as in the receiver bench
+(`benches/rx.py`): the clock must stop in its phase, the pins must sit within
+10 mV of VDD and then 150 to 230 mV below it. A missing, garbled or cut-off
+waveform, an ngspice error or an `.ic` on a node that the extracted netlist
+lacks prints no figure, and the command exits 1.
+
+These are the figures of `signoff run signoff/upclat_macro.toml -j 2` on the
+working tree that added the benches, typical / slow.
+
+| Figure | `upclat_clkdiv2` | `upclat_clkdiv4` | `upclat_clkdiv8` | Row |
+|---|---|---|---|---|
+| stated rate (GHz) | 3.15 / 2.70 | 1.85 / 1.70 | 1.25 / 1.15 | |
+| `divides` | 1 / 1 | 1 / 1 | 1 / 1 | at least 1 |
+| `max_rate_ghz` | 3.15 / 2.7 | 2.1 / 1.95 | 1.5 / 1.4 | at least 2.5, 2 and 1.5 |
+| `idle_edges` | 0 / 4 | 0 / 2 | 0 / 2 | at most 0 |
+| `swing_mv` | 293.82 / 295.21 | 450.79 / 452.82 | 468.09 / 473.69 | 300 to 500 |
+| `idd_ua` | 1888.3 / 1748.7 | 2472.7 / 2291.0 | 3065.6 / 2840.0 | stretch |
+| `latency_ps` | 241.06 / 268.06 | 253.25 / 283.80 | 262.43 / 292.39 | none |
+
+The rows that these miss are open in `signoff/pending`. At the slow corner
+the retimed output makes one edge some 4 ns after the pins move together to
+the common mode: the static clock difference after two buffers is about
+190 mV there, and the flip-flop's master, holding against an opposing D,
+flips. From start state 0 the D of `upclat_clkdiv4` and `upclat_clkdiv8`
+agrees with the stored value at the stop, so the idle runs take both start
+states. The step above the stated rate shows the margin. At 2.95 GHz (slow)
+and 3.4 GHz (typical) the first divider of `upclat_clkdiv2` no longer divides,
+just under the divider bench's toggle rates of 3.0 and 3.5 GHz. In
+`upclat_clkdiv4` and `upclat_clkdiv8` the step above the stated rate still
+divides, and the setup window lies above it: in a run by hand from start
+state 0, `upclat_clkdiv8` failed at 1.5 GHz at the slow corner and divided at
+1.75 to 2.5 GHz.
+
+One extracted `upclat_clkdiv8` run at the slow corner (1 GHz, 29.6 ns, steps
+of at most 20 ps) takes 13 to 15 s on one core. The whole `clkdiv8` bench at
+the slow corner, eleven runs two at a time, took 78 s (148 s of processor
+time). `signoff run signoff/upclat_macro.toml -j 2` took 251 s on a shared
+eight-core machine: drc 43 s, the benches 162 s (spec and logic share their
+runs) and the planted faults 89 s.
+
+### Shuttle
+
+`make shuttle` prepares the macros for a shuttle and writes its report
+`build/shuttle/report.md`. `make test` runs it after the macros' sign-off. It
+runs three checks on each macro:
+
+| Check | Runs on | Tool |
+|---|---|---|
+| fill | a copy of the macro | the kit's `filler.py` (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) |
+| kit DRC and density | the filled copy | `signoff run signoff/upclat_macro.toml -D variant=shuttle --only drc` |
+| antenna | the macro as drawn | the kit's `run_drc.py --antenna_only` |
+
+The kit's filler fills only the inside of a seal ring (EdgeSeal, 39/0), so
+`macro/shuttle.py` draws a ring just outside the macro's boundary for the
+filler's run and takes it off again before it writes the filled copy to
+`build/shuttle/filled/`. The fill therefore reaches the macro's boundary. The
+variant `shuttle` includes `signoff/upclat_macro_shuttle.toml`, which reads the
+filled copies, sets `density = true` and names the run `upclat_macro-shuttle`.
+The default variant `drawn` includes `signoff/upclat_macro_drawn.toml`, which
+reads `build/gds/` and leaves the density rules out. Signoff's drc leaves
+antennas aside, so the kit's antenna deck runs by itself, each macro in
+`build/shuttle/antenna/NAME/`, and its markers are counted from its report
+database.
+
+The report lists every check with its result and command, the density
+markers behind a failed density check, and the checks that `make shuttle`
+does not run, each with its reason. The target fails when any check fails or
+can't run, which includes a missing or unreadable report and a deck that
+stopped early. An antenna violation is fixed in the design, with a `dantenna`
+diode in the schematic and the layout alike, and is never waived.
+
+On the current macros the fill, the kit's DRC on the filled copies and the
+antenna deck pass, and the density rules fail. The kit's density rules set
+global minimum densities over the whole layout, and a macro of one 11.08 um
+row stays under them after the kit's fill: its TopMetal fill pattern needs a
+13.05 um pitch, and Metal2 reaches only 8.6 to 9.0 %.
 
 ## Setting up
 
@@ -527,6 +696,7 @@ rebuilds and requires the named check to fail.
 | `ring_wrong_net` | ties the inner ring of `upclat_buf_1` to the VDD rail | `make qa` (`ring.net`), and `lvs`, which finds VDD shorted to VSUB |
 | `centroids` | orders the data pair of `upclat_latch_1` as D A A B B D, with the dummies' drains moved in the schematic and the CDL so lvs passes | `make qa` (`pair.centroid`) |
 | `jumper_cut` | the tiler leaves out the Metal3 jumpers from the first divider slice to the second in `upclat_clkdiv4` (entry in `signoff/upclat_macro.toml`) | `lvs` |
+| `retime_clock_inverted` | the retiming buffer takes line_n on A and line_p on AN in the macros' schematics, the CDL and the tiler's wiring alike, so lvs passes and the flip-flop samples on the falling input edge (entry in `signoff/upclat_macro.toml`) | the `clkdiv4` bench's `clkdiv4_divides` row |
 
 ## QA deck
 
