@@ -13,6 +13,7 @@ KIT_DRC := $(KLAYOUT_PATH)/tech/drc/run_drc.py
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 
 CELLS := upclat_buf_1 upclat_latch_1 upclat_and2_1 upclat_xor2_1 upclat_mux2_1 upclat_dff_1 upclat_div2_1 upclat_rx_1 upclat_tail_1 upclat_bias_1 upclat_spacer_1 upclat_endcap_tie upclat_endcap
+MACRO_CELLS := upclat_clkdiv2 upclat_clkdiv4 upclat_clkdiv8
 MACROS := $(wildcard layout/macros/*.lym)
 TEMPLATE := layout/template.yaml
 
@@ -73,7 +74,7 @@ update: views lib
 	cp $(CHAR_CELLS:%=build/verilog/%.v) verilog/
 
 # Pictures of the layouts, full size under build/pictures and within 800 by 600 pixels for the datasheets
-pictures: $(CELLS:%=build/pictures/%.png) $(CELLS:%=doc/cells/%.png)
+pictures: $(CELLS:%=build/pictures/%.png) $(CELLS:%=doc/cells/%.png) $(MACRO_CELLS:%=doc/cells/%.png)
 
 build/pictures/%.png: build/gds/%.gds layout/picture.lym
 	@mkdir -p $(@D)
@@ -108,6 +109,28 @@ figures: | $(PYTHON_READY)
 plots: | $(PYTHON_READY)
 	$(PYTHON) -m upclat.datasheet plots --run $(RUN) --commit "$(RUN_COMMIT)" --date "$(RUN_DATE)"
 
+# The macros' pages, from the committed figures of one macro sign-off run, the stated rates and the leaves' figures for
+# the kit's divider; make macro-figures macro-plots takes a macro run as make figures plots takes a leaf run
+MACRO_RUN ?= build/signoff/upclat_macro
+MACRO_FIGURES := doc/cells/macro_figures.csv
+MACRO_DATASHEET := $(PYTHON) -m upclat.datasheet --config signoff/upclat_macro.toml --figures $(MACRO_FIGURES)
+
+.PHONY: macro-datasheets macro-figures macro-plots
+
+macro-datasheets: build/datasheets/.macros
+
+build/datasheets/.macros: $(MACRO_FIGURES) doc/cells/figures.csv macro/rates.csv signoff/pending signoff/upclat_macro.toml \
+		signoff/upclat_macro.limits.toml $(MACRO_CELLS:%=lef/%.lef) $(MACRO_CELLS:%=cdl/%.cdl) python/upclat/datasheet.py \
+		| $(PYTHON_READY)
+	$(MACRO_DATASHEET) pages --out build/datasheets
+	@touch $@
+
+macro-figures: | $(PYTHON_READY)
+	$(MACRO_DATASHEET) figures --from-run $(MACRO_RUN)/spec/values.csv --commit "$(RUN_COMMIT)" --date "$(RUN_DATE)"
+
+macro-plots: | $(PYTHON_READY)
+	$(MACRO_DATASHEET) plots --run $(MACRO_RUN) --commit "$(RUN_COMMIT)" --date "$(RUN_DATE)"
+
 # Netlists from the schematics
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh xschem/xschemrc
 	sh xschem/netlist.sh $* build/netlist
@@ -133,7 +156,6 @@ build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl $(TEMPLATE) python/upclat/lef.p
 	$(PYTHON) -m upclat.lef --template $(TEMPLATE) --cdl build/cdl/$*.cdl $< $@
 
 # Clock-divider macros: the schematics in macro/ and the tiler, which abuts the leaves' GDS by their committed LEF
-MACRO_CELLS := upclat_clkdiv2 upclat_clkdiv4 upclat_clkdiv8
 MACRO_LEAVES := upclat_endcap_tie upclat_bias_1 upclat_rx_1 upclat_buf_1 upclat_div2_1 upclat_dff_1 upclat_endcap
 MACRO_CDLS := $(MACRO_CELLS:%=build/cdl/%.cdl)
 MACRO_GDS := $(MACRO_CELLS:%=build/gds/%.gds)

@@ -24,7 +24,7 @@ ROLES = {
     "bias": ("bias",),
     "input": ("receiver", "first", "second"),
     "divider": ("divider", "buffer"),
-    "retiming": ("buffer", "flop"),
+    "retiming": ("buffer", "second", "flop"),
     "cap": ("cap",),
 }
 LEAST_DIVIDERS, MOST_DIVIDERS = 1, 3
@@ -298,8 +298,10 @@ def build_nets(dividers):
             Net(f"ck{index + 1}_n", [(f"{here}.buffer", "YN"), sinks[1]]),
         ]
     nets += [
-        Net("retime_p", [("retiming.buffer", "Y"), ("retiming.flop", "CK")]),
-        Net("retime_n", [("retiming.buffer", "YN"), ("retiming.flop", "CKN")]),
+        Net("retime1_p", [("retiming.buffer", "Y"), ("retiming.second", "A")]),
+        Net("retime1_n", [("retiming.buffer", "YN"), ("retiming.second", "AN")]),
+        Net("retime_p", [("retiming.second", "Y"), ("retiming.flop", "CK")]),
+        Net("retime_n", [("retiming.second", "YN"), ("retiming.flop", "CKN")]),
     ]
     return nets
 

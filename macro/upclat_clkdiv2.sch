@@ -80,28 +80,38 @@ C {lab_pin.sym} 2420 -100 0 1 {name=l56 sig_type=std_logic lab=VSUB}
 C {upclat_buf_1.sym} 2800 -200 0 0 {name=xretime_buffer}
 C {lab_pin.sym} 2700 -240 0 0 {name=l57 sig_type=std_logic lab=line_p}
 C {lab_pin.sym} 2700 -220 0 0 {name=l58 sig_type=std_logic lab=line_n}
-C {lab_pin.sym} 2900 -240 0 1 {name=l59 sig_type=std_logic lab=retime_p}
-C {lab_pin.sym} 2900 -220 0 1 {name=l60 sig_type=std_logic lab=retime_n}
+C {lab_pin.sym} 2900 -240 0 1 {name=l59 sig_type=std_logic lab=retime1_p}
+C {lab_pin.sym} 2900 -220 0 1 {name=l60 sig_type=std_logic lab=retime1_n}
 C {lab_pin.sym} 2700 -160 0 0 {name=l61 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2780 -300 0 0 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 -100 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 -300 0 1 {name=l64 sig_type=std_logic lab=VNW}
 C {lab_pin.sym} 2820 -100 0 1 {name=l65 sig_type=std_logic lab=VSUB}
-C {upclat_dff_1.sym} 3200 -200 0 0 {name=xflop}
-C {lab_pin.sym} 3100 -260 0 0 {name=l66 sig_type=std_logic lab=ck2_n}
-C {lab_pin.sym} 3100 -240 0 0 {name=l67 sig_type=std_logic lab=ck2_p}
-C {lab_pin.sym} 3100 -200 0 0 {name=l68 sig_type=std_logic lab=retime_p}
-C {lab_pin.sym} 3100 -180 0 0 {name=l69 sig_type=std_logic lab=retime_n}
-C {lab_pin.sym} 3300 -260 0 1 {name=l70 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 3300 -240 0 1 {name=l71 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 3100 -140 0 0 {name=l72 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3180 -320 0 0 {name=l73 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3180 -80 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3220 -320 0 1 {name=l75 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 3220 -80 0 1 {name=l76 sig_type=std_logic lab=VSUB}
-C {upclat_endcap.sym} 3600 -200 0 0 {name=xcap}
-C {lab_pin.sym} 3500 -160 0 0 {name=l77 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3580 -300 0 0 {name=l78 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3580 -100 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 -300 0 1 {name=l80 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 3620 -100 0 1 {name=l81 sig_type=std_logic lab=VSUB}
+C {upclat_buf_1.sym} 3200 -200 0 0 {name=xretime_second}
+C {lab_pin.sym} 3100 -240 0 0 {name=l66 sig_type=std_logic lab=retime1_p}
+C {lab_pin.sym} 3100 -220 0 0 {name=l67 sig_type=std_logic lab=retime1_n}
+C {lab_pin.sym} 3300 -240 0 1 {name=l68 sig_type=std_logic lab=retime_p}
+C {lab_pin.sym} 3300 -220 0 1 {name=l69 sig_type=std_logic lab=retime_n}
+C {lab_pin.sym} 3100 -160 0 0 {name=l70 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3180 -300 0 0 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3180 -100 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 -300 0 1 {name=l73 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 3220 -100 0 1 {name=l74 sig_type=std_logic lab=VSUB}
+C {upclat_dff_1.sym} 3600 -200 0 0 {name=xflop}
+C {lab_pin.sym} 3500 -260 0 0 {name=l75 sig_type=std_logic lab=ck2_n}
+C {lab_pin.sym} 3500 -240 0 0 {name=l76 sig_type=std_logic lab=ck2_p}
+C {lab_pin.sym} 3500 -200 0 0 {name=l77 sig_type=std_logic lab=retime_p}
+C {lab_pin.sym} 3500 -180 0 0 {name=l78 sig_type=std_logic lab=retime_n}
+C {lab_pin.sym} 3700 -260 0 1 {name=l79 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 3700 -240 0 1 {name=l80 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 3500 -140 0 0 {name=l81 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3580 -320 0 0 {name=l82 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 -80 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 -320 0 1 {name=l84 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 3620 -80 0 1 {name=l85 sig_type=std_logic lab=VSUB}
+C {upclat_endcap.sym} 4000 -200 0 0 {name=xcap}
+C {lab_pin.sym} 3900 -160 0 0 {name=l86 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3980 -300 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3980 -100 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4020 -300 0 1 {name=l89 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 4020 -100 0 1 {name=l90 sig_type=std_logic lab=VSUB}

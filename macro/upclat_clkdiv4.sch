@@ -100,28 +100,38 @@ C {lab_pin.sym} 3220 -100 0 1 {name=l74 sig_type=std_logic lab=VSUB}
 C {upclat_buf_1.sym} 3600 -200 0 0 {name=xretime_buffer}
 C {lab_pin.sym} 3500 -240 0 0 {name=l75 sig_type=std_logic lab=line_p}
 C {lab_pin.sym} 3500 -220 0 0 {name=l76 sig_type=std_logic lab=line_n}
-C {lab_pin.sym} 3700 -240 0 1 {name=l77 sig_type=std_logic lab=retime_p}
-C {lab_pin.sym} 3700 -220 0 1 {name=l78 sig_type=std_logic lab=retime_n}
+C {lab_pin.sym} 3700 -240 0 1 {name=l77 sig_type=std_logic lab=retime1_p}
+C {lab_pin.sym} 3700 -220 0 1 {name=l78 sig_type=std_logic lab=retime1_n}
 C {lab_pin.sym} 3500 -160 0 0 {name=l79 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3580 -300 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3580 -100 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 -300 0 1 {name=l82 sig_type=std_logic lab=VNW}
 C {lab_pin.sym} 3620 -100 0 1 {name=l83 sig_type=std_logic lab=VSUB}
-C {upclat_dff_1.sym} 4000 -200 0 0 {name=xflop}
-C {lab_pin.sym} 3900 -260 0 0 {name=l84 sig_type=std_logic lab=ck3_n}
-C {lab_pin.sym} 3900 -240 0 0 {name=l85 sig_type=std_logic lab=ck3_p}
-C {lab_pin.sym} 3900 -200 0 0 {name=l86 sig_type=std_logic lab=retime_p}
-C {lab_pin.sym} 3900 -180 0 0 {name=l87 sig_type=std_logic lab=retime_n}
-C {lab_pin.sym} 4100 -260 0 1 {name=l88 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 4100 -240 0 1 {name=l89 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 3900 -140 0 0 {name=l90 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3980 -320 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3980 -80 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4020 -320 0 1 {name=l93 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 4020 -80 0 1 {name=l94 sig_type=std_logic lab=VSUB}
-C {upclat_endcap.sym} 4400 -200 0 0 {name=xcap}
-C {lab_pin.sym} 4300 -160 0 0 {name=l95 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 4380 -300 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4380 -100 0 0 {name=l97 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4420 -300 0 1 {name=l98 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 4420 -100 0 1 {name=l99 sig_type=std_logic lab=VSUB}
+C {upclat_buf_1.sym} 4000 -200 0 0 {name=xretime_second}
+C {lab_pin.sym} 3900 -240 0 0 {name=l84 sig_type=std_logic lab=retime1_p}
+C {lab_pin.sym} 3900 -220 0 0 {name=l85 sig_type=std_logic lab=retime1_n}
+C {lab_pin.sym} 4100 -240 0 1 {name=l86 sig_type=std_logic lab=retime_p}
+C {lab_pin.sym} 4100 -220 0 1 {name=l87 sig_type=std_logic lab=retime_n}
+C {lab_pin.sym} 3900 -160 0 0 {name=l88 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3980 -300 0 0 {name=l89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3980 -100 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4020 -300 0 1 {name=l91 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 4020 -100 0 1 {name=l92 sig_type=std_logic lab=VSUB}
+C {upclat_dff_1.sym} 4400 -200 0 0 {name=xflop}
+C {lab_pin.sym} 4300 -260 0 0 {name=l93 sig_type=std_logic lab=ck3_n}
+C {lab_pin.sym} 4300 -240 0 0 {name=l94 sig_type=std_logic lab=ck3_p}
+C {lab_pin.sym} 4300 -200 0 0 {name=l95 sig_type=std_logic lab=retime_p}
+C {lab_pin.sym} 4300 -180 0 0 {name=l96 sig_type=std_logic lab=retime_n}
+C {lab_pin.sym} 4500 -260 0 1 {name=l97 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 4500 -240 0 1 {name=l98 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 4300 -140 0 0 {name=l99 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 4380 -320 0 0 {name=l100 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4380 -80 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420 -320 0 1 {name=l102 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 4420 -80 0 1 {name=l103 sig_type=std_logic lab=VSUB}
+C {upclat_endcap.sym} 4800 -200 0 0 {name=xcap}
+C {lab_pin.sym} 4700 -160 0 0 {name=l104 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 4780 -300 0 0 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4780 -100 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 -300 0 1 {name=l107 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 4820 -100 0 1 {name=l108 sig_type=std_logic lab=VSUB}

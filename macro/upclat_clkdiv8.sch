@@ -120,28 +120,38 @@ C {lab_pin.sym} 4020 -100 0 1 {name=l92 sig_type=std_logic lab=VSUB}
 C {upclat_buf_1.sym} 4400 -200 0 0 {name=xretime_buffer}
 C {lab_pin.sym} 4300 -240 0 0 {name=l93 sig_type=std_logic lab=line_p}
 C {lab_pin.sym} 4300 -220 0 0 {name=l94 sig_type=std_logic lab=line_n}
-C {lab_pin.sym} 4500 -240 0 1 {name=l95 sig_type=std_logic lab=retime_p}
-C {lab_pin.sym} 4500 -220 0 1 {name=l96 sig_type=std_logic lab=retime_n}
+C {lab_pin.sym} 4500 -240 0 1 {name=l95 sig_type=std_logic lab=retime1_p}
+C {lab_pin.sym} 4500 -220 0 1 {name=l96 sig_type=std_logic lab=retime1_n}
 C {lab_pin.sym} 4300 -160 0 0 {name=l97 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 4380 -300 0 0 {name=l98 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4380 -100 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420 -300 0 1 {name=l100 sig_type=std_logic lab=VNW}
 C {lab_pin.sym} 4420 -100 0 1 {name=l101 sig_type=std_logic lab=VSUB}
-C {upclat_dff_1.sym} 4800 -200 0 0 {name=xflop}
-C {lab_pin.sym} 4700 -260 0 0 {name=l102 sig_type=std_logic lab=ck4_n}
-C {lab_pin.sym} 4700 -240 0 0 {name=l103 sig_type=std_logic lab=ck4_p}
-C {lab_pin.sym} 4700 -200 0 0 {name=l104 sig_type=std_logic lab=retime_p}
-C {lab_pin.sym} 4700 -180 0 0 {name=l105 sig_type=std_logic lab=retime_n}
-C {lab_pin.sym} 4900 -260 0 1 {name=l106 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 4900 -240 0 1 {name=l107 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 4700 -140 0 0 {name=l108 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 4780 -320 0 0 {name=l109 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4780 -80 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4820 -320 0 1 {name=l111 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 4820 -80 0 1 {name=l112 sig_type=std_logic lab=VSUB}
-C {upclat_endcap.sym} 5200 -200 0 0 {name=xcap}
-C {lab_pin.sym} 5100 -160 0 0 {name=l113 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 5180 -300 0 0 {name=l114 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5180 -100 0 0 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5220 -300 0 1 {name=l116 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 5220 -100 0 1 {name=l117 sig_type=std_logic lab=VSUB}
+C {upclat_buf_1.sym} 4800 -200 0 0 {name=xretime_second}
+C {lab_pin.sym} 4700 -240 0 0 {name=l102 sig_type=std_logic lab=retime1_p}
+C {lab_pin.sym} 4700 -220 0 0 {name=l103 sig_type=std_logic lab=retime1_n}
+C {lab_pin.sym} 4900 -240 0 1 {name=l104 sig_type=std_logic lab=retime_p}
+C {lab_pin.sym} 4900 -220 0 1 {name=l105 sig_type=std_logic lab=retime_n}
+C {lab_pin.sym} 4700 -160 0 0 {name=l106 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 4780 -300 0 0 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4780 -100 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 -300 0 1 {name=l109 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 4820 -100 0 1 {name=l110 sig_type=std_logic lab=VSUB}
+C {upclat_dff_1.sym} 5200 -200 0 0 {name=xflop}
+C {lab_pin.sym} 5100 -260 0 0 {name=l111 sig_type=std_logic lab=ck4_n}
+C {lab_pin.sym} 5100 -240 0 0 {name=l112 sig_type=std_logic lab=ck4_p}
+C {lab_pin.sym} 5100 -200 0 0 {name=l113 sig_type=std_logic lab=retime_p}
+C {lab_pin.sym} 5100 -180 0 0 {name=l114 sig_type=std_logic lab=retime_n}
+C {lab_pin.sym} 5300 -260 0 1 {name=l115 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 5300 -240 0 1 {name=l116 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 5100 -140 0 0 {name=l117 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 5180 -320 0 0 {name=l118 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5180 -80 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5220 -320 0 1 {name=l120 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 5220 -80 0 1 {name=l121 sig_type=std_logic lab=VSUB}
+C {upclat_endcap.sym} 5600 -200 0 0 {name=xcap}
+C {lab_pin.sym} 5500 -160 0 0 {name=l122 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 5580 -300 0 0 {name=l123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5580 -100 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5620 -300 0 1 {name=l125 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 5620 -100 0 1 {name=l126 sig_type=std_logic lab=VSUB}

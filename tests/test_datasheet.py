@@ -403,3 +403,53 @@ def test_a_plot_needs_its_wave_file_and_a_named_run(setup, tmp_path):
         datasheet.write_plots(and2, tmp_path, "0123abc", "2026-01-31", tmp_path / "out")
     with pytest.raises(datasheet.DatasheetError, match="hash"):
         datasheet.write_plots(and2, tmp_path, "", "2026-01-31", tmp_path / "out")
+
+
+# The macros' pages
+
+@pytest.fixture(scope="module")
+def macro_inputs(tmp_path_factory):
+    setup = datasheet.read_setup(ROOT / "signoff" / "upclat_macro.toml")
+    assets = tmp_path_factory.mktemp("macro_assets")
+    for name in datasheet.MACROS:
+        (assets / f"{name}.png").write_bytes(b"")
+        (assets / f"{name}.svg").write_text("<svg/>\n")
+    figures = datasheet.read_figures(CASES / "macro_figures.csv", setup)
+    leaf_figures = datasheet.read_figures(CASES / "figures.csv", datasheet.read_setup(ROOT / "signoff" / "upclat.toml"))
+    return setup, figures, leaf_figures, assets
+
+
+def macro_page(macro_inputs, name="upclat_clkdiv8", rates=None, assets=None):
+    setup, figures, leaf_figures, default_assets = macro_inputs
+    rates = datasheet.read_rates(CASES / "rates.csv") if rates is None else rates
+    return datasheet.macro_page(datasheet.macro_leaf(name), setup, datasheet.read_pending(CASES / "pending"), figures,
+                                leaf_figures, rates, ROOT / "lef", ROOT / "cdl", assets or default_assets)
+
+
+def test_macro_page_gives_ports_rates_and_figures(macro_inputs):
+    text = macro_page(macro_inputs)
+    print(text)
+    assert "| OUT | output | divided clock, retimed to CK, true half |" in text
+    assert "| slow_1p08V_125C | 1.15 GHz | setup |" in text
+    assert "(`clkdiv8.max_rate_ghz`)" in text and "![Waveforms of the clkdiv8 bench](upclat_clkdiv8.svg)" in text
+    assert "It is 350.88 um wide" in text
+
+
+def test_macro_page_without_its_rate_fails(macro_inputs):
+    rates = {key: value for key, value in datasheet.read_rates(CASES / "rates.csv").items() if key[0] != "upclat_clkdiv8"}
+    with pytest.raises(datasheet.DatasheetError, match="no stated rate of upclat_clkdiv8"):
+        macro_page(macro_inputs, rates=rates)
+
+
+def test_garbled_rates_fail(tmp_path):
+    path = write(tmp_path, "rates.csv", "macro,corner,stated_ghz,limit\nupclat_clkdiv2,typ_1p20V_25C,fast,setup\n")
+    with pytest.raises(datasheet.DatasheetError, match="row 1 has no macro, corner, stated_ghz and limit"):
+        datasheet.read_rates(path)
+    with pytest.raises(datasheet.DatasheetError, match="cannot read it"):
+        datasheet.read_rates(tmp_path / "none.csv")
+
+
+def test_macro_page_needs_its_plot(macro_inputs, tmp_path):
+    (tmp_path / "upclat_clkdiv8.png").write_bytes(b"")
+    with pytest.raises(datasheet.DatasheetError, match="upclat_clkdiv8.svg: missing"):
+        macro_page(macro_inputs, assets=tmp_path)

@@ -156,6 +156,12 @@ PORT_USES = {
     "VSUB": "inner guard ring (ptap band) and every NMOS body",
 }
 
+MACRO_FIGURE_NAMES = {
+    "divides": "Divides, every output edge after its intended input edge", "max_rate_ghz": "Highest listed rate",
+    "idle_edges": "Output edges without a clock", "swing_mv": "Output swing", "idd_ua": "Supply current",
+    "latency_ps": "Latency, CK rising to OUT",
+}
+
 FIGURE_NAMES = {
     "swing_mv": "Output swing", "delay_ps": "Delay", "itail_ua": "Tail current", "clk_q_ps": "Clock to Q",
     "tail_node_mv": "Lowest tail node", "hold_mv": "Hold", "loop_gain": "Loop gain", "iout_ua": "Output current",
@@ -228,14 +234,17 @@ def read_setup(path=CONFIG):
     """Corners, rows and cells of the sign-off configuration and the files it includes."""
     path = Path(path)
     main = read_toml(path)
-    included = main.get("include", [])
-    parts = [(Path(name), read_toml(name)) for name in ([included] if isinstance(included, str) else included)]
-    parts.append((path, main))
 
-    # Fill the configuration's variables into its name with their default values
-    name = main.get("name", path.stem)
-    for key, value in main.get("vars", {}).items():
-        name = name.replace(f"${key}", str(value))
+    # Fill the configuration's variables, with their default values, into the files it includes and its name
+    def filled(text):
+        for key, value in main.get("vars", {}).items():
+            text = text.replace(f"${key}", str(value))
+        return text
+
+    included = main.get("include", [])
+    parts = [(Path(filled(name)), read_toml(filled(name))) for name in ([included] if isinstance(included, str) else included)]
+    parts.append((path, main))
+    name = filled(main.get("name", path.stem))
 
     corners, rows = {}, {}
     for source, data in parts:
@@ -814,7 +823,10 @@ def figure_cell(setup, pending, figures, notes, figure, rows, corner):
 
 
 def figure_name(figure):
-    return FIGURE_NAMES.get(figure.split(".", 1)[1], figure.split(".", 1)[1])
+    bench, name = figure.split(".", 1)
+    if bench.startswith("clkdiv"):
+        return MACRO_FIGURE_NAMES.get(name, name)
+    return FIGURE_NAMES.get(name, name)
 
 
 # How each bench lists the rates of its toggle and clock searches
@@ -1049,6 +1061,137 @@ def write_pages(sources, out):
         print(f"datasheet: wrote {out / name}", flush=True)
 
 
+# The clock-divider macros
+
+MACROS = {
+    "upclat_clkdiv2": (2, 1),
+    "upclat_clkdiv4": (4, 2),
+    "upclat_clkdiv8": (8, 3),
+}
+MACRO_PORT_USES = {
+    "CK": "input clock, true half", "CKN": "input clock, inverted half",
+    "OUT": "divided clock, retimed to CK, true half", "OUTN": "divided clock, inverted half",
+    "IREF": "50 uA reference current of the macro's bias mirror", "VDD": "supply, the Metal4 straps",
+    "VSS": "ground, the Metal4 straps",
+}
+MACRO_PLOT_FILE = "{macro}_run_1000mhz_0.txt"
+MACRO_PLOT_WINDOW_NS = {"upclat_clkdiv2": (0.0, 12.0), "upclat_clkdiv4": (0.0, 20.0), "upclat_clkdiv8": (0.0, 30.0)}
+RATES = Path("macro/rates.csv")
+
+
+def macro_leaf(name):
+    """A macro as the pages and plots see it: its bench, and a plot of its 1 GHz run from start state 0."""
+    if name not in MACROS:
+        raise DatasheetError(f"{name} is no clock-divider macro of {COMMAND}")
+    bench = name.removeprefix("upclat_")
+    plot = Plot(bench, MACRO_PLOT_FILE.format(macro=bench), MACRO_PLOT_WINDOW_NS[name],
+                [("input (V)", [Trace("CK − CKN", "clock")]), ("output (V)", [Trace("OUT − OUTN", "output")])],
+                f"the input clock at 1 GHz and the output of {name} from start state 0",
+                columns=("clock", "output", "v(out)", "v(outn)", "supply"))
+    return Leaf(name, f"Divides a CML clock by {MACROS[name][0]} and retimes it to the input clock.", (bench,), plot=plot)
+
+
+def subckt_ports(path, name):
+    """[(port, direction)] of a subcircuit of a CDL file, from its .subckt line and *.PININFO."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read it ({error.strerror})") from None
+    at = next((index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {name.lower()} ")), None)
+    if at is None or at + 1 >= len(lines) or not lines[at + 1].startswith("*.PININFO"):
+        raise DatasheetError(f"{path}: no .subckt {name} with a *.PININFO line after it")
+    words = lines[at].split()[2:]
+    directions = dict(word.split(":", 1) for word in lines[at + 1].split()[1:] if ":" in word)
+    kinds = {"I": "input", "O": "output", "B": "inout"}
+    if missing := [port for port in words if directions.get(port) not in kinds]:
+        raise DatasheetError(f"{path}: *.PININFO of {name} gives no direction for {', '.join(missing)}")
+    return [(port, kinds[directions[port]]) for port in words]
+
+
+def read_rates(path=RATES):
+    """{(macro, corner): (stated rate in GHz, the term that limits it)} from the rate rule's table."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read it ({error.strerror})") from None
+    rows = list(csv.DictReader(line for line in text.splitlines() if not line.startswith("#")))
+    found = {}
+    for index, row in enumerate(rows, 1):
+        try:
+            found[row["macro"], row["corner"]] = (float(row["stated_ghz"]), row["limit"])
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{path}: row {index} has no macro, corner, stated_ghz and limit") from None
+    if not found:
+        raise DatasheetError(f"{path}: no rates")
+    return found
+
+
+def macro_page(leaf, setup, pending, figures, leaf_figures, rates, lef=Path("lef"), cdl=Path("cdl"), assets=PAGES):
+    """The Markdown datasheet of one clock-divider macro."""
+    ratio, slices = MACROS[leaf.name]
+    width, height = lef_size(Path(lef) / f"{leaf.name}.lef", leaf.name)
+    for asset in (f"{leaf.name}.png", f"{leaf.name}.svg"):
+        if not (Path(assets) / asset).is_file():
+            raise DatasheetError(f"{Path(assets) / asset}: missing; make pictures and make plots draw it")
+    inputs = [str(figures.path), str(leaf_figures.path), str(RATES), str(Path(lef) / f"{leaf.name}.lef"),
+              str(Path(cdl) / f"{leaf.name}.cdl"), "signoff/pending"]
+    lines = [f"<!-- Generated by `{COMMAND} pages` from {', '.join(inputs)}. Do not edit. -->", f"# {leaf.name}", "",
+             f"{leaf.function} The macro is one row of leaves, abutted by `macro/tiler.py` from `macro/slices.yaml`: "
+             f"`upclat_endcap_tie`, the bias slice, the input slice, {slices} divider slice{'s' if slices > 1 else ''}, "
+             f"the retiming slice and `upclat_endcap`. It is {decimal(width, 5)} um wide and {decimal(height, 4)} um high "
+             f"({decimal(width * height, 5)} um²). OUT is the inverse of the last divider's output, retimed on the rising "
+             "edge of CK, and the macro has no reset, so it starts in either phase.", "",
+             f"![Layout of {leaf.name}]({leaf.name}.png)", "",
+             f"Layout of `{leaf.name}` in the kit's layer colours, drawn from `build/gds/{leaf.name}.gds` by "
+             "`layout/picture.lym` (`make pictures`).", "",
+             "## Ports", "", "| Port | Direction | Use |", "|---|---|---|"]
+    lines += [f"| {port} | {direction} | {MACRO_PORT_USES.get(port, '')} |"
+              for port, direction in subckt_ports(Path(cdl) / f"{leaf.name}.cdl", leaf.name)]
+    lines += ["", "## Stated rate", "",
+              "The stated rate is the least of the rate that the retimer's setup allows, the divider's and the receiver's "
+              "toggle rates and the flip-flop's clock rate, less 10 %, from the committed Liberty and leaf figures "
+              f"(`python -m upclat.rates`, `{RATES}`). The bench runs 1 GHz, the stated rate and 0.25 GHz above it.", "",
+              "| Corner | Stated rate | Limited by |", "|---|---|---|"]
+    for corner in setup.corners:
+        if (leaf.name, corner.name) not in rates:
+            raise DatasheetError(f"{RATES}: no stated rate of {leaf.name} at {corner.name}")
+        rate, limit = rates[leaf.name, corner.name]
+        lines.append(f"| {corner.name} | {decimal(rate, 3)} GHz | {limit} |")
+    lines += [""]
+    lines += measured_section(leaf, setup, pending, figures)
+
+    # The kit's flip-flop as a divide-by-2, from the leaves' run
+    lines += ["## Beside the kit", "",
+              f"The kit's nearest circuit is its `sg13g2_dfrbp_1` with QN fed back to D, a divide-by-2 (the `kit_div2` bench "
+              f"of the leaves' run of commit {leaf_figures.commit}), against the macro's highest listed rate and supply.", "",
+              "| Corner | Macro's highest listed rate | Kit flip-flop's highest toggle rate | Macro's supply power | "
+              "Kit flip-flop's power at 1 GHz |", "|---|---|---|---|---|"]
+    for corner in setup.corners:
+        texts = []
+        for values, figure, scale, unit in ((figures, f"{leaf.plot.bench}.max_rate_ghz", 1.0, "GHz"),
+                                            (leaf_figures, "kit_div2.max_toggle_ghz", 1.0, "GHz"),
+                                            (figures, f"{leaf.plot.bench}.idd_ua", corner.vdd * 1e-3, "mW"),
+                                            (leaf_figures, "kit_div2.power_uw", 1.0, "uW")):
+            value = values.values.get((figure, corner.name))
+            texts.append("not measured" if value is None else f"{decimal(value * scale, 4)} {unit}")
+        lines.append(f"| {corner.name} | " + " | ".join(texts) + " |")
+    lines += ["", "## Waveform", "", f"![Waveforms of the {leaf.plot.bench} bench]({leaf.name}.svg)", "",
+              f"The `{leaf.plot.bench}` bench at {PLOT_CORNER}: {leaf.plot.title}. `{COMMAND} plots` draws it from the "
+              f"bench's `{leaf.plot.file}`, and the picture's header names the run.", ""]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def write_macro_pages(setup, pending, figures, leaf_figures, rates, out, lef=Path("lef"), cdl=Path("cdl"), assets=PAGES):
+    out = Path(out)
+    texts = {f"{name}.md": macro_page(macro_leaf(name), setup, pending, figures, leaf_figures, rates, lef, cdl, assets)
+             for name in setup.cells}
+    for name, text in texts.items():
+        write_atomic(out / name, text)
+        print(f"datasheet: wrote {out / name}", flush=True)
+
+
 def missing_pages(setup, folder):
     return [name for name in setup.cells if not (Path(folder) / f"{name}.md").is_file()]
 
@@ -1178,7 +1321,7 @@ def write_plots(setup, folder, commit, date, out, corner=PLOT_CORNER):
     check_run_stamp(commit, date)
     folder, out = Path(folder), Path(out)
     for name in setup.cells:
-        leaf = LEAVES[name]
+        leaf = macro_leaf(name) if name in MACROS else LEAVES[name]
         if not leaf.plot:
             continue
         if leaf.plot.awaiting:
@@ -1212,6 +1355,11 @@ def main(argv=None):
     pages.add_argument("--assets", type=Path, default=PAGES, help="folder of the pictures and plots (default: %(default)s)")
     pages.add_argument("--lef", type=Path, default=Path("lef"), help="folder of the cells' LEF (default: %(default)s)")
     pages.add_argument("--cdl", type=Path, default=Path("cdl"), help="folder of the cells' CDL (default: %(default)s)")
+    pages.add_argument("--rates", type=Path, default=RATES, help="the macros' stated rates (default: %(default)s)")
+    pages.add_argument("--leaf-config", type=Path, default=CONFIG,
+                       help="the leaves' configuration, for a macro page's kit comparison (default: %(default)s)")
+    pages.add_argument("--leaf-figures", type=Path, default=FIGURES,
+                       help="the leaves' committed figures, for a macro page's kit comparison (default: %(default)s)")
 
     check = steps.add_parser("check", help="compare a run's figures with the committed ones and look for every page")
     check.add_argument("--run", type=Path, required=True, metavar="VALUES", help="the run's spec/values.csv")
@@ -1231,6 +1379,10 @@ def main(argv=None):
             values = read_values(options.from_run, setup)
             write_atomic(options.figures, figures_text(values, setup, options.commit, options.date, options.from_run))
             print(f"datasheet: {len(values)} figures of {options.from_run} written to {options.figures}")
+        elif options.step == "pages" and all(name in MACROS for name in setup.cells):
+            write_macro_pages(setup, read_pending(options.pending), read_figures(options.figures, setup),
+                              read_figures(options.leaf_figures, read_setup(options.leaf_config)), read_rates(options.rates),
+                              options.out, options.lef, options.cdl, options.assets)
         elif options.step == "pages":
             sources = load_sources(setup, read_pending(options.pending), read_figures(options.figures, setup),
                                    options.lef, options.cdl, options.assets)

@@ -13,7 +13,8 @@ slices:
     - {name: buffer, cell: upclat_buf_1, x: 52.80}
   retiming:
     - {name: buffer, cell: upclat_buf_1, x: 0}
-    - {name: flop, cell: upclat_dff_1, x: 13.44}
+    - {name: second, cell: upclat_buf_1, x: 13.44}
+    - {name: flop, cell: upclat_dff_1, x: 26.88}
   cap:
     - {name: cap, cell: upclat_endcap, x: 0}
 

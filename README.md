@@ -219,16 +219,16 @@ Three clock-divider macros are tiled from the leaves, each in one row:
 
 | Macro | Divider slices | Divides by | Size |
 |---|---|---|---|
-| `upclat_clkdiv2` | 1 | 2 | 218.40 by 11.08 um |
-| `upclat_clkdiv4` | 2 | 4 | 284.64 by 11.08 um |
-| `upclat_clkdiv8` | 3 | 8 | 350.88 by 11.08 um |
+| `upclat_clkdiv2` | 1 | 2 | 231.84 by 11.08 um |
+| `upclat_clkdiv4` | 2 | 4 | 298.08 by 11.08 um |
+| `upclat_clkdiv8` | 3 | 8 | 364.32 by 11.08 um |
 
 | Slice | Leaves, left to right | Width | Role |
 |---|---|---|---|
 | bias | `upclat_bias_1` | 31.68 um | VBN for the row from 50 uA into IREF |
 | input | `upclat_rx_1`, two `upclat_buf_1` | 50.40 um | the receiver drives the first buffer, which drives the second buffer (the first divider's clock) and the retiming clock line |
 | divider | `upclat_div2_1`, `upclat_buf_1` | 66.24 um | divides by two; the buffer clocks the next slice's divider, or drives the flip-flop's data in the last slice |
-| retiming | `upclat_buf_1`, `upclat_dff_1` | 66.24 um | the buffer restores the clock line, and the flip-flop retimes the last divider's output to the input clock |
+| retiming | two `upclat_buf_1`, `upclat_dff_1` | 79.68 um | the first buffer restores the clock line and drives the second, which clocks the flip-flop; the flip-flop retimes the last divider's output to the input clock |
 
 | Port | Direction | Pin |
 |---|---|---|
@@ -249,10 +249,10 @@ neighbouring tracks. The bias track divides Metal3 into two halves, so a
 jumper from an output below it to an input above it (the receiver's YN to the
 first buffer's AN, and each divider's QN to its buffer's AN) crosses it on
 Metal4, with two Via3 at each end. The retiming clock line runs from the first
-input buffer over the divider slices to the retiming buffer, one net below the
-bias track and one above it. At every slice boundary a VSS strap and a VDD
-strap, each 1.40 um of Metal4 centred 0.96 um to either side of the boundary,
-meet their own supply band through six Via3. The row sits 0.50 um above the
+input buffer over the divider slices to the first retiming buffer, one net
+below the bias track and one above it. At every slice boundary a VSS strap and
+a VDD strap, each 1.40 um of Metal4 centred 0.96 um to either side of the
+boundary, meet their own supply band through six Via3. The row sits 0.50 um above the
 macro's origin, so the supply bands lie inside its boundary.
 
 `make macros`, which `make views` runs, builds the macros. For each one it
@@ -305,10 +305,10 @@ original, rebuilt and faults pass. Its spec and logic run the benches
 
 The retiming flip-flop samples the last divider's output with the input
 clock. Both paths start at the output of the first input buffer. The clock
-reaches the flip-flop through the retiming buffer, t_clk later. The data passes
-the second input buffer and then, in each of the N divider slices, a divider
-and its buffer, so it arrives D = t_buf + N (t_cq + t_buf) later. Setup at the
-next input edge needs D + t_setup − t_clk < T_in, and hold needs
+reaches the flip-flop through the two retiming buffers, t_clk later. The data
+passes the second input buffer and then, in each of the N divider slices, a
+divider and its buffer, so it arrives D = t_buf + N (t_cq + t_buf) later.
+Setup at the next input edge needs D + t_setup − t_clk < T_in, and hold needs
 D > t_clk + t_hold. Each macro states its upper input rate at each corner as
 the least of four rates, less a margin of 10 %, rounded down to a multiple of
 0.05 GHz so that it is one rate of the bench's list.
@@ -330,8 +330,9 @@ hold time. `make views` writes `build/macro/rates.csv` (target
 Each delay is the slower of the rising and falling edge, and of Q and QN for the
 divider. The loads are 30 fF on each buffer, which drives a divider's or the
 flip-flop's clock pins (24 to 25 fF) or two buffer inputs, with the jumper,
-and 15 fF on the receiver, on each divider and on the last slice's buffer,
-which drive one buffer input or the flip-flop's D (8 fF) with the jumper.
+and 15 fF on the receiver, on each divider, on the last slice's buffer and on
+the first retiming buffer, which drive one buffer input or the flip-flop's D
+(8 fF) with the jumper.
 The tables give a transition on the output scale and read it on the 0.37 V
 input scale (see Liberty for CML), so the transition at each input is its
 driver's tabled output transition times 0.37/VDD, the greater of the rising
@@ -344,9 +345,12 @@ of the extracted `upclat_clkdiv8` at 1 GHz.
 
 | Macro | Typical: setup rate, stated rate, limit | Slow: setup rate, stated rate, limit |
 |---|---|---|
-| `upclat_clkdiv2` | 3.845, 3.15 GHz, `div2.max_toggle_ghz` | 3.533, 2.70 GHz, `div2.max_toggle_ghz` |
-| `upclat_clkdiv4` | 2.092, 1.85 GHz, `setup` | 1.913, 1.70 GHz, `setup` |
-| `upclat_clkdiv8` | 1.437, 1.25 GHz, `setup` | 1.312, 1.15 GHz, `setup` |
+| `upclat_clkdiv2` | 4.705, 3.15 GHz, `div2.max_toggle_ghz` | 4.323, 2.70 GHz, `div2.max_toggle_ghz` |
+| `upclat_clkdiv4` | 2.323, 2.05 GHz, `setup` | 2.123, 1.90 GHz, `setup` |
+| `upclat_clkdiv8` | 1.542, 1.35 GHz, `setup` | 1.408, 1.25 GHz, `setup` |
+
+The two retiming buffers give t_clk = 116.0 ps typical and 125.8 ps slow,
+against 68.5 and 74.0 ps for the single retiming buffer drawn before.
 
 ### Benches
 
@@ -400,38 +404,45 @@ waveform, an ngspice error or an `.ic` on a node that the extracted netlist
 lacks prints no figure, and the command exits 1.
 
 These are the figures of `signoff run signoff/upclat_macro.toml -j 2` on the
-working tree that added the benches, typical / slow.
+working tree with two retiming buffers, typical / slow.
 
 | Figure | `upclat_clkdiv2` | `upclat_clkdiv4` | `upclat_clkdiv8` | Row |
 |---|---|---|---|---|
-| stated rate (GHz) | 3.15 / 2.70 | 1.85 / 1.70 | 1.25 / 1.15 | |
+| stated rate (GHz) | 3.15 / 2.70 | 2.05 / 1.90 | 1.35 / 1.25 | |
 | `divides` | 1 / 1 | 1 / 1 | 1 / 1 | at least 1 |
-| `max_rate_ghz` | 3.15 / 2.7 | 2.1 / 1.95 | 1.5 / 1.4 | at least 2.5, 2 and 1.5 |
-| `idle_edges` | 0 / 4 | 0 / 2 | 0 / 2 | at most 0 |
-| `swing_mv` | 293.82 / 295.21 | 450.79 / 452.82 | 468.09 / 473.69 | 300 to 500 |
-| `idd_ua` | 1888.3 / 1748.7 | 2472.7 / 2291.0 | 3065.6 / 2840.0 | stretch |
-| `latency_ps` | 241.06 / 268.06 | 253.25 / 283.80 | 262.43 / 292.39 | none |
+| `max_rate_ghz` | 3.15 / 2.7 | 2.3 / 2.15 | 1.6 / 1.5 | at least 2.5, 2 and 1.5 |
+| `idle_edges` | 0 / 0 | 0 / 0 | 0 / 0 | at most 0 |
+| `swing_mv` | 294.95 / 296.83 | 447.36 / 448.88 | 469.33 / 474.17 | 300 to 500 |
+| `idd_ua` | 2077.4 / 1926.2 | 2657.6 / 2462.6 | 3254.3 / 3016.0 | stretch |
+| `latency_ps` | 260.22 / 291.28 | 283.39 / 320.84 | 291.94 / 326.77 | none |
 
-The rows that these miss are open in `signoff/pending`. At the slow corner
-the retimed output makes one edge some 4 ns after the pins move together to
-the common mode: the static clock difference after two buffers is about
-190 mV there, and the flip-flop's master, holding against an opposing D,
-flips. From start state 0 the D of `upclat_clkdiv4` and `upclat_clkdiv8`
-agrees with the stored value at the stop, so the idle runs take both start
-states. The step above the stated rate shows the margin. At 2.95 GHz (slow)
-and 3.4 GHz (typical) the first divider of `upclat_clkdiv2` no longer divides,
-just under the divider bench's toggle rates of 3.0 and 3.5 GHz. In
-`upclat_clkdiv4` and `upclat_clkdiv8` the step above the stated rate still
-divides, and the setup window lies above it: in a run by hand from start
-state 0, `upclat_clkdiv8` failed at 1.5 GHz at the slow corner and divided at
-1.75 to 2.5 GHz.
+Only `clkdiv2_swing` misses, and it is open in `signoff/pending`. With the
+single retiming buffer drawn before, `signoff run signoff/upclat_macro.toml
+-j 2` on the working tree that added the benches also missed the idle rows at
+the slow corner (4, 2 and 2 output edges) and `max_rate_ghz` of
+`upclat_clkdiv4` and `upclat_clkdiv8` (1.95 and 1.4 GHz slow). In those idle
+runs the flip-flop's master flipped some 4 ns after the pins moved together to
+the common mode, where the static clock difference after two buffers was about
+190 mV. The clock now passes three buffers after the receiver, and t_clk is
+52 ps longer at the slow corner, so the setup rule states higher rates. From start state 0 the D of `upclat_clkdiv4` and
+`upclat_clkdiv8` agrees with the stored value at the stop, so the idle runs
+take both start states.
+
+The stated rate of `upclat_clkdiv2` is bound by the divider's toggle rate, so
+the clock path does not move it. At that rate OUT toggles every input period
+and does not settle in it: from start state 0 it swings 294.95 mV (typical)
+and 296.83 mV (slow), and 426.16 and 423.70 mV at 1 GHz in the same run. The
+step above the stated rate shows the margin. At 2.95 GHz (slow) and 3.4 GHz
+(typical) the first divider of `upclat_clkdiv2` no longer divides, just under
+the divider bench's toggle rates of 3.0 and 3.5 GHz. In `upclat_clkdiv4` and
+`upclat_clkdiv8` the step above the stated rate divides.
 
 One extracted `upclat_clkdiv8` run at the slow corner (1 GHz, 29.6 ns, steps
-of at most 20 ps) takes 13 to 15 s on one core. The whole `clkdiv8` bench at
-the slow corner, eleven runs two at a time, took 78 s (148 s of processor
-time). `signoff run signoff/upclat_macro.toml -j 2` took 251 s on a shared
-eight-core machine: drc 43 s, the benches 162 s (spec and logic share their
-runs) and the planted faults 89 s.
+of at most 20 ps) took 13.7 s on one core, run by hand alone. The whole
+`clkdiv8` bench at the slow corner, eleven runs two at a time, took 73 s
+within the sign-off run. `signoff run signoff/upclat_macro.toml -j 2` took
+268 s on a shared eight-core machine: drc 43 s, the benches 167 s (spec and
+logic share their runs) and the planted faults 100 s.
 
 ### Shuttle
 
@@ -696,7 +707,7 @@ rebuilds and requires the named check to fail.
 | `ring_wrong_net` | ties the inner ring of `upclat_buf_1` to the VDD rail | `make qa` (`ring.net`), and `lvs`, which finds VDD shorted to VSUB |
 | `centroids` | orders the data pair of `upclat_latch_1` as D A A B B D, with the dummies' drains moved in the schematic and the CDL so lvs passes | `make qa` (`pair.centroid`) |
 | `jumper_cut` | the tiler leaves out the Metal3 jumpers from the first divider slice to the second in `upclat_clkdiv4` (entry in `signoff/upclat_macro.toml`) | `lvs` |
-| `retime_clock_inverted` | the retiming buffer takes line_n on A and line_p on AN in the macros' schematics, the CDL and the tiler's wiring alike, so lvs passes and the flip-flop samples on the falling input edge (entry in `signoff/upclat_macro.toml`) | the `clkdiv4` bench's `clkdiv4_divides` row |
+| `retime_clock_inverted` | the first retiming buffer takes line_n on A and line_p on AN in the macros' schematics, the CDL and the tiler's wiring alike, so lvs passes and the flip-flop samples on the falling input edge (entry in `signoff/upclat_macro.toml`) | the `clkdiv4` bench's `clkdiv4_divides` row |
 
 ## QA deck
 
@@ -877,6 +888,14 @@ make datasheets && cp build/datasheets/*.md doc/cells/
 | `make plots` | `doc/cells/CELL.svg` from the bench's waveform file in `$(RUN)/spec/BENCH/typ_1p20V_25C/` |
 | `make pictures` | `doc/cells/CELL.png` within 800 by 600 pixels (and `build/pictures/CELL.png` at full size) |
 | `make datasheets` | `build/datasheets/CELL.md` and `README.md` |
+
+Each macro has a page too, `doc/cells/upclat_clkdivN.md`, with its ports, its
+stated rate and the term that limits it (`macro/rates.csv`), the figures of one
+whole `signoff run signoff/upclat_macro.toml` (`doc/cells/macro_figures.csv`),
+the kit's flip-flop divider beside it, a picture and a waveform plot of the
+bench's 1 GHz run. `make macro-figures macro-plots` takes a macro run as
+`make figures plots` takes a leaf run, and `make test` compares the macro run's
+figures with the committed ones in the same way.
 
 The datasheets read Liberty with the PyPI package `liberty-parser` (import
 name `liberty`), the committed files and the kit's alike, and LEF with
