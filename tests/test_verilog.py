@@ -74,7 +74,7 @@ def printed(run):
 def specify_paths(text):
     """{(input, output): [delays in ns]} of a model's specify block."""
     found = {}
-    for source, target, values in re.findall(r"^\s*\((?:(?:pos|neg)edge )?(\w+) => \(?(\w+)[^=]*= \(([^)]*)\);", text, re.M):
+    for source, target, values in re.findall(r"^\s*\((?:(?:pos|neg)edge )?(\w+) [-+]?=> \(?(\w+)[^=]*= \(([^)]*)\);", text, re.M):
         found[(source, target)] = [float(value) for value in values.split(",")]
     return found
 
@@ -241,9 +241,9 @@ def test_when_gives_a_state_dependent_path(tmp_path):
     out = tmp_path / "out"
     assert verilog.main([str(liberty), str(out), "--cells", "upclat_and2_1"]) == 0
     text = (out / "upclat_and2_1.v").read_text()
-    assert "    if (B) (A => Y) = (0.046, 0.04);" in text
+    assert "    if (B) (A +=> Y) = (0.046, 0.04);" in text
     # B to Y (50 and 43 ps) and to YN (51 and 42 ps) share their condition, so both halves take the means
-    assert "    (B => Y) = (0.046, 0.047);" in text and "    (B => YN) = (0.047, 0.046);" in text
+    assert "    (B +=> Y) = (0.046, 0.047);" in text and "    (B -=> YN) = (0.047, 0.046);" in text
     bench = """`timescale 1ns/1ps
 module bench;
   reg A = 1'b0, AN = 1'b1, B = 1'b1, BN = 1'b0;
@@ -268,7 +268,12 @@ endmodule
     ("upclat_latch_1", "timing_type : setup_falling;", 'timing_type : setup_falling;\n        when : "DN";',
      "the setup_falling check of upclat_latch_1/D has a when, which is not modelled"),
     ("upclat_latch_1", "timing_type : hold_falling;", "timing_type : setup_falling;", "a second setup_falling rise_constraint of upclat_latch_1/D"),
-], ids=["two arcs", "unknown pin in when", "unknown related pin", "conditional check", "two setups"])
+    ("upclat_and2_1", "timing_sense : positive_unate;", "timing_sense : sideways;",
+     "timing_sense sideways of upclat_and2_1/Y is none of positive_unate, negative_unate, non_unate"),
+    ("upclat_and2_1", 'related_pin : "B";\n        timing_sense : positive_unate;', 'related_pin : "A";\n        timing_sense : negative_unate;',
+     "the arcs from A to Y in upclat_and2_1 differ in timing_sense"),
+], ids=["two arcs", "unknown pin in when", "unknown related pin", "conditional check", "two setups", "unknown sense",
+        "senses differ"])
 def test_refuses_arcs_it_cannot_model(tmp_path, capsys, cell, old, new, message):
     liberty = variant_in(tmp_path, cell, old, new)
     assert verilog.main([str(liberty), str(tmp_path / "out")]) == 1
@@ -526,18 +531,36 @@ def test_gate_functions_guard_every_pair(gates):
 
 
 @pytest.mark.parametrize("cell, lines", [
-    ("upclat_and2_1", ["if (B) (A => Y) = (0.1, 0.1);", "if (A) (B => Y) = (0.11, 0.11);", "if (B) (A => YN) = (0.1, 0.1);"]),
-    ("upclat_xor2_1", ["if (~B) (A => Y) = (0.09, 0.09);", "if (B) (A => Y) = (0.12, 0.12);",
-                       "if (~A) (B => Y) = (0.1, 0.1);", "if (A) (B => Y) = (0.13, 0.13);"]),
-    ("upclat_mux2_1", ["if (~B & ~S) (A => Y) = (0.101, 0.101);", "if (B & ~S) (A => Y) = (0.102, 0.102);",
-                       "if (~A & S) (B => Y) = (0.103, 0.103);", "if (A & S) (B => Y) = (0.104, 0.104);",
-                       "if (~A & B) (S => Y) = (0.105, 0.105);", "if (A & ~B) (S => Y) = (0.106, 0.106);"]),
+    ("upclat_and2_1", ["if (B) (A +=> Y) = (0.1, 0.1);", "if (A) (B +=> Y) = (0.11, 0.11);", "if (B) (A -=> YN) = (0.1, 0.1);"]),
+    ("upclat_xor2_1", ["if (~B) (A +=> Y) = (0.09, 0.09);", "if (B) (A -=> Y) = (0.12, 0.12);",
+                       "if (~A) (B +=> Y) = (0.1, 0.1);", "if (A) (B -=> Y) = (0.13, 0.13);"]),
+    ("upclat_mux2_1", ["if (~B & ~S) (A +=> Y) = (0.101, 0.101);", "if (B & ~S) (A +=> Y) = (0.102, 0.102);",
+                       "if (~A & S) (B +=> Y) = (0.103, 0.103);", "if (A & S) (B +=> Y) = (0.104, 0.104);",
+                       "if (~A & B) (S +=> Y) = (0.105, 0.105);", "if (A & ~B) (S -=> Y) = (0.106, 0.106);"]),
 ])
 def test_gate_paths_hold_each_side_state(gates, cell, lines):
     text = (gates / f"{cell}.v").read_text()
     for line in lines:
         assert f"    {line}" in text
-    assert text.count(" => Y) = ") == len(char.delay_arcs(char.CELLS[cell])) == text.count(" => YN) = ")
+    assert len(re.findall(r" [-+]=> Y\) = ", text)) == len(char.delay_arcs(char.CELLS[cell])) == len(re.findall(r" [-+]=> YN\) = ", text))
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_every_gate_path_takes_the_polarity_of_its_function(gates, cell):
+    """S rising with A at 0 and B at 1 makes the MUX2's Y rise, and with A at 1 and B at 0 fall, and so on for every
+    path and state: the polarity follows the function, and YN takes the opposite one."""
+    text = (gates / f"{cell}.v").read_text()
+    paths = re.findall(r"^    if \(([^)]*)\) \((\w+) ([-+])=> (Y|YN)\)", text, re.M)
+    print("\n".join(" ".join(path) for path in paths))
+    assert len(paths) == 2 * len(char.delay_arcs(char.CELLS[cell]))
+    pins = [pair[0] for pair in char.CELLS[cell].pairs]
+    for condition, source, polarity, target in paths:
+        side = {word.lstrip("~"): int(not word.startswith("~")) for word in condition.split(" & ")}
+        before = char.output_of(char.CELLS[cell], {pin: side.get(pin, 0) for pin in pins} | {source: 0})
+        after = char.output_of(char.CELLS[cell], {pin: side.get(pin, 0) for pin in pins} | {source: 1})
+        assert before != after, (condition, source)
+        rises = after > before if target == "Y" else after < before
+        assert polarity == ("+" if rises else "-"), (condition, source, target)
 
 
 def test_gate_conditions_are_the_sdf_conditions(gates):
@@ -550,7 +573,8 @@ def test_gate_conditions_are_the_sdf_conditions(gates):
             for timing in pin.children("timing"):
                 condition = timing.get("sdf_cond")
                 print(f"{cell.name} {timing.get('related_pin')} to {pin.name}: when {timing.get('when')}, sdf_cond {condition}")
-                assert f"if ({condition}) ({timing.get('related_pin')} => {pin.name})" in text
+                polarity = {"positive_unate": "+", "negative_unate": "-"}[timing.get("timing_sense")]
+                assert f"if ({condition}) ({timing.get('related_pin')} {polarity}=> {pin.name})" in text
 
 
 @pytest.mark.parametrize("function, expression", [

@@ -16,10 +16,10 @@ module upclat_and2_1 (A, AN, B, BN, VBN, Y, YN);
   specify
     // Both halves of a differential output switch together, at the mean of their own delays
     // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
-    if (B) (A => Y) = (0.063956, 0.041651);
-    if (A) (B => Y) = (0.073067, 0.072435);
-    if (B) (A => YN) = (0.041651, 0.063956);
-    if (A) (B => YN) = (0.072435, 0.073067);
+    if (B) (A +=> Y) = (0.063956, 0.041651);
+    if (A) (B +=> Y) = (0.073067, 0.072435);
+    if (B) (A -=> YN) = (0.041651, 0.063956);
+    if (A) (B -=> YN) = (0.072435, 0.073067);
   endspecify
 endmodule
 `endcelldefine

@@ -15,8 +15,8 @@ module upclat_buf_1 (A, AN, VBN, Y, YN);
   specify
     // Both halves of a differential output switch together, at the mean of their own delays
     // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
-    (A => Y) = (0.040584, 0.040473);
-    (A => YN) = (0.040473, 0.040584);
+    (A +=> Y) = (0.040584, 0.040473);
+    (A -=> YN) = (0.040473, 0.040584);
   endspecify
 endmodule
 `endcelldefine

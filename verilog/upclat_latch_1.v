@@ -26,9 +26,9 @@ module upclat_latch_1 (D, DN, CK, CKN, VBN, Q, QN);
   specify
     // Both halves of a differential output switch together, at the mean of their own delays
     // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
-    (D => Q) = (0.119765, 0.11966);
+    (D +=> Q) = (0.119765, 0.11966);
     (posedge CK => (Q : D)) = (0.134125, 0.134445);
-    (D => QN) = (0.11966, 0.119765);
+    (D -=> QN) = (0.11966, 0.119765);
     (posedge CK => (QN : D)) = (0.134445, 0.134125);
     // Setup and hold at related pin slew 0.2 ns (the middle entry) and constrained pin slew 0.2 ns (the middle entry)
     $setuphold(negedge CK, posedge D, 0.080174, -0.052622);

@@ -17,18 +17,18 @@ module upclat_mux2_1 (A, AN, B, BN, S, SN, VBN, Y, YN);
   specify
     // Both halves of a differential output switch together, at the mean of their own delays
     // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
-    if (~B & ~S) (A => Y) = (0.064267, 0.042545);
-    if (B & ~S) (A => Y) = (0.042577, 0.064205);
-    if (~A & S) (B => Y) = (0.06409, 0.0418);
-    if (A & S) (B => Y) = (0.041715, 0.064027);
-    if (~A & B) (S => Y) = (0.073044, 0.072707);
-    if (A & ~B) (S => Y) = (0.072771, 0.073123);
-    if (~B & ~S) (A => YN) = (0.042545, 0.064267);
-    if (B & ~S) (A => YN) = (0.064205, 0.042577);
-    if (~A & S) (B => YN) = (0.0418, 0.06409);
-    if (A & S) (B => YN) = (0.064027, 0.041715);
-    if (~A & B) (S => YN) = (0.072707, 0.073044);
-    if (A & ~B) (S => YN) = (0.073123, 0.072771);
+    if (~B & ~S) (A +=> Y) = (0.06395, 0.042121);
+    if (B & ~S) (A +=> Y) = (0.042321, 0.063824);
+    if (~A & S) (B +=> Y) = (0.064159, 0.041641);
+    if (A & S) (B +=> Y) = (0.041805, 0.063894);
+    if (~A & B) (S +=> Y) = (0.07319, 0.072542);
+    if (A & ~B) (S -=> Y) = (0.072875, 0.072892);
+    if (~B & ~S) (A -=> YN) = (0.042121, 0.06395);
+    if (B & ~S) (A -=> YN) = (0.063824, 0.042321);
+    if (~A & S) (B -=> YN) = (0.041641, 0.064159);
+    if (A & S) (B -=> YN) = (0.063894, 0.041805);
+    if (~A & B) (S -=> YN) = (0.072542, 0.07319);
+    if (A & ~B) (S +=> YN) = (0.072892, 0.072875);
   endspecify
 endmodule
 `endcelldefine

@@ -16,14 +16,14 @@ module upclat_xor2_1 (A, AN, B, BN, VBN, Y, YN);
   specify
     // Both halves of a differential output switch together, at the mean of their own delays
     // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
-    if (~B) (A => Y) = (0.048894, 0.048641);
-    if (B) (A => Y) = (0.048962, 0.049253);
-    if (~A) (B => Y) = (0.073667, 0.073135);
-    if (A) (B => Y) = (0.073455, 0.073358);
-    if (~B) (A => YN) = (0.048641, 0.048894);
-    if (B) (A => YN) = (0.049253, 0.048962);
-    if (~A) (B => YN) = (0.073135, 0.073667);
-    if (A) (B => YN) = (0.073358, 0.073455);
+    if (~B) (A +=> Y) = (0.049946, 0.049875);
+    if (B) (A -=> Y) = (0.048812, 0.048889);
+    if (~A) (B +=> Y) = (0.074151, 0.073583);
+    if (A) (B -=> Y) = (0.073931, 0.073808);
+    if (~B) (A -=> YN) = (0.049875, 0.049946);
+    if (B) (A +=> YN) = (0.048889, 0.048812);
+    if (~A) (B -=> YN) = (0.073583, 0.074151);
+    if (A) (B +=> YN) = (0.073808, 0.073931);
   endspecify
 endmodule
 `endcelldefine

@@ -184,11 +184,11 @@ C {lab_pin.sym} 1020 -280 0 1 {name=l37 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 980 -250 0 0 {name=l38 sig_type=std_logic lab=VSUB}
 C {lab_pin.sym} 1020 -220 0 1 {name=l39 sig_type=std_logic lab=VSUB}
 C {lab_pin.sym} 1020 -250 0 1 {name=l40 sig_type=std_logic lab=VSUB}
-C {lab_pin.sym} 820 -130 0 1 {name=l41 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 820 -130 0 1 {name=l41 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 780 -100 0 0 {name=l42 sig_type=std_logic lab=VSUB}
 C {lab_pin.sym} 820 -70 0 1 {name=l43 sig_type=std_logic lab=VSUB}
 C {lab_pin.sym} 820 -100 0 1 {name=l44 sig_type=std_logic lab=VSUB}
-C {lab_pin.sym} 1020 -130 0 1 {name=l45 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1020 -130 0 1 {name=l45 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 980 -100 0 0 {name=l46 sig_type=std_logic lab=VSUB}
 C {lab_pin.sym} 1020 -70 0 1 {name=l47 sig_type=std_logic lab=VSUB}
 C {lab_pin.sym} 1020 -100 0 1 {name=l48 sig_type=std_logic lab=VSUB}

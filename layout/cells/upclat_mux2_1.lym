@@ -8,7 +8,7 @@
 macros = File.join($root || Dir.pwd, "layout", "macros")
 %w[wiring template abba_pair cell latch gate].each { |name| RBA::Macro.new(File.join(macros, "#{name}.lym")).run }
 
-gate = Upclat::Gate.new(pins: { "CK" => "S", "CKN" => "SN", "D" => "B", "DN" => "BN" }, below: "AN", above: "A")
+gate = Upclat::Gate.new(pins: { "CK" => "S", "CKN" => "SN", "D" => "B", "DN" => "BN" }, below: "A", above: "AN", swap: true)
 Upclat.build("upclat_mux2_1") do |d, step|
   if step == :arrange
     gate.arrange(d)

@@ -27,6 +27,7 @@ DELAY_TYPES = {"combinational": "", "combinational_rise": "", "combinational_fal
                "rising_edge": "posedge", "falling_edge": "negedge"}
 CHECK_TYPES = {"setup_rising": ("setup", "posedge"), "setup_falling": ("setup", "negedge"),
                "hold_rising": ("hold", "posedge"), "hold_falling": ("hold", "negedge")}
+POLARITIES = {"positive_unate": "+", "negative_unate": "-", "non_unate": ""}
 
 
 # Liberty file
@@ -506,6 +507,18 @@ class Cell:
             raise LibertyError(f'{where}: when "{found.value}" of {self.name} names {", ".join(unknown)}, which is no input of the cell')
         return verilog_expression(tree)
 
+    def polarity(self, group, entry, source, target, condition):
+        """Give a path the polarity of its timing group's sense; the groups of one path must agree."""
+        found = group.attribute("timing_sense")
+        if found is None:
+            return
+        if str(found.value) not in POLARITIES:
+            self.fail(found.line, f"timing_sense {found.value} of {self.name}/{target} is none of {', '.join(POLARITIES)}")
+        polarity = POLARITIES[str(found.value)]
+        if entry.setdefault("polarity", polarity) != polarity:
+            when = f" when {condition}" if condition else ""
+            self.fail(found.line, f"the arcs from {source} to {target}{when} in {self.name} differ in timing_sense")
+
     def specify(self):
         delays, checks, widths = {}, {}, {}
         for pin, group, kind, related, tables in self.timing_groups():
@@ -517,6 +530,8 @@ class Cell:
                     if self.pins[source].direction == "output":
                         self.fail(group.line, f"the arc from the output {source} to {pin.name} of {self.name} is not modelled")
                     entry = delays.setdefault((condition, DELAY_TYPES[kind], source, pin.name), {})
+                    if not DELAY_TYPES[kind]:
+                        self.polarity(group, entry, source, pin.name, condition)
                     for table, transition in (("cell_rise", "rise"), ("cell_fall", "fall")):
                         if table not in tables:
                             continue
@@ -567,7 +582,7 @@ class Cell:
                 data = verilog_expression(state.data) if state else source
                 path = f"({edge} {source} => ({target} : {data}))"
             else:
-                path = f"({source} => {target})"
+                path = f"({source} {entry.get('polarity', '')}=> {target})"
             prefix = f"if ({condition}) " if condition else ""
             values = ", ".join(number_text(value) for value, _ in found)
             paths.append((f"{prefix}{path} = ({values});", "; ".join(dict.fromkeys(words for _, words in found))))

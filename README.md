@@ -70,26 +70,36 @@ device with a dummy finger at each end, and the tail is the usual 4 units
 | `upclat_xor2_1` | B | A, into YN | A, into Y |
 | `upclat_mux2_1` | S | B | A |
 
-The lower pair is the slow input. Its inputs sit at the same common mode as
-the upper pair's, so at the slow corner only about 0.10 V is left across it
-and it switches as a resistor in triode. Its edge reaches the output 25 to
-30 ps after an upper input's would. Put the signal that changes least, or
-arrives first, on the lower input: the enable on B of the AND2, the select on
-S of the MUX2. In the AND2 the B-low current still passes through an upper
-pair, whose one device is held on at VDD and whose other is held off. Y and
-YN then carry the same drain capacitance, and the tail node sees the same
-stack whatever B is.
+The lower pair is the slow input. Its edge reaches the output 25 to 30 ps
+after an upper input's would, because the upper pair that it turns on has its
+common source about 0.26 V above where it conducts (the idle pair's source
+floats up to a threshold below its high input), and the tail current must pull
+it down before that pair's output moves. The lower pair works in triode, with
+only about 0.10 V across it at the slow corner, but that is not what costs the
+time, since shifting its inputs down gains at most 3 ps and takes the tail node
+under its limit. Put the signal that changes least, or arrives first, on the
+lower input: the enable on B of the AND2, the select on S of the MUX2. In the
+AND2 the B-low current still passes through an upper pair, whose one device
+is held on at VDD and whose other is held off. Y and YN then carry the same
+drain capacitance, and the tail node sees the same stack whatever B is.
 
-The tail node stays above its 180 mV limit because nothing shifts the lower
-inputs down. The tail node sits one gate-source voltage below the lower pair's
-high input, and that gate-source voltage is large because the lower pair has
-so little drain voltage. The least tail node is 186.7 mV in the XOR2 at the
-slow corner and 193 to 195 mV in the AND2 and MUX2. A lower-input level shift
-would speed the lower pair up, but the tail node would fall with it below its
-limit. None of the gates meets the 50 ps delay limit. The slowest
-case of each is a lower-input edge, 78.5 to 80.6 ps at the slow corner, and
-`signoff/pending` gives the three attempts with what each measured, and
-`doc/reports/gates.md` every case of each bench.
+The differential inputs of each gate load their drivers alike, within 4 %. In
+the XOR2, whose two upper pairs both take A, AN crosses the cell on a Metal1
+track beside the upper ring, and A runs on a track of the same length beside
+the lower ring. In the MUX2 the second upper pair's lower gate row, which runs
+next to the Y bus, carries A, whose edges move Y the same way.
+
+The least tail node is 190.4 mV in the XOR2 at the slow corner and 194 to
+195 mV in the AND2 and MUX2. None of the gates meets the 50 ps delay limit. The
+slowest case of each is a lower-input edge, 78.9 to 80.6 ps at the slow corner.
+The gate study (`python -m upclat.gate_study`) ran source followers on the
+lower inputs, a single-level gate with triple-tail branches, unequal pair
+widths and kick capacitors at both corners. None meets 50 ps with the tail
+node, the swing and the output levels kept, except by four times the current
+and input capacitance at the drawn gates' wiring. Three laid-out attempts at
+two, three and four times the current reach 56 to 68 ps, so the gates keep
+their drawn sizes. `signoff/pending` gives the attempts with what each
+measured, and `doc/reports/gates.md` the study and every case of each bench.
 
 The flip-flop and the divider are two latches side by side in one cell, the
 master at the left (transparent while CK is low) and the slave mirrored at the
@@ -136,8 +146,8 @@ run, are in `doc/reports/central_cells.md`.
 | `upclat_div2_1` | 532.2 um2 | divides up to 3.5 / 3.0 GHz | 373 / 334 uA (455 / 374 uW at 1 GHz) |
 | `upclat_rx_1` | 237.1 um2 | 46.7 / 51.3 ps (A to Y, falling Y) | 395 / 370 uA at 1 GHz |
 | `upclat_and2_1` | 227.4 um2 | 71.9 / 80.6 ps (B to Y) | 200 uA tail |
-| `upclat_xor2_1` | 227.4 um2 | 70.5 / 78.5 ps (B to Y) | 200 uA tail |
-| `upclat_mux2_1` | 227.4 um2 | 72.3 / 80.6 ps (S to Y) | 200 uA tail |
+| `upclat_xor2_1` | 227.4 um2 | 70.9 / 78.9 ps (B to Y) | 200 uA tail |
+| `upclat_mux2_1` | 227.4 um2 | 72.3 / 80.5 ps (S to Y) | 200 uA tail |
 | kit `sg13g2_buf_1` | 7.3 um2 | | |
 | kit `sg13g2_and2_1` | 9.1 um2 | 140 to 247 ps slow (A to X, 1 to 23 fF) | |
 | kit `sg13g2_xor2_1` | 14.5 um2 | | |
