@@ -84,7 +84,8 @@ def start_states(dividers, state):
 
     Divider 1's clock is low, so its master holds QN; divider k's clock is divider k - 1's Q, so its master holds Q
     when that is high and QN when it is low, which is high in both states. The flip-flop's master holds D, the
-    last divider's QN."""
+    last divider's QN, and its outputs (flop_p, flop_n in the extracted macro) drive OUT and OUTN through the output
+    buffer."""
     high, low = "{vdd}", "{vdd-0.37}"
 
     def level(on):
@@ -95,8 +96,8 @@ def start_states(dividers, state):
         master = not state if index == 1 else True
         lines.append(f".ic v(xdut.q{index}_p)={level(state)} v(xdut.q{index}_n)={level(not state)} "
                      f"v(xdut.xdivider{index}_mq)={level(master)} v(xdut.xdivider{index}_mqn)={level(not master)}")
-    lines.append(f".ic v(out)={level(state)} v(outn)={level(not state)} "
-                 f"v(xdut.xflop_mq)={level(not state)} v(xdut.xflop_mqn)={level(state)}")
+    lines.append(f".ic v(xdut.flop_p)={level(state)} v(xdut.flop_n)={level(not state)} v(out)={level(state)} "
+                 f"v(outn)={level(not state)} v(xdut.xflop_mq)={level(not state)} v(xdut.xflop_mqn)={level(state)}")
     return lines
 
 

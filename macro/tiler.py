@@ -24,7 +24,7 @@ ROLES = {
     "bias": ("bias",),
     "input": ("receiver", "first", "second"),
     "divider": ("divider", "buffer"),
-    "retiming": ("buffer", "second", "flop"),
+    "retiming": ("buffer", "second", "flop", "output"),
     "cap": ("cap",),
 }
 LEAST_DIVIDERS, MOST_DIVIDERS = 1, 3
@@ -33,8 +33,8 @@ LEAST_DIVIDERS, MOST_DIVIDERS = 1, 3
 PORTS = {
     "CK": ("input.receiver", "A"),
     "CKN": ("input.receiver", "AN"),
-    "OUT": ("retiming.flop", "Q"),
-    "OUTN": ("retiming.flop", "QN"),
+    "OUT": ("retiming.output", "Y"),
+    "OUTN": ("retiming.output", "YN"),
     "IREF": ("bias.bias", "IREF"),
 }
 SUPPLIES = ("VDD", "VSS")
@@ -302,6 +302,8 @@ def build_nets(dividers):
         Net("retime1_n", [("retiming.buffer", "YN"), ("retiming.second", "AN")]),
         Net("retime_p", [("retiming.second", "Y"), ("retiming.flop", "CK")]),
         Net("retime_n", [("retiming.second", "YN"), ("retiming.flop", "CKN")]),
+        Net("flop_p", [("retiming.flop", "Q"), ("retiming.output", "A")]),
+        Net("flop_n", [("retiming.flop", "QN"), ("retiming.output", "AN")]),
     ]
     return nets
 

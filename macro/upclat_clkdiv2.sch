@@ -102,16 +102,26 @@ C {lab_pin.sym} 3500 -260 0 0 {name=l75 sig_type=std_logic lab=ck2_n}
 C {lab_pin.sym} 3500 -240 0 0 {name=l76 sig_type=std_logic lab=ck2_p}
 C {lab_pin.sym} 3500 -200 0 0 {name=l77 sig_type=std_logic lab=retime_p}
 C {lab_pin.sym} 3500 -180 0 0 {name=l78 sig_type=std_logic lab=retime_n}
-C {lab_pin.sym} 3700 -260 0 1 {name=l79 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 3700 -240 0 1 {name=l80 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 3700 -260 0 1 {name=l79 sig_type=std_logic lab=flop_p}
+C {lab_pin.sym} 3700 -240 0 1 {name=l80 sig_type=std_logic lab=flop_n}
 C {lab_pin.sym} 3500 -140 0 0 {name=l81 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3580 -320 0 0 {name=l82 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3580 -80 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 -320 0 1 {name=l84 sig_type=std_logic lab=VNW}
 C {lab_pin.sym} 3620 -80 0 1 {name=l85 sig_type=std_logic lab=VSUB}
-C {upclat_endcap.sym} 4000 -200 0 0 {name=xcap}
-C {lab_pin.sym} 3900 -160 0 0 {name=l86 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3980 -300 0 0 {name=l87 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3980 -100 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4020 -300 0 1 {name=l89 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 4020 -100 0 1 {name=l90 sig_type=std_logic lab=VSUB}
+C {upclat_buf_1.sym} 4000 -200 0 0 {name=xretime_output}
+C {lab_pin.sym} 3900 -240 0 0 {name=l86 sig_type=std_logic lab=flop_p}
+C {lab_pin.sym} 3900 -220 0 0 {name=l87 sig_type=std_logic lab=flop_n}
+C {lab_pin.sym} 4100 -240 0 1 {name=l88 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 4100 -220 0 1 {name=l89 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 3900 -160 0 0 {name=l90 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3980 -300 0 0 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3980 -100 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4020 -300 0 1 {name=l93 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 4020 -100 0 1 {name=l94 sig_type=std_logic lab=VSUB}
+C {upclat_endcap.sym} 4400 -200 0 0 {name=xcap}
+C {lab_pin.sym} 4300 -160 0 0 {name=l95 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 4380 -300 0 0 {name=l96 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4380 -100 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420 -300 0 1 {name=l98 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 4420 -100 0 1 {name=l99 sig_type=std_logic lab=VSUB}

@@ -122,16 +122,26 @@ C {lab_pin.sym} 4300 -260 0 0 {name=l93 sig_type=std_logic lab=ck3_n}
 C {lab_pin.sym} 4300 -240 0 0 {name=l94 sig_type=std_logic lab=ck3_p}
 C {lab_pin.sym} 4300 -200 0 0 {name=l95 sig_type=std_logic lab=retime_p}
 C {lab_pin.sym} 4300 -180 0 0 {name=l96 sig_type=std_logic lab=retime_n}
-C {lab_pin.sym} 4500 -260 0 1 {name=l97 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 4500 -240 0 1 {name=l98 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 4500 -260 0 1 {name=l97 sig_type=std_logic lab=flop_p}
+C {lab_pin.sym} 4500 -240 0 1 {name=l98 sig_type=std_logic lab=flop_n}
 C {lab_pin.sym} 4300 -140 0 0 {name=l99 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 4380 -320 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4380 -80 0 0 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420 -320 0 1 {name=l102 sig_type=std_logic lab=VNW}
 C {lab_pin.sym} 4420 -80 0 1 {name=l103 sig_type=std_logic lab=VSUB}
-C {upclat_endcap.sym} 4800 -200 0 0 {name=xcap}
-C {lab_pin.sym} 4700 -160 0 0 {name=l104 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 4780 -300 0 0 {name=l105 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4780 -100 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4820 -300 0 1 {name=l107 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 4820 -100 0 1 {name=l108 sig_type=std_logic lab=VSUB}
+C {upclat_buf_1.sym} 4800 -200 0 0 {name=xretime_output}
+C {lab_pin.sym} 4700 -240 0 0 {name=l104 sig_type=std_logic lab=flop_p}
+C {lab_pin.sym} 4700 -220 0 0 {name=l105 sig_type=std_logic lab=flop_n}
+C {lab_pin.sym} 4900 -240 0 1 {name=l106 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 4900 -220 0 1 {name=l107 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 4700 -160 0 0 {name=l108 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 4780 -300 0 0 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4780 -100 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 -300 0 1 {name=l111 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 4820 -100 0 1 {name=l112 sig_type=std_logic lab=VSUB}
+C {upclat_endcap.sym} 5200 -200 0 0 {name=xcap}
+C {lab_pin.sym} 5100 -160 0 0 {name=l113 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 5180 -300 0 0 {name=l114 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5180 -100 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5220 -300 0 1 {name=l116 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 5220 -100 0 1 {name=l117 sig_type=std_logic lab=VSUB}

@@ -142,16 +142,26 @@ C {lab_pin.sym} 5100 -260 0 0 {name=l111 sig_type=std_logic lab=ck4_n}
 C {lab_pin.sym} 5100 -240 0 0 {name=l112 sig_type=std_logic lab=ck4_p}
 C {lab_pin.sym} 5100 -200 0 0 {name=l113 sig_type=std_logic lab=retime_p}
 C {lab_pin.sym} 5100 -180 0 0 {name=l114 sig_type=std_logic lab=retime_n}
-C {lab_pin.sym} 5300 -260 0 1 {name=l115 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 5300 -240 0 1 {name=l116 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 5300 -260 0 1 {name=l115 sig_type=std_logic lab=flop_p}
+C {lab_pin.sym} 5300 -240 0 1 {name=l116 sig_type=std_logic lab=flop_n}
 C {lab_pin.sym} 5100 -140 0 0 {name=l117 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 5180 -320 0 0 {name=l118 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5180 -80 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5220 -320 0 1 {name=l120 sig_type=std_logic lab=VNW}
 C {lab_pin.sym} 5220 -80 0 1 {name=l121 sig_type=std_logic lab=VSUB}
-C {upclat_endcap.sym} 5600 -200 0 0 {name=xcap}
-C {lab_pin.sym} 5500 -160 0 0 {name=l122 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 5580 -300 0 0 {name=l123 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5580 -100 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5620 -300 0 1 {name=l125 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 5620 -100 0 1 {name=l126 sig_type=std_logic lab=VSUB}
+C {upclat_buf_1.sym} 5600 -200 0 0 {name=xretime_output}
+C {lab_pin.sym} 5500 -240 0 0 {name=l122 sig_type=std_logic lab=flop_p}
+C {lab_pin.sym} 5500 -220 0 0 {name=l123 sig_type=std_logic lab=flop_n}
+C {lab_pin.sym} 5700 -240 0 1 {name=l124 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 5700 -220 0 1 {name=l125 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 5500 -160 0 0 {name=l126 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 5580 -300 0 0 {name=l127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5580 -100 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5620 -300 0 1 {name=l129 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 5620 -100 0 1 {name=l130 sig_type=std_logic lab=VSUB}
+C {upclat_endcap.sym} 6000 -200 0 0 {name=xcap}
+C {lab_pin.sym} 5900 -160 0 0 {name=l131 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 5980 -300 0 0 {name=l132 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5980 -100 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6020 -300 0 1 {name=l134 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 6020 -100 0 1 {name=l135 sig_type=std_logic lab=VSUB}

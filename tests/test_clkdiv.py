@@ -274,6 +274,8 @@ def test_start_states_set_every_latch(dividers):
                 assert f"v(xdut.{node})=" in text
         high, low = "{vdd}", "{vdd-0.37}"
         assert f"v(out)={high if state else low}" in text
+        # the flip-flop's outputs are inner nets, named as in the extracted macro
+        assert f"v(xdut.flop_p)={high if state else low}" in text and f"v(xdut.flop_n)={low if state else high}" in text
         # the flip-flop's master holds D, the last divider's QN
         assert f"v(xdut.xflop_mq)={low if state else high}" in text
         assert f"v(xdut.xdivider1_mq)={low if state else high}" in text

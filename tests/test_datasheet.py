@@ -432,7 +432,7 @@ def test_macro_page_gives_ports_rates_and_figures(macro_inputs):
     assert "| OUT | output | divided clock, retimed to CK, true half |" in text
     assert "| slow_1p08V_125C | 1.15 GHz | setup |" in text
     assert "(`clkdiv8.max_rate_ghz`)" in text and "![Waveforms of the clkdiv8 bench](upclat_clkdiv8.svg)" in text
-    assert "It is 350.88 um wide" in text
+    assert "It is 377.76 um wide" in text
 
 
 def test_macro_page_without_its_rate_fails(macro_inputs):

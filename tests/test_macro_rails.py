@@ -140,7 +140,7 @@ def test_built_macro():
     macro = rails.read_macro(path, BANDS)
     assert [len(macro.feeds[net]) for net in ("VDD", "VSS")] == [5, 5]
     assert {feed.cuts for net in ("VDD", "VSS") for feed in macro.feeds[net]} == {6}
-    assert len(macro.cells) == 11
+    assert len(macro.cells) == 12
 
 
 def test_command(tmp_path):

@@ -88,7 +88,7 @@ def test_row_abuts(tmp_path, name, dividers):
 
     expected = (["upclat_endcap_tie", "upclat_bias_1", "upclat_rx_1", "upclat_buf_1", "upclat_buf_1"]
                 + ["upclat_div2_1", "upclat_buf_1"] * dividers
-                + ["upclat_buf_1", "upclat_buf_1", "upclat_dff_1", "upclat_endcap"])
+                + ["upclat_buf_1", "upclat_buf_1", "upclat_dff_1", "upclat_buf_1", "upclat_endcap"])
     assert [cell for _, cell, _ in placed] == expected
     x = 0
     for origin, cell, y in placed:
@@ -100,7 +100,7 @@ def test_row_abuts(tmp_path, name, dividers):
     # Slices begin where the report says, each after the widths of the slices before it
     report = (tmp_path / f"{name}.md").read_text()
     slices = re.findall(r"^\| (tie|bias|input|divider\d|retiming|cap) \| (\S+) \| (\S+) \|$", report, re.M)
-    widths = {"tie": 1920, "bias": 31680, "input": 50400, "retiming": 79680, "cap": 1920}
+    widths = {"tie": 1920, "bias": 31680, "input": 50400, "retiming": 93120, "cap": 1920}
     start = 0
     for slice_name, origin, width in slices:
         assert round(float(origin) * 1000) == start

@@ -15,6 +15,7 @@ slices:
     - {name: buffer, cell: upclat_buf_1, x: 0}
     - {name: second, cell: upclat_buf_1, x: 13.44}
     - {name: flop, cell: upclat_dff_1, x: 26.88}
+    - {name: output, cell: upclat_buf_1, x: 79.68}
   cap:
     - {name: cap, cell: upclat_endcap, x: 0}
 

@@ -229,26 +229,30 @@ Three clock-divider macros are tiled from the leaves, each in one row:
 
 | Macro | Divider slices | Divides by | Size |
 |---|---|---|---|
-| `upclat_clkdiv2` | 1 | 2 | 231.84 by 11.08 um |
-| `upclat_clkdiv4` | 2 | 4 | 298.08 by 11.08 um |
-| `upclat_clkdiv8` | 3 | 8 | 364.32 by 11.08 um |
+| `upclat_clkdiv2` | 1 | 2 | 245.28 by 11.08 um |
+| `upclat_clkdiv4` | 2 | 4 | 311.52 by 11.08 um |
+| `upclat_clkdiv8` | 3 | 8 | 377.76 by 11.08 um |
 
 | Slice | Leaves, left to right | Width | Role |
 |---|---|---|---|
 | bias | `upclat_bias_1` | 31.68 um | VBN for the row from 50 uA into IREF |
 | input | `upclat_rx_1`, two `upclat_buf_1` | 50.40 um | the receiver drives the first buffer, which drives the second buffer (the first divider's clock) and the retiming clock line |
 | divider | `upclat_div2_1`, `upclat_buf_1` | 66.24 um | divides by two; the buffer clocks the next slice's divider, or drives the flip-flop's data in the last slice |
-| retiming | two `upclat_buf_1`, `upclat_dff_1` | 79.68 um | the first buffer restores the clock line and drives the second, which clocks the flip-flop; the flip-flop retimes the last divider's output to the input clock |
+| retiming | two `upclat_buf_1`, `upclat_dff_1`, `upclat_buf_1` | 93.12 um | the first buffer restores the clock line and drives the second, which clocks the flip-flop; the flip-flop retimes the last divider's output to the input clock, and the output buffer drives OUT and OUTN |
 
 | Port | Direction | Pin |
 |---|---|---|
 | CK, CKN | input | Metal2, the receiver's A and AN pins |
-| OUT, OUTN | output | Metal2, the flip-flop's Q and QN pins |
+| OUT, OUTN | output | Metal2, the output buffer's Y and YN pins |
 | IREF | input | Metal2, the bias cell's IREF pin; 50 uA into the macro |
 | VDD, VSS | inout | the Metal4 straps |
 
-The last buffer's YN drives the flip-flop's D, so OUT is the inverse of the
-last divider's Q, retimed to CK. VBN, VNW and VSUB are internal. The rings of
+The last buffer's YN drives the flip-flop's D. The flip-flop's Q drives the
+output buffer's A and its QN drives AN, and the buffer's Y and YN are OUT and
+OUTN, so OUT is the inverse of the last divider's Q, retimed to CK. The buffer
+keeps the macro's load off the flip-flop's outputs, which settle too slowly to
+swing 300 mV at the /2 macro's stated rate when they drive OUT directly. VBN,
+VNW and VSUB are internal. The rings of
 all leaves join by abutment, and `upclat_endcap_tie` ties VNW to VDD and VSUB
 to VSS, so the macro's LEF is CLASS BLOCK with its wells tied inside.
 
@@ -257,10 +261,11 @@ free horizontal track (y = k · 0.42 um, tracks 2 to 11 below the bias track
 and 13 to 22 above it) and lands on each Metal2 pin with two Via2 cuts on
 neighbouring tracks. The bias track divides Metal3 into two halves, so a
 jumper from an output below it to an input above it (the receiver's YN to the
-first buffer's AN, and each divider's QN to its buffer's AN) crosses it on
-Metal4, with two Via3 at each end. The retiming clock line runs from the first
-input buffer over the divider slices to the first retiming buffer, one net
-below the bias track and one above it. At every slice boundary a VSS strap and
+first buffer's AN, each divider's QN to its buffer's AN, and the flip-flop's
+QN to the output buffer's AN) crosses it on Metal4, with two Via3 at each
+end. The retiming clock line runs from the first input buffer over the
+divider slices to the first retiming buffer, one net below the bias track and
+one above it. At every slice boundary a VSS strap and
 a VDD strap, each 1.40 um of Metal4 centred 0.96 um to either side of the
 boundary, meet their own supply band through six Via3. The row sits 0.50 um above the
 macro's origin, so the supply bands lie inside its boundary.
@@ -306,8 +311,8 @@ These are the macros' views.
 `row = false` under the locked limits `signoff/upclat_macro.limits.toml`, and
 `make test` runs it after the leaves' sign-off. Its drc, lvs, pex, lef,
 original, rebuilt and faults pass. Its spec and logic run the benches
-`clkdiv2`, `clkdiv4` and `clkdiv8` (below), and the rows that they miss stand in
-`signoff/pending`. `make macro-budget` writes the rail-current budget
+`clkdiv2`, `clkdiv4` and `clkdiv8` (below), which meet every locked row.
+`make macro-budget` writes the rail-current budget
 `build/macro/rails.md` from the leaves' bench currents, and
 `doc/reports/macros.md` gives the budget and the kit's DRC runs on each macro.
 
@@ -382,7 +387,8 @@ target `macro-benches` writes). The bench reads the corner's stated rate from
 | 4 | 1 GHz, stopped high or low at 3.6 ns, both pins at VDD for 20 ns, then both at VDD − 0.18 V for 20 ns | 0 and 1 |
 
 The dividers have no reset, so `.ic` sets every divider's Q and QN, its
-master (MQ, MQN), OUT and OUTN and the flip-flop's master. In start state 0
+master (MQ, MQN), the flip-flop's master and outputs (the inner nets `flop_p`
+and `flop_n` of the extracted macro), and OUT and OUTN. In start state 0
 every Q and OUT is low, in state 1 high. The input clock starts low, so the
 first divider's master holds QN, every later divider's master (its clock is
 the previous Q) holds high, and the flip-flop's master holds D, the last
@@ -414,7 +420,7 @@ waveform, an ngspice error or an `.ic` on a node that the extracted netlist
 lacks prints no figure, and the command exits 1.
 
 These are the figures of `signoff run signoff/upclat_macro.toml -j 2` on the
-working tree with two retiming buffers, typical / slow.
+working tree with the output buffer, typical / slow.
 
 | Figure | `upclat_clkdiv2` | `upclat_clkdiv4` | `upclat_clkdiv8` | Row |
 |---|---|---|---|---|
@@ -422,11 +428,11 @@ working tree with two retiming buffers, typical / slow.
 | `divides` | 1 / 1 | 1 / 1 | 1 / 1 | at least 1 |
 | `max_rate_ghz` | 3.15 / 2.7 | 2.3 / 2.15 | 1.6 / 1.5 | at least 2.5, 2 and 1.5 |
 | `idle_edges` | 0 / 0 | 0 / 0 | 0 / 0 | at most 0 |
-| `swing_mv` | 294.95 / 296.83 | 447.36 / 448.88 | 469.33 / 474.17 | 300 to 500 |
-| `idd_ua` | 2077.4 / 1926.2 | 2657.6 / 2462.6 | 3254.3 / 3016.0 | stretch |
-| `latency_ps` | 260.22 / 291.28 | 283.39 / 320.84 | 291.94 / 326.77 | none |
+| `swing_mv` | 329.16 / 330.04 | 379.91 / 391.14 | 383.92 / 395.23 | 300 to 500 |
+| `idd_ua` | 2252.5 / 2093.2 | 2840.6 / 2636.2 | 3442.4 / 3193.9 | stretch |
+| `latency_ps` | 300.78 / 335.74 | 321.59 / 363.41 | 329.88 / 369.01 | none |
 
-Only `clkdiv2_swing` misses, and it is open in `signoff/pending`. With the
+Every locked row is met. With the
 single retiming buffer drawn before, `signoff run signoff/upclat_macro.toml
 -j 2` on the working tree that added the benches also missed the idle rows at
 the slow corner (4, 2 and 2 output edges) and `max_rate_ghz` of
@@ -440,19 +446,26 @@ take both start states.
 
 The stated rate of `upclat_clkdiv2` is bound by the divider's toggle rate, so
 the clock path does not move it. At that rate OUT toggles every input period
-and does not settle in it: from start state 0 it swings 294.95 mV (typical)
-and 296.83 mV (slow), and 426.16 and 423.70 mV at 1 GHz in the same run. The
+and does not settle in it. When the flip-flop drove OUT directly, its
+2.3 kOhm loads against its own outputs and the two load buffers settled with
+a time constant of about 150 ps, and OUT swung 294.95 mV (typical) and
+296.83 mV (slow) from start state 0 in the sign-off run of the tree with two
+retiming buffers. The output buffer, with 1.94 kOhm loads, now drives OUT,
+and the flip-flop drives one buffer input and its jumper. OUT swings 329.16
+and 330.04 mV, and 374.48 and 383.27 mV at 1 GHz in the same run. The buffer
+adds 167 to 188 uA of supply current and 38 to 45 ps of latency to each
+macro. The
 step above the stated rate shows the margin. At 2.95 GHz (slow) and 3.4 GHz
 (typical) the first divider of `upclat_clkdiv2` no longer divides, just under
 the divider bench's toggle rates of 3.0 and 3.5 GHz. In `upclat_clkdiv4` and
 `upclat_clkdiv8` the step above the stated rate divides.
 
 One extracted `upclat_clkdiv8` run at the slow corner (1 GHz, 29.6 ns, steps
-of at most 20 ps) took 13.7 s on one core, run by hand alone. The whole
-`clkdiv8` bench at the slow corner, eleven runs two at a time, took 73 s
+of at most 20 ps) took 12.7 s on one core, run by hand alone. The whole
+`clkdiv8` bench at the slow corner, eleven runs two at a time, took 80 s
 within the sign-off run. `signoff run signoff/upclat_macro.toml -j 2` took
-268 s on a shared eight-core machine: drc 43 s, the benches 167 s (spec and
-logic share their runs) and the planted faults 100 s.
+295 s on a shared eight-core machine: drc 22 s, the benches 187 s (spec and
+logic share their runs) and the planted faults 107 s.
 
 ### Shuttle
 
