@@ -22,7 +22,6 @@ SHARE = 0.10
 # Pairs of the committed Liberty that miss the share today, with the reason; each stays listed until its cell is
 # redrawn and characterised again, and a listed pair that meets the share fails the test
 MISSES = {
-    ("upclat_rx_1", "A"): "the skewed pair loads A with W 16 um of gate against AN's 8 um (28.5 and 19.5 fF slow)",
     ("upclat_latch_1", "CK"): "CK takes more charge than CKN (8.32 and 6.54 fF typical) with equal wiring on the two "
                               "pins (1.13 and 1.12 fF extracted), so the difference lies in the devices they drive",
 }

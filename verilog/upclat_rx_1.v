@@ -15,8 +15,8 @@ module upclat_rx_1 (A, AN, VBN, Y, YN);
   specify
     // Both halves of a differential output switch together, at the mean of their own delays
     // Delays at input slew 0.2 ns (the middle entry) and load 15 fF (the entry nearest 2 x upclat_buf_1/A, 15.659 fF)
-    (A +=> Y) = (0.007778, 0.066391);
-    (A -=> YN) = (0.066391, 0.007778);
+    (A +=> Y) = (0.007025, 0.064996);
+    (A -=> YN) = (0.064996, 0.007025);
   endspecify
 endmodule
 `endcelldefine

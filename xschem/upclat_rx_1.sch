@@ -8,6 +8,7 @@ E {}
 T {upclat_rx_1: CML receiver with a defined idle state} -460 -560 0 0 0.4 0.4 {}
 T {M3 and M4 are a skewed pair: with A equal to AN, M3 takes three quarters of its tail, so Y stays above YN} -460 -520 0 0 0.2 0.2 {}
 T {M7 to M10 are the edge dummies of the two pairs} -460 -490 0 0 0.2 0.2 {}
+T {M11 balances the gate load of AN against A and carries no current, and M12 and M13 are its edge dummies} -460 -460 0 0 0.2 0.2 {}
 C {ipin.sym} -460 -440 0 0 {name=p1 lab=A}
 C {ipin.sym} -460 -410 0 0 {name=p2 lab=AN}
 C {opin.sym} -460 -380 0 0 {name=p3 lab=Y}
@@ -117,6 +118,30 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -250 0 0 {name=M11
+l=0.13u
+w=5u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M12
+l=0.13u
+w=1.25u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=M13
+l=0.13u
+w=1.25u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 200 -430 0 0 {name=l3 sig_type=std_logic lab=VDD}
@@ -161,3 +186,15 @@ C {lab_pin.sym} 1020 -130 0 1 {name=l41 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 980 -100 0 0 {name=l42 sig_type=std_logic lab=VSUB}
 C {lab_pin.sym} 1020 -70 0 1 {name=l43 sig_type=std_logic lab=VSUB}
 C {lab_pin.sym} 1020 -100 0 1 {name=l44 sig_type=std_logic lab=VSUB}
+C {lab_pin.sym} 1220 -280 0 1 {name=l45 sig_type=std_logic lab=TAILO}
+C {lab_pin.sym} 1180 -250 0 0 {name=l46 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 1220 -220 0 1 {name=l47 sig_type=std_logic lab=TAILO}
+C {lab_pin.sym} 1220 -250 0 1 {name=l48 sig_type=std_logic lab=VSUB}
+C {lab_pin.sym} 1220 -130 0 1 {name=l49 sig_type=std_logic lab=TAILO}
+C {lab_pin.sym} 1180 -100 0 0 {name=l50 sig_type=std_logic lab=VSUB}
+C {lab_pin.sym} 1220 -70 0 1 {name=l51 sig_type=std_logic lab=VSUB}
+C {lab_pin.sym} 1220 -100 0 1 {name=l52 sig_type=std_logic lab=VSUB}
+C {lab_pin.sym} 1420 -130 0 1 {name=l53 sig_type=std_logic lab=TAILO}
+C {lab_pin.sym} 1380 -100 0 0 {name=l54 sig_type=std_logic lab=VSUB}
+C {lab_pin.sym} 1420 -70 0 1 {name=l55 sig_type=std_logic lab=VSUB}
+C {lab_pin.sym} 1420 -100 0 1 {name=l56 sig_type=std_logic lab=VSUB}

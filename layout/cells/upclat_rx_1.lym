@@ -22,6 +22,8 @@ YN_X, Y_X = 19.92, 20.40
 LOADS = { "RR1" => 21.36, "RR2" => 22.80 }
 LOAD_JOG = 22.08
 PAIR_Y = 4.04
+BALANCE_X, BALANCE_Y = 19.75, 5.75
+BALANCE_FEED_X = 18.24
 
 # Rows of horizontal wiring
 YN_BUS, Y_BUS = 2.67, 3.13
@@ -29,6 +31,8 @@ BELOW_ROW, ABOVE_ROW = 3.73, 6.35
 VBN_ROW = 6.85
 AN_LINK = 6.90
 TAIL_BUS, SKEW_TAIL_BUS = 7.40, 7.90
+BALANCE_TAIL_ROW = 5.57
+GATE_OFFSET, AN_VIA_OFFSET = 0.31, 0.245
 LOW_VIA, HIGH_VIA, TAIL_SOURCE_VIA, TAIL_DRAIN_VIA = 4.40, 5.70, 2.80, 6.10
 BUS_HALF = 0.13
 RAIL_JOG = 1.05
@@ -36,7 +40,7 @@ RAIL_JOG = 1.05
 # Tail fingers T T S S S S T T: the main tail's drains on columns 1 and 7, the skewed pair's tail on 3 and 5
 TAIL_FINGERS = [["MM5", 0], ["MM5", 1], ["MM6", 0], ["MM6", 1], ["MM6", 2], ["MM6", 3], ["MM5", 2], ["MM5", 3]]
 
-tail = main = skew = nil
+tail = main = skew = balance = nil
 bodies = {}
 Upclat.build("upclat_rx_1") do |d, step|
   if step == :arrange
@@ -46,6 +50,9 @@ Upclat.build("upclat_rx_1") do |d, step|
     # Place the skewed pair as D A A A B B A A A D, so that both halves share one centroid
     skew = d.finger_row([["MM9", 0]] + (0..2).map { |k| ["MM3", k] } + [["MM4", 0], ["MM4", 1]] +
                         (3..5).map { |k| ["MM3", k] } + [["MM10", 0]], SKEW_X, PAIR_Y)
+
+    # Place the balancing load on AN above the loads, between its edge dummies
+    balance = d.finger_row([["MM12", 0]] + (0..3).map { |k| ["MM11", k] } + [["MM13", 0]], BALANCE_X, BALANCE_Y)
     LOADS.each { |name, x| bodies[name] = d.place_resistor(name, x, YN_BUS + Upclat::RESISTOR_HEAD) }
     next
   end
@@ -140,6 +147,36 @@ Upclat.build("upclat_rx_1") do |d, step|
   [1, 3, 7, 9].each { |k| strap.call(skew.columns[k], LOW_VIA, YN_BUS) }
   strap.call(skew.columns[5], LOW_VIA, Y_BUS)
 
+  # Feed the balancing load's gates from the AN link over Metal2
+  # The two cuts stand one above the other over the first gate, the upper one above the gate row, because the
+  # columns below and the supply drop of RR1 beside the gate leave no room for a pair along the row.
+  gate_row = balance.top + GATE_OFFSET
+  an_via = gate_row + AN_VIA_OFFSET
+  inner_gates = balance.gates[1..-2]
+  inner_gates.each { |x| d.poly_contact(x, gate_row) }
+  bus.call(inner_gates.first - 0.13, inner_gates.last + 0.13, gate_row)
+  d.box("Metal2", AN_LINK_X, AN_LINK - 0.10, inner_gates.first + 0.10, AN_LINK + 0.10)
+  d.metal2_strap(inner_gates.first, AN_LINK, an_via)
+  d.via1_stack(inner_gates.first, an_via)
+
+  # Join the balancing load's diffusions below it and feed them from the skewed pair's tail bus over Metal2
+  # The load's drain and source both sit on TAILO, so it carries no current and its channel follows the skewed tail.
+  inner_columns = balance.columns[1..-2]
+  d.box("Metal1", inner_columns.first - 0.08, BALANCE_TAIL_ROW - 0.10, inner_columns.last + 0.08, BALANCE_TAIL_ROW + 0.10)
+  inner_columns.each { |x| d.box("Metal1", x - 0.08, BALANCE_TAIL_ROW, x + 0.08, balance.bottom) }
+  bus.call(tail.columns[5], BALANCE_FEED_X + 0.145, SKEW_TAIL_BUS)
+  d.via1(BALANCE_FEED_X, SKEW_TAIL_BUS, vertical: false)
+  d.metal2_strap(BALANCE_FEED_X, BALANCE_TAIL_ROW, SKEW_TAIL_BUS)
+  d.box("Metal2", BALANCE_FEED_X - 0.10, BALANCE_TAIL_ROW - 0.10, inner_columns.first + 0.145, BALANCE_TAIL_ROW + 0.10)
+  d.via1(inner_columns.first, BALANCE_TAIL_ROW, vertical: false)
+
+  # Tie the balancing load's dummies, gate and outer diffusion, up to the VSUB band over Metal1
+  [[balance.columns.first, balance.gates.first], [balance.columns.last, balance.gates.last]].each do |column, gate|
+    d.poly_contact(gate, gate_row)
+    d.box("Metal1", [column, gate].min - 0.08, gate_row - 0.13, [column, gate].max + 0.08, upper_sub)
+    d.box("Metal1", column - 0.08, balance.top, column + 0.08, gate_row)
+  end
+
   # Join both A rows at the A pin between the pairs
   d.via1(A_X, BELOW_ROW, vertical: false)
   d.via1(A_X, ABOVE_ROW, vertical: false)
@@ -159,9 +196,11 @@ Upclat.build("upclat_rx_1") do |d, step|
   d.signal_pin("Y", Y_X, Y_BUS - 0.145, Y_BUS - 0.145 + pin_length)
 
   # Feed the loads' upper heads from VDD
+  # Both cuts of each head sit at and below its contact, over the body, to keep the head's Metal1 clear of the
+  # balancing load's TAILO row above it.
   bodies.each_value do |body|
     upper = body.top + Upclat::RESISTOR_HEAD
-    d.via1(body.center.x, upper)
+    d.via1_stack(body.center.x, upper - (Upclat::VIA + Upclat::VIA_SPACE) / 2)
     d.rail_drop(body.center.x, upper, "VDD", vdd_y - RAIL_JOG)
   end
 end

@@ -127,9 +127,12 @@ divider. The plan's first choice, an offset pair with its second gate on a
 reference at VDD − 0.26 V, held as much in a schematic sweep, but its high
 output sat 35 to 88 mV below VDD at the slow corner, outside the levels that
 `logic` and the characteriser require of a 1. `doc/reports/receiver.md` gives
-the sweep (`python -m upclat.rx_sweep`), the idle bench and the figures. Note
-that the skewed pair loads A with more gate than AN (28.5 and 19.5 fF at the
-slow corner in the Liberty).
+the sweep (`python -m upclat.rx_sweep`), the idle bench and the figures. A
+balancing load on AN, W 5 um of gate whose drain and source both sit on the
+skewed pair's tail, carries no current and makes up the gate that the skewed
+pair puts on A alone. A and AN then load their driver within 1 % of each other
+(29.2 and 28.9 fF typical, 28.5 and 28.3 fF slow, on the characteriser's pins
+deck), for one step less of the receiver's toggle rate at each corner.
 
 ## Figures
 
@@ -144,7 +147,7 @@ run, are in `doc/reports/central_cells.md`.
 | `upclat_latch_1` | 266.1 um2 | 136 / 152 ps (CK to Q) | 193 / 178 uA |
 | `upclat_dff_1` | 532.2 um2 | 122 / 136 ps (CK to Q) | two latches |
 | `upclat_div2_1` | 532.2 um2 | divides up to 3.5 / 3.0 GHz | 373 / 334 uA (455 / 374 uW at 1 GHz) |
-| `upclat_rx_1` | 237.1 um2 | 46.7 / 51.3 ps (A to Y, falling Y) | 395 / 370 uA at 1 GHz |
+| `upclat_rx_1` | 237.1 um2 | 46.8 / 52.8 ps (A to Y, falling Y) | 395 / 370 uA at 1 GHz |
 | `upclat_and2_1` | 227.4 um2 | 71.9 / 80.6 ps (B to Y) | 200 uA tail |
 | `upclat_xor2_1` | 227.4 um2 | 70.9 / 78.9 ps (B to Y) | 200 uA tail |
 | `upclat_mux2_1` | 227.4 um2 | 72.3 / 80.5 ps (S to Y) | 200 uA tail |
@@ -543,8 +546,12 @@ stages, printing the elapsed time of each.
 | QA deck on every leaf and on an abutted row | `make qa` |
 | One slow-corner transient of the extracted buffer | `signoff sim signoff/upclat.toml buf --corner slow_1p08V_125C` |
 | Sign-off | `signoff run signoff/upclat.toml` |
+| Datasheet figures against the run | `python -m upclat.datasheet check --run build/signoff/upclat/spec/values.csv` |
 | Spec on the second extraction | `signoff run signoff/upclat.toml -D variant=-kpex -D extracted=build/kpex/{cell}.spice --only spec` |
 | Sign-off of the macros | `signoff run signoff/upclat_macro.toml` |
+| Macro datasheet figures against the macro run | `python -m upclat.datasheet --config signoff/upclat_macro.toml --figures doc/cells/macro_figures.csv check --run build/signoff/upclat_macro/spec/values.csv` |
+| Stated rates against the macro run | `python -m pytest -q tests/test_rates.py::test_stated_rate_within_max_rate` |
+| Shuttle checks of the macros | `make shuttle` |
 
 In the `.ci/run` of commit 13423d9 on a clean clone with eight cores and an
 empty HOME, the whole run took 967 s. The longest stages were the sign-off run

@@ -10,7 +10,11 @@ at the slow corner.
 The main pair (A and AN, W 4 um each) sits on a tail of four mirror units, as
 in `upclat_buf_1`. The skewed pair sits on a tail of its own, also four units.
 Its A half is W 12 um with its drain on YN, and its AN half is W 4 um with its
-drain on Y. Both pairs share two 1.10 kOhm `rppd` loads.
+drain on Y. Both pairs share two 1.10 kOhm `rppd` loads. A balancing load on
+AN, W 5 um of gate whose drain and source both sit on the skewed pair's tail
+node, makes up the gate that the skewed pair puts on A and not on AN. It
+carries no current, so it leaves the cell's function and its idle state as
+they were.
 
 | Device | Size | Role |
 |---|---|---|
@@ -20,6 +24,8 @@ drain on Y. Both pairs share two 1.10 kOhm `rppd` loads.
 | M4 | W 4 um, 2 fingers, L 0.13 um | skewed pair, AN half, drain on Y |
 | M5, M6 | 4 mirror units each (W 16 um, L 0.5 um), 200 uA each | tails of the main and the skewed pair |
 | M7 to M10 | W 2 um, L 0.13 um | edge dummies, gate and outer diffusion on VSUB |
+| M11 | W 5 um, 4 fingers, L 0.13 um | balancing load, gate on AN, drain and source on the skewed pair's tail |
+| M12, M13 | W 1.25 um, L 0.13 um | edge dummies of M11, gate and outer diffusion on VSUB |
 
 While the clock runs, the 0.37 V input difference switches both pairs fully,
 and the cell is a buffer whose full 400 uA flows through one load. When A
@@ -36,24 +42,102 @@ from `upclat_bias_1` at 50 uA and a fan-out of two extracted `upclat_buf_1`.
 
 | Figure | Typical (tt, 1.20 V, 25 C) | Slow (ss, 1.08 V, 125 C, `rppd` and capacitors wcs) | Row |
 |---|---|---|---|
-| `swing_mv` | 430.6 | 433.1 | 300 to 500 |
-| `delay_ps`, the slower edge | 46.7 | 51.3 | at most 50, stretch |
-| `max_toggle_ghz` | 4.0 | 3.5 | at least 3 |
+| `swing_mv` | 430.5 | 432.7 | 300 to 500 |
+| `delay_ps`, the slower edge | 46.8 | 52.8 | at most 50, stretch |
+| `max_toggle_ghz` | 3.5 | 3.25 | at least 3 |
 | `hold_mv`, the least of both idle cases | 94.9 | 97.0 | at least 50 |
 | `idle_edges` | 0 | 0 | at most 0 |
-| `idd_ua` at 1 GHz | 395.2 | 370.2 | stretch, no limit |
+| `idd_ua` at 1 GHz | 394.7 | 369.7 | stretch, no limit |
 
-The rising edge takes 28.6 ps (typical) and 30.0 ps (slow), the falling edge
-46.7 and 51.3 ps. The skewed pair lets go of YN only when AN is some 55 mV
+The rising edge takes 26.1 ps (typical) and 28.0 ps (slow), the falling edge
+46.8 and 52.8 ps. The skewed pair lets go of YN only when AN is some 55 mV
 above A, so late on a falling input and early on a rising one. The falling edge
-misses the 50 ps stretch row at the slow corner by 1.3 ps. The receiver's delay
-is a latency that both clock paths of a macro share.
+misses the 50 ps stretch row at the slow corner by 2.8 ps. The receiver's delay
+is a latency that both clock paths of a macro share. The balancing load costs
+one step of the toggle rate at each corner and 1.5 ps of the slow falling edge
+(see Input balance).
 
 With A equal to AN, the receiver holds 98.0 mV (typical) and 100.4 mV (slow)
 with both inputs at VDD, and 94.9 and 97.0 mV at the common mode. After two
 extracted buffers the least held difference is 285 mV (typical) and 255 mV
 (slow). The characteriser finds every settled output at least 46 mV beyond
 its thresholds, with inputs at VDD − 0.37 V and VDD.
+
+## Input balance
+
+Without the balancing load, A drives W 16 um of gate (the main pair's 4 um and
+the skewed pair's 12 um) and AN only 8 um, so the characteriser gave A 47 %
+more capacitance than AN. M11 adds gate to AN alone. Its drain and source sit
+on the skewed pair's tail node (TAILO), so no current flows in it and the
+receiver's levels and idle hold stay as they were.
+
+AN lacked 9.4 fF, and 8 um of gate on TAILO, the difference in width, would
+have added 12.2 fF. There M11 takes 1.53 fF per um, against 1.26 fF per um on
+the main tail node. TAILO falls when AN rises, because the narrow AN half then
+carries the skewed tail's current at a larger gate voltage than the wide A half
+did, so the channel of M11 moves against its gate. W 6 um without wiring meets
+A, and the drawn W 5 um does so with its 1.3 fF of extra AN wiring. The table
+gives each pin's capacitance as the characteriser measures it, the larger
+charge over swing of a rising and a falling edge, in its `pins` deck on the
+extracted cell.
+
+| Cell | A, typical | AN, typical | A, slow | AN, slow | Apart, typical / slow |
+|---|---|---|---|---|---|
+| without M11 | 29.24 fF | 19.86 fF | 28.49 fF | 19.47 fF | 47.3 / 46.3 % |
+| with M11 (drawn) | 29.24 fF | 28.94 fF | 28.48 fF | 28.34 fF | 1.0 / 0.5 % |
+
+The first row equals the committed Liberty. Both rows were made on the netlist
+of `signoff extract`, with the characteriser's own functions for the receiver
+alone, from the project root:
+
+```sh
+signoff extract signoff/upclat.toml upclat_rx_1 upclat_bias_1 --to /tmp/rx_pins
+PYTHONPATH=python build/venv/bin/python - /tmp/rx_pins <<'END'
+import sys
+from pathlib import Path
+from upclat import char
+netlists = sys.argv[1]
+setup, cell = char.read_setup(char.CONFIG), char.CELLS["upclat_rx_1"]
+ports = char.netlist_ports(Path(netlists, "upclat_rx_1.spice"), cell.name)
+init = char.spice_init(Path(netlists, "spice"))
+for corner in setup.corners:
+    limits = char.thresholds(corner, setup, cell.name)
+    job = char.Job(corner, cell, "pins", char.pins_plan(cell, corner, limits, setup), Path(netlists, corner.name), limits)
+    found = char.run_job(job, setup, netlists, ports, init)[0]["capacitance"]
+    print(corner.name, {pin: round(found[pin] * 1e15, 3) for pin in ("A", "AN")})
+END
+```
+
+`make lib` runs the same deck on the same netlist, so the Liberty takes these
+values.
+
+The node and the size were chosen on the extracted cell without M11, with the
+load added to its netlist (no wiring) and the `rx` deck that signoff writes run
+by hand. The main pair's tail node (TAIL) stands nearly still while the input
+switches, so a load there takes less charge per um, but its coupling into the
+main pair slows the falling edge more. The drawn load has 1.25 um fingers, which
+fit above the loads, and gives within 0.1 fF of the 6 um point with 2 um fingers
+once its wiring is added.
+
+| Balancing load | AN, typical | AN, slow | Delay, slow | Toggle rate, slow |
+|---|---|---|---|---|
+| none | 19.86 fF | 19.47 fF | 51.3 ps | 3.5 GHz |
+| W 8 um on TAILO | 32.08 fF | 31.35 fF | 53.9 ps | 3.0 GHz |
+| W 8 um on TAIL | 29.97 fF | 29.21 fF | 55.4 ps | 3.25 GHz |
+| W 6 um on TAILO | 29.02 fF | 28.38 fF | 53.1 ps | 3.25 GHz |
+| W 6 um on TAIL | 27.44 fF | 26.77 fF | 54.2 ps | 3.25 GHz |
+
+Every point keeps the swing, hold and idle rows at the slow corner, the only
+corner run for the W 6 um points. The cost lies in the input edge. The driving
+buffer now moves about 9 fF more on AN, and the drawn cell's toggle rate falls
+from 4.0 to 3.5 GHz (typical) and from 3.5 to 3.25 GHz (slow), still at least
+the divider's own rate. Its rising edge is 2 ps faster than before.
+
+Magic gives the first finger of M11 the whole TAILO diffusion area a second time
+as its source area (8.57 um2 where 0.24 um2 belongs), since its drain and source
+are one net. Set right by hand, it moves the slow delay by 0.2 ps and the slow
+swing by 0.4 mV (the typical corner was not run), so the figures above keep
+Magic's netlist.
 
 ## Bench
 
@@ -159,27 +243,38 @@ within 30 mV of the 500 mV limit, and W 16 um adds 5 ps of delay.
 
 The cell is 23.52 um (49 sites) wide and 237.1 um2 in area. From left to
 right it holds the tail row, the AN pin, the main pair, the A pin, the skewed
-pair, the Y and YN pins and the two loads. The tail row is one island of eight
+pair, the Y and YN pins and the two loads. The balancing load sits above the
+loads as D B B B B D, with its gates on a Metal1 row above it and its
+diffusions joined by a Metal1 row below it. The tail row is one island of eight
 units ordered T T S S S S T T, so the main tail (T) and the skewed pair's tail
 (S) share one centroid. The main pair is D A B B A D. The skewed pair is
 D A A A B B A A A D, with its narrow half in the middle, so that both halves
 share one centroid as well. The QA deck does not judge the skewed pair, which
-it does not take for a pair because its halves differ in width.
+it does not take for a pair because its halves differ in width, nor the
+balancing load, whose drain is its source.
 
 Both tails feed their pairs over Metal1 rows above the pairs, the outputs run
 under the pairs into the loads, and the AN rows of the two pairs are joined
-over the pairs. Every joint has two vias. The receiver passes signoff's drc,
-lvs, pex, lef, original and abutment, the kit's LVS, klayout-pex's LVS, and the
-QA deck alone and in the abutted row. On klayout-pex's extraction (the
-variant `-kpex`) the bench gives a swing of 432 and 434 mV, a delay of 45.0
-and 49.1 ps, a toggle rate of 4.25 and 3.75 GHz and a hold of 94.9 and
-97.0 mV (typical and slow), with no idle edge.
+over the pairs. The balancing load takes AN over Metal2 from the end of that
+joint, and TAILO over Metal2 from the end of the skewed tail's bus. Each load's
+upper head has its two cuts one above the other, at and below its contact, to
+keep the head's Metal1 clear of the balancing load's TAILO row. Every joint
+has two vias. With the balancing load, the receiver passes signoff's drc, lvs,
+pex, lef, original and abutment, the kit's LVS, the kit's full DRC without
+density, and the QA deck alone and in the abutted row. Before the balancing
+load it also passed klayout-pex's LVS, and on klayout-pex's extraction (the
+variant `-kpex`) the bench gave a swing of 432 and 434 mV, a delay of 45.0 and
+49.1 ps, a toggle rate of 4.25 and 3.75 GHz and a hold of 94.9 and 97.0 mV
+(typical and slow), with no idle edge. Neither was run again with it.
 
 ## What was not run
 
-A DC sweep of the extracted cell, outside the project's scripts, with AN at
-VDD − 0.18 V, finds Y equal to YN where A is 53 mV (typical) and 59 mV (slow)
-below AN. How far mismatch moves that offset was not simulated, and neither was
-the receiver's start at power-up with balanced inputs. The rows of the macros,
-which judge the receiver together with its two buffers and the dividers, wait
-for the tiler.
+A DC sweep of the extracted cell before the balancing load, outside the
+project's scripts, with AN at VDD − 0.18 V, finds Y equal to YN where A is
+53 mV (typical) and 59 mV (slow) below AN. M11 carries no current, so it
+should not move that point, but the sweep was not run again. How far mismatch
+moves that offset was not simulated, and neither was the receiver's start at
+power-up with balanced inputs. The table of the sweep holds the cell without
+the balancing load, and the Liberty and the macros were not built again with
+it. The rows of the macros, which judge the receiver together with its two
+buffers and the dividers, wait for the tiler.
