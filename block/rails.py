@@ -1,7 +1,6 @@
 # Rail-current budget
 
 import argparse
-import csv
 import dataclasses
 import re
 import sys
@@ -10,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+from upclat.currents import greatest_currents  # noqa: E402
 from upclat.files import write_atomic  # noqa: E402
 
 # Limits in mA: a stretch of rail and band between two feeds, one Via1 or Via3 cut, and Metal4 per um of width
@@ -103,25 +103,8 @@ def read_sizes(lef_paths):
 
 def read_currents(path):
     """Each cell's current in uA, from the greatest value of its bench row over the corners."""
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"{path} is missing")
     wanted = {row for row, _, _ in CELL_ROWS.values()}
-    greatest = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise BudgetError(f"{path}: the header must name row, where, value and unit")
-        for number, line in enumerate(reader, start=2):
-            if line["row"] not in wanted:
-                continue
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise BudgetError(f"{path} line {number}: {line['row']} has no number but {line['value']!r}") from None
-            if line["unit"] != "uA":
-                raise BudgetError(f"{path} line {number}: {line['row']} is in {line['unit']!r}, not uA")
-            greatest[line["row"]] = max(value, greatest.get(line["row"], value))
+    greatest = greatest_currents(path, wanted, BudgetError)
     currents = dict(FIXED_CURRENTS) | {cell: 0.0 for cell in NO_CURRENT}
     for cell, (row, count, extra) in CELL_ROWS.items():
         if row not in greatest:

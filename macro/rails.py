@@ -1,7 +1,6 @@
 # Rail-current budget of the clock-divider macros
 
 import argparse
-import csv
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,6 +10,7 @@ import klayout.db as kdb
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
+from upclat.currents import greatest_currents  # noqa: E402
 from upclat.files import write_atomic  # noqa: E402
 from upclat.template import TemplateError, load as load_template  # noqa: E402
 
@@ -94,25 +94,8 @@ class Budget:
 
 def read_currents(path):
     """Each leaf's current in uA, the greatest value of its bench row over the corners."""
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"{path} is missing")
     wanted = {row for row, _ in CELL_ROWS.values()}
-    greatest = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise BudgetError(f"{path}: the header must name row, where, value and unit")
-        for number, line in enumerate(reader, start=2):
-            if line["row"] not in wanted:
-                continue
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise BudgetError(f"{path} line {number}: {line['row']} has no number but {line['value']!r}") from None
-            if line["unit"] != "uA":
-                raise BudgetError(f"{path} line {number}: {line['row']} is in {line['unit']!r}, not uA")
-            greatest[line["row"]] = max(value, greatest.get(line["row"], value))
+    greatest = greatest_currents(path, wanted, BudgetError)
     currents = dict(FIXED_UA)
     for cell, (row, count) in CELL_ROWS.items():
         if row not in greatest:
