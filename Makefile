@@ -47,7 +47,7 @@ KIT_LVS_DONE := $(CELLS:%=build/kit_lvs/%.ok)
 
 all: views
 
-views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS) datasheets macros macro-benches
+views: $(NETLISTS) $(CDLS) $(GDS) $(LEFS) datasheets macros macro-benches macro-datasheets
 
 # The package's own environment, with the system's site packages for KLayout's Python module
 venv: $(PYTHON_READY)
@@ -336,6 +336,7 @@ test:
 	tests/stage.sh "spec on the second extraction" $(SIGNOFF) run signoff/upclat.toml -D variant=-kpex \
 		-D extracted=build/kpex/{cell}.spice --only spec
 	tests/stage.sh "signoff run, macros" $(SIGNOFF) run signoff/upclat_macro.toml
+	tests/stage.sh "datasheet figures against the macro run" $(MACRO_DATASHEET) check --run build/signoff/upclat_macro/spec/values.csv
 	tests/stage.sh "stated rates against the macro run" $(PYTHON) -m pytest -q $(MACRO_RUN_TEST)
 	tests/stage.sh "shuttle" $(MAKE) shuttle
 

@@ -272,7 +272,17 @@ rule for each.
        its intended input edge at every swept rate and corner, with the
        retiming flip-flop's clock-to-Q within a stated margin of its value with
        ample setup.
-     - Not built yet, listed in ``signoff/pending``.
+     - Held, and fixed. ``benches/clkdiv.py`` judges every output edge of
+       each macro, rising and falling, against the rising CK edge that should
+       cause it, one latency later (measured at 1 GHz and under half a period
+       there, every lag within a quarter of an input period of it), at 1 GHz,
+       the stated rate and 0.25 GHz above it, from both start states and for
+       a sine. ``tests/test_clkdiv.py`` fails stand-in waveforms with one edge
+       after the wrong input edge and with one edge missing, and the planted
+       fault ``retime_clock_inverted`` (the retiming slice on CKN for CK)
+       gives ``divides`` 0. In the macro sign-off run of the figures commit
+       (``doc/cells/macro_figures.csv``) ``divides`` is 1 for all three
+       macros at both corners.
    * - S2
      - The delay rows of a two-input gate can be measured on its fast input
        alone, so a gate whose slower input or another sensitising state is over
@@ -355,10 +365,16 @@ buffer and bias cells.
      - The macro bench holds the pins at VDD and at the common mode for 20 ns
        each and fails on any output edge after 2 ns, at both corners. The
        ``div2`` bench prints ``self_osc_ghz``.
-     - Partly built. The ``div2`` bench prints ``self_osc_ghz``: 1.18 GHz
-       typical and 1.07 GHz slow in the ``.ci/run`` of commit b577eeb on a
-       clean clone. The macro and its idle-state cases do not exist yet,
-       listed in ``signoff/pending`` as ``plan:review:R1``.
+     - Held, and fixed. The ``div2`` bench prints ``self_osc_ghz`` (1.18 GHz
+       typical and 1.07 GHz slow). The macros take their clock through
+       ``upclat_rx_1`` (M1), and each macro bench stops a running clock in
+       each phase and from each start state, holds both pins at VDD and then
+       at the common mode for 20 ns each, and counts OUT's edges from 2 ns
+       after the stop. With one buffer in the retiming clock path the
+       flip-flop's master lost its state at the slow corner (2 to 4 edges);
+       with the second retiming buffer now drawn, the macro sign-off run of
+       the figures commit gives 0 idle edges for all three macros at both
+       corners.
    * - R2
      - The timing formula gives 3.88 GHz for the /2 chain at the slow corner,
        above the 3.5 GHz at which two latches as a divider already fail.
@@ -369,10 +385,14 @@ buffer and bias cells.
      - The slow-corner macro sweep includes the stated top rate, and a unit
        test of the rate calculation takes the least of unequal limits in both
        orders.
-     - Not built yet. The divider's ``max_toggle_ghz`` (3.5 GHz typical,
-       3.0 GHz slow, same run as R1) is one of the three limits. The macro and
-       the rate calculation do not exist yet, listed in ``signoff/pending`` as
-       ``plan:review:R2``.
+     - Held, and fixed. ``python -m upclat.rates`` writes ``macro/rates.csv``
+       from the committed Liberty and leaf figures: the least of the setup
+       rate, the divider's and the receiver's toggle rates and the
+       flip-flop's clock rate, less 10 %, rounded down to 0.05 GHz.
+       ``tests/test_rates.py`` takes the least of four unequal terms in every
+       order that puts each one last and fails on a missing term. The stated
+       /2 rate is 3.15 GHz typical and 2.70 GHz slow, limited by the
+       divider's toggle rate, below the 3.88 GHz of the formula alone.
    * - R3
      - The set-up accepted only a Python 3.12 found under pyenv, so it could
        not run on a fresh Debian 13 machine, and only ``.ci/run`` created the
@@ -455,8 +475,7 @@ corner on schematic netlists with the kit's models.
        one sign), the macros' idle rows, and the planted fault
        ``rx_no_idle_pair``, which removes the second pair in schematic and
        layout and must fail ``rx_hold``.
-     - Held, and fixed, for the receiver; the macros' idle rows wait for the
-       macro benches. A schematic sweep (``python -m upclat.rx_sweep``,
+     - Held, and fixed; the macros' idle rows are met (R1). A schematic sweep (``python -m upclat.rx_sweep``,
        ``doc/reports/receiver.md``) found the offset pair's high output 35 to
        88 mV below VDD at the slow corner, outside the levels of a 1, so
        ``upclat_rx_1`` holds its sign with a skewed pair instead (W 12 um on
@@ -466,7 +485,9 @@ corner on schematic netlists with the kit's models.
        toggle rate of 4.0 and 3.5 GHz, and ``faults`` passed 9 of 9 with
        ``rx_no_idle_pair`` caught by ``rx_hold``. After two extracted buffers
        the held difference is 285 mV typical and 255 mV slow (the receiver
-       report).
+       report). The balancing load on AN, drawn since, keeps the hold and the
+       swing and lowers the toggle rate to 3.5 and 3.25 GHz (the receiver
+       report, ``signoff sim``).
    * - M2
      - Idle cases that start balanced at time zero sit on the metastable
        point and measure only the simulator's noise.
@@ -476,12 +497,13 @@ corner on schematic netlists with the kit's models.
        pins from VDD to the common mode together.
      - The ``rx`` bench's and the ``clkdivN`` benches' stopped-clock cases,
        with a test of the idle-edge count on stand-in waveforms.
-     - Run for the receiver: the ``rx`` bench stops a running clock once in
+     - Held, and fixed. The ``rx`` bench stops a running clock once in
        each phase, holds both inputs at VDD and then at the common mode for
        20 ns each, and counts edges from 2 ns after the stop;
        ``tests/test_rx.py`` holds the count to stand-in waveforms with a
        crossing just after and just before 2 ns, and fails a garbled one. The
-       macro benches are not built yet (``signoff/pending``, ``upclat_macro``).
+       macro benches start their idle cases the same way from a running clock,
+       from each start state (R1).
    * - M3
      - With rates listed up to the first failure, the rate figure named the
        failing rate, and the stated rate was never simulated.
@@ -492,11 +514,15 @@ corner on schematic netlists with the kit's models.
      - A unit test of the rate picker on a list that fails at its last point
        and on unequal corners in both orders, and the project test that the
        stated rate is at most ``max_rate_ghz``.
-     - Not built yet; the macro benches and ``upclat.rates`` are listed in
-       ``signoff/pending``. The leaves' new toggle and clock searches
-       already report the highest rate below the first failure, and
-       ``tests/test_benches.py`` holds the buffer's and gates' searches to
-       it with stand-in outputs of 301 and 299 mV.
+     - Held, and fixed. ``benches/clkdiv.py`` runs 1 GHz, the corner's stated
+       rate and 0.25 GHz above it, and ``max_rate_ghz`` is the highest of
+       them at which that rate and every lower one divide;
+       ``tests/test_clkdiv.py`` holds the picker to a list that fails at its
+       last point, and the ``make test`` stage "stated rates against the
+       macro run" holds each stated rate at or below ``max_rate_ghz``. The
+       leaves' toggle and clock searches report the highest rate below the
+       first failure, held by ``tests/test_benches.py`` with stand-in outputs
+       of 301 and 299 mV.
    * - M4
      - The macro benches as first planned took 200 s for one start state
        and one waveform of a schematic ``clkdiv8`` at the slow corner, far
@@ -508,7 +534,10 @@ corner on schematic netlists with the kit's models.
        times.
      - CI's stage timer on eight and on two cores, and the timing of one
        extracted ``clkdiv8`` run at the slow corner.
-     - Not run yet; the macro benches do not exist.
+     - Run. One extracted ``clkdiv8`` run at the slow corner (1 GHz,
+       29.6 ns) takes 12.7 to 13.7 s on one core, and its whole bench, eleven
+       runs two at a time, about 80 s. The macro stage's times in CI are in
+       the README.
    * - M5
      - Liberty holds one set of threshold attributes, which OpenSTA reads as
        shares of VDD, while signoff reads input thresholds as shares of the

@@ -422,8 +422,9 @@ ratio fails. The idle runs are checked as in the receiver bench
 waveform, an ngspice error or an `.ic` on a node that the extracted netlist
 lacks prints no figure, and the command exits 1.
 
-These are the figures of `signoff run signoff/upclat_macro.toml -j 2` on the
-working tree with the output buffer, typical / slow.
+These are the figures of `signoff run signoff/upclat_macro.toml` on a clean
+clone of commit 23e08a1, which `doc/cells/macro_figures.csv` and the macros'
+datasheet pages hold, typical / slow. That run ended in SIGNOFF PASS.
 
 | Figure | `upclat_clkdiv2` | `upclat_clkdiv4` | `upclat_clkdiv8` | Row |
 |---|---|---|---|---|
@@ -431,9 +432,9 @@ working tree with the output buffer, typical / slow.
 | `divides` | 1 / 1 | 1 / 1 | 1 / 1 | at least 1 |
 | `max_rate_ghz` | 3.15 / 2.7 | 2.3 / 2.15 | 1.6 / 1.5 | at least 2.5, 2 and 1.5 |
 | `idle_edges` | 0 / 0 | 0 / 0 | 0 / 0 | at most 0 |
-| `swing_mv` | 329.16 / 330.04 | 379.91 / 391.14 | 383.92 / 395.23 | 300 to 500 |
-| `idd_ua` | 2252.5 / 2093.2 | 2840.6 / 2636.2 | 3442.4 / 3193.9 | stretch |
-| `latency_ps` | 300.78 / 335.74 | 321.59 / 363.41 | 329.88 / 369.01 | none |
+| `swing_mv` | 329.11 / 330.66 | 379.83 / 390.95 | 383.82 / 395.16 | 300 to 500 |
+| `idd_ua` | 2253.0 / 2093.7 | 2841.0 / 2636.8 | 3442.7 / 3194.1 | stretch |
+| `latency_ps` | 298.93 / 333.72 | 317.24 / 359.03 | 325.78 / 364.48 | none |
 
 Every locked row is met. With the
 single retiming buffer drawn before, `signoff run signoff/upclat_macro.toml

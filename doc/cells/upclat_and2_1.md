@@ -25,7 +25,7 @@ Layout of `upclat_and2_1` in the kit's layer colours, drawn from `build/gds/upcl
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit 4fc8418 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit 23e08a1 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ A toggle or clock rate is the highest rate of the bench's list, 0.25 GHz apart, 
 
 Open items from `signoff/pending`:
 
-1. `upclat:spec:and2_delay`: 80.63 ps slow and 71.85 ps typical against 50 ps (signoff sim and2, extracted), worst B rising with A at 1, Y rising; A alone gives 56.06 ps slow. Attempts, each on the extracted gate with the bench's own deck (the drawn sizes reproduce the bench to 0.01 ps): the drawn W 4 um pairs, 200 uA and 1.94 kOhm loads give 80.63 ps slow and 71.85 ps typical; 1.66 kOhm loads give 74.53 ps slow and 66.55 ps typical but a 289.8 mV swing, under the 300 mV floor; the extracted netlist with every pair W 6 um, a 300 uA tail and 1.29 kOhm loads gives 65.84 ps slow and 58.58 ps typical, and with W 8 um, 400 uA and 0.97 kOhm 59.74 ps slow and 53.17 ps typical, neither laid out. The lower pair runs in triode (0.10 V across it in the MUX2 at the slow corner, with its inputs at the upper pair's common mode), so the lower input is 25 to 30 ps slower than the upper ones
+1. `upclat:spec:and2_delay`: 80.63 ps slow and 71.85 ps typical against 50 ps (signoff sim and2, extracted), worst B rising with A at 1, Y rising. Laid-out attempts, each the drawn circuit with its pairs, tail and loads scaled together, in signoff sim on signoff's extraction (slow / typical): 8 units (W 8 um pairs, 0.97 kOhm, 347 uA) 66.90 / 59.65 ps; 12 units (W 12 um, 0.65 kOhm, 520 uA) 63.43 / 56.55 ps; 16 units (W 16 um, 0.49 kOhm, 692 uA) 61.78 / 54.94 ps, with 9.1 to 16.0 fF of wiring on Y against 5.8 fF drawn. The gate study (python -m upclat.gate_study, report Two-level gates, section Study of candidate circuits) found no source-follower, triple-tail or unequal-width gate within 50 ps with the tail node, the swing and the output levels kept at both corners, only the drawn circuit at 16 units (693 uA, 26 fF on the lower input, 1 mV of tail-node margin) at the drawn gates' wiring; the lower input is slow because the upper pair that it turns on must first pull its common source down by 0.26 V, not because its pair is in triode
 
 ## Liberty
 

@@ -20,7 +20,7 @@ Layout of `upclat_bias_1` in the kit's layer colours, drawn from `build/gds/upcl
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit 4fc8418 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit 23e08a1 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|

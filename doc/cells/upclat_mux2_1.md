@@ -11,15 +11,15 @@ Layout of `upclat_mux2_1` in the kit's layer colours, drawn from `build/gds/upcl
 
 | Port | Direction | Use | Capacitance, typ_1p20V_25C | Capacitance, slow_1p08V_125C |
 |---|---|---|---|---|
-| A | input | data input, true half | 7.42 fF | 7.18 fF |
-| AN | input | data input, inverted half | 8.18 fF | 7.94 fF |
+| A | input | data input, true half | 7.71 fF | 7.47 fF |
+| AN | input | data input, inverted half | 7.45 fF | 7.21 fF |
 | B | input | data input, true half | 7.74 fF | 7.5 fF |
-| BN | input | data input, inverted half | 7.59 fF | 7.35 fF |
+| BN | input | data input, inverted half | 7.58 fF | 7.34 fF |
 | S | input | select, true half (B when S is high) | 7.79 fF | 7.5 fF |
 | SN | input | select, inverted half | 7.57 fF | 7.29 fF |
 | Y | output | output, true half | not an input in Liberty | not an input in Liberty |
 | YN | output | output, inverted half | not an input in Liberty | not an input in Liberty |
-| VBN | input | bias track, drives every tail gate | 78.9 fF | 82.6 fF |
+| VBN | input | bias track, drives every tail gate | 78.9 fF | 82.5 fF |
 | VDD | inout | supply | supply pin | supply pin |
 | VSS | inout | ground | supply pin | supply pin |
 | VNW | inout | outer guard ring (NWell band) | supply pin | supply pin |
@@ -27,13 +27,13 @@ Layout of `upclat_mux2_1` in the kit's layer colours, drawn from `build/gds/upcl
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit 4fc8418 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit 23e08a1 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|
 | Output swing (`mux2.swing_mv`) | the `mux2` bench | 339.5 mV | 329.7 mV | at least 300, at most 500 mV |
-| Delay (`mux2.delay_ps`) | the `mux2` bench | 72.31 ps, misses its limit (1) | 80.63 ps, misses its limit (1) | at most 50 ps |
-| Lowest tail node (`mux2.tail_node_mv`) | the `mux2` bench | 308.2 mV | 193.1 mV | at least 180 mV |
+| Delay (`mux2.delay_ps`) | the `mux2` bench | 72.28 ps, misses its limit (1) | 80.5 ps, misses its limit (1) | at most 50 ps |
+| Lowest tail node (`mux2.tail_node_mv`) | the `mux2` bench | 309.6 mV | 194.1 mV | at least 180 mV |
 | Tail current (`mux2.itail_ua`) | tail current averaged over the bench's walk through every case | 189.9 uA | 173.4 uA | no limit |
 | Highest toggle rate (`mux2.max_toggle_ghz`) | least over the inputs, each toggled with the others at a sensitising state, of the highest listed rate at which that rate and every lower one keep 300 mV on Y and YN with one output edge for each input edge | 2 GHz | 1.75 GHz | no limit |
 
@@ -41,7 +41,7 @@ A toggle or clock rate is the highest rate of the bench's list, 0.25 GHz apart, 
 
 Open items from `signoff/pending`:
 
-1. `upclat:spec:mux2_delay`: 80.63 ps slow and 72.31 ps typical against 50 ps (signoff sim mux2, extracted), worst S rising with A at 0 and B at 1, Y rising; A and B alone give 57.57 ps slow. Attempts, each on the extracted gate with the bench's own deck (the drawn sizes reproduce the bench to 0.01 ps): the drawn W 4 um pairs, 200 uA and 1.94 kOhm loads give 80.63 ps slow and 72.31 ps typical; 1.66 kOhm loads give 74.59 ps slow and 67.01 ps typical but a 287.2 mV swing, under the 300 mV floor; the extracted netlist with every pair W 6 um, a 300 uA tail and 1.29 kOhm loads gives 66.32 ps slow and 59.44 ps typical, and with W 8 um, 400 uA and 0.97 kOhm 60.63 ps slow and 54.34 ps typical, neither laid out. The lower pair runs in triode (0.10 V across it in the MUX2 at the slow corner, with its inputs at the upper pair's common mode), so the lower input is 25 to 30 ps slower than the upper ones
+1. `upclat:spec:mux2_delay`: 80.50 ps slow and 72.28 ps typical against 50 ps (signoff sim mux2, extracted, redrawn with A on the second pair's lower row), worst S rising with A at 0 and B at 1, Y rising. Laid-out attempts, each the drawn circuit with its pairs, tail and loads scaled together, in signoff sim on signoff's extraction (slow / typical): 8 units (W 8 um pairs, 0.97 kOhm, 346 uA) 67.86 / 60.90 ps; 12 units (W 12 um, 0.65 kOhm, 519 uA) 65.18 / 58.42 ps; 16 units (W 16 um, 0.49 kOhm, 692 uA) 64.37 / 57.52 ps. The gate study (python -m upclat.gate_study, report Two-level gates, section Study of candidate circuits) found no source-follower, triple-tail or unequal-width gate within 50 ps with the tail node, the swing and the output levels kept at both corners, only the drawn circuit at 16 units (693 uA, 26 fF on the lower input, 1 mV of tail-node margin) at the drawn gates' wiring; the lower input is slow because the upper pair that it turns on must first pull its common source down by 0.26 V, not because its pair is in triode
 
 ## Liberty
 
@@ -61,14 +61,14 @@ The nearest cell of the kit is `sg13g2_mux2_1`, read from the kit's LEF and from
 | | `upclat_mux2_1` | `sg13g2_mux2_1` |
 |---|---|---|
 | Area, from the LEF | 227.4 um² | 18.144 um² |
-| Input capacitance, typ_1p20V_25C | 8.18 fF (AN) | 5.1 fF (S) |
-| Slowest delay, typ_1p20V_25C | 70.8 ps (S to Y, Y falling) | 194 ps (S to X, X falling) |
+| Input capacitance, typ_1p20V_25C | 7.79 fF (S) | 5.1 fF (S) |
+| Slowest delay, typ_1p20V_25C | 65.3 ps (S to Y, Y falling) | 194 ps (S to X, X falling) |
 | Static power, typ_1p20V_25C | 228 uW | 246 pW |
-| Greatest internal energy of an output edge, typ_1p20V_25C | -5.61 fJ | 9.48 fJ |
-| Input capacitance, slow_1p08V_125C | 7.94 fF (AN) | 4.7 fF (S) |
-| Slowest delay, slow_1p08V_125C | 78.3 ps (S to Y, Y falling) | 290 ps (S to X, X falling) |
+| Greatest internal energy of an output edge, typ_1p20V_25C | -4.32 fJ | 9.48 fJ |
+| Input capacitance, slow_1p08V_125C | 7.5 fF (S) | 4.7 fF (S) |
+| Slowest delay, slow_1p08V_125C | 72.2 ps (S to Y, Y falling) | 290 ps (S to X, X falling) |
 | Static power, slow_1p08V_125C | 189 uW | 1.06 nW |
-| Greatest internal energy of an output edge, slow_1p08V_125C | -4.64 fJ | 7.71 fJ |
+| Greatest internal energy of an output edge, slow_1p08V_125C | -3.5 fJ | 7.71 fJ |
 
 ## Waveform
 

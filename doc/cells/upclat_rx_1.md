@@ -12,10 +12,10 @@ Layout of `upclat_rx_1` in the kit's layer colours, drawn from `build/gds/upclat
 | Port | Direction | Use | Capacitance, typ_1p20V_25C | Capacitance, slow_1p08V_125C |
 |---|---|---|---|---|
 | A | input | data input, true half | 29.2 fF | 28.5 fF |
-| AN | input | data input, inverted half | 19.9 fF | 19.5 fF |
+| AN | input | data input, inverted half | 28.9 fF | 28.3 fF |
 | Y | output | output, true half | not an input in Liberty | not an input in Liberty |
 | YN | output | output, inverted half | not an input in Liberty | not an input in Liberty |
-| VBN | input | bias track, drives every tail gate | 153 fF | 150 fF |
+| VBN | input | bias track, drives every tail gate | 152 fF | 150 fF |
 | VDD | inout | supply | supply pin | supply pin |
 | VSS | inout | ground | supply pin | supply pin |
 | VNW | inout | outer guard ring (NWell band) | supply pin | supply pin |
@@ -23,16 +23,16 @@ Layout of `upclat_rx_1` in the kit's layer colours, drawn from `build/gds/upclat
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit 4fc8418 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit 23e08a1 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|
-| Output swing (`rx.swing_mv`) | the `rx` bench | 430.6 mV | 433.1 mV | at least 300, at most 500 mV |
+| Output swing (`rx.swing_mv`) | the `rx` bench | 430.5 mV | 432.7 mV | at least 300, at most 500 mV |
 | Hold (`rx.hold_mv`) | least output difference, of one fixed sign, 20 ns after the input clock stops in either phase and both inputs move to VDD, then to VDD - 0.18 V; two buffers after it bring it past the 200 mV that stops a divider | 94.87 mV | 97.02 mV | at least 50 mV |
 | idle_edges (`rx.idle_edges`) | output edges from 2 ns after the input clock stops, in both phases and both idle levels | 0 | 0 | at most 0 |
-| Highest toggle rate (`rx.max_toggle_ghz`) | highest listed input rate at which that rate and every lower one give full output edges at a 300 mV swing | 4 GHz | 3.5 GHz | at least 3 GHz |
-| Delay (`rx.delay_ps`) | the `rx` bench | 46.67 ps | 51.3 ps, misses its goal | goal at most 50 ps |
-| Supply current (`rx.idd_ua`) | supply current of the receiver at a 1 GHz input, its own loads and tails | 395.1 uA | 370.2 uA | no limit |
+| Highest toggle rate (`rx.max_toggle_ghz`) | highest listed input rate at which that rate and every lower one give full output edges at a 300 mV swing | 3.5 GHz | 3.25 GHz | at least 3 GHz |
+| Delay (`rx.delay_ps`) | the `rx` bench | 46.81 ps | 52.8 ps, misses its goal | goal at most 50 ps |
+| Supply current (`rx.idd_ua`) | supply current of the receiver at a 1 GHz input, its own loads and tails | 394.7 uA | 369.7 uA | no limit |
 
 A toggle or clock rate is the highest rate of the bench's list, 0.25 GHz apart, at which that rate and every lower one pass; the search stops at the first rate that fails.
 
@@ -55,13 +55,13 @@ The nearest cell of the kit is `sg13g2_buf_1`, read from the kit's LEF and from 
 |---|---|---|
 | Area, from the LEF | 237.08 um² | 7.2576 um² |
 | Input capacitance, typ_1p20V_25C | 29.2 fF (A) | 2.29 fF (A) |
-| Slowest delay, typ_1p20V_25C | 38 ps (A to Y, Y falling) | 105 ps (A to X, X rising) |
+| Slowest delay, typ_1p20V_25C | 41.3 ps (A to Y, Y falling) | 105 ps (A to X, X rising) |
 | Static power, typ_1p20V_25C | 479 uW | 110 pW |
-| Greatest internal energy of an output edge, typ_1p20V_25C | -4.27 fJ | 5.55 fJ |
+| Greatest internal energy of an output edge, typ_1p20V_25C | -6.8 fJ | 5.55 fJ |
 | Input capacitance, slow_1p08V_125C | 28.5 fF (A) | 2.15 fF (A) |
-| Slowest delay, slow_1p08V_125C | 40.2 ps (A to Y, Y falling) | 149 ps (A to X, X rising) |
+| Slowest delay, slow_1p08V_125C | 44 ps (A to Y, Y falling) | 149 ps (A to X, X rising) |
 | Static power, slow_1p08V_125C | 405 uW | 532 pW |
-| Greatest internal energy of an output edge, slow_1p08V_125C | -3.33 fJ | 4.47 fJ |
+| Greatest internal energy of an output edge, slow_1p08V_125C | -5.68 fJ | 4.47 fJ |
 
 ## Waveform
 

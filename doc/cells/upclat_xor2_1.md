@@ -11,13 +11,13 @@ Layout of `upclat_xor2_1` in the kit's layer colours, drawn from `build/gds/upcl
 
 | Port | Direction | Use | Capacitance, typ_1p20V_25C | Capacitance, slow_1p08V_125C |
 |---|---|---|---|---|
-| A | input | data input, true half | 11.5 fF | 11.2 fF |
+| A | input | data input, true half | 15.1 fF | 14.8 fF |
 | AN | input | data input, inverted half | 15.6 fF | 15.3 fF |
-| B | input | data input, true half | 7.79 fF | 7.5 fF |
+| B | input | data input, true half | 7.79 fF | 7.51 fF |
 | BN | input | data input, inverted half | 7.76 fF | 7.48 fF |
 | Y | output | output, true half | not an input in Liberty | not an input in Liberty |
 | YN | output | output, inverted half | not an input in Liberty | not an input in Liberty |
-| VBN | input | bias track, drives every tail gate | 78.8 fF | 82.2 fF |
+| VBN | input | bias track, drives every tail gate | 78.7 fF | 82.1 fF |
 | VDD | inout | supply | supply pin | supply pin |
 | VSS | inout | ground | supply pin | supply pin |
 | VNW | inout | outer guard ring (NWell band) | supply pin | supply pin |
@@ -25,13 +25,13 @@ Layout of `upclat_xor2_1` in the kit's layer colours, drawn from `build/gds/upcl
 
 ## Measured
 
-The figures come from `signoff run signoff/upclat.toml` of commit 4fc8418 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
+The figures come from `signoff run signoff/upclat.toml` of commit 23e08a1 on 2026-12-20, on the extracted cells with VBN from `upclat_bias_1` fed with 50 uA. Each is the worst value of its rows at that corner.
 
 | Figure | Conditions | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|---|
 | Output swing (`xor2.swing_mv`) | the `xor2` bench | 339.5 mV | 329.8 mV | at least 300, at most 500 mV |
-| Delay (`xor2.delay_ps`) | the `xor2` bench | 70.53 ps, misses its limit (1) | 78.54 ps, misses its limit (1) | at most 50 ps |
-| Lowest tail node (`xor2.tail_node_mv`) | the `xor2` bench | 300.4 mV | 186.7 mV | at least 180 mV |
+| Delay (`xor2.delay_ps`) | the `xor2` bench | 70.9 ps, misses its limit (1) | 78.94 ps, misses its limit (1) | at most 50 ps |
+| Lowest tail node (`xor2.tail_node_mv`) | the `xor2` bench | 305.1 mV | 190.4 mV | at least 180 mV |
 | Tail current (`xor2.itail_ua`) | tail current averaged over the bench's walk through every case | 189.8 uA | 173.4 uA | no limit |
 | Highest toggle rate (`xor2.max_toggle_ghz`) | least over the inputs, each toggled with the other at a sensitising state, of the highest listed rate at which that rate and every lower one keep 300 mV on Y and YN with one output edge for each input edge | 2 GHz | 1.75 GHz | no limit |
 
@@ -39,7 +39,7 @@ A toggle or clock rate is the highest rate of the bench's list, 0.25 GHz apart, 
 
 Open items from `signoff/pending`:
 
-1. `upclat:spec:xor2_delay`: 78.54 ps slow and 70.53 ps typical against 50 ps (signoff sim xor2, extracted), worst B rising with A at 0, Y rising; A alone gives 51.40 ps slow. Attempts, each on the extracted gate with the bench's own deck (the drawn sizes reproduce the bench to 0.01 ps): the drawn W 4 um pairs, 200 uA and 1.94 kOhm loads give 78.54 ps slow and 70.53 ps typical; 1.66 kOhm loads give 72.60 ps slow and 65.29 ps typical but a 287.2 mV swing, under the 300 mV floor; the extracted netlist with every pair W 6 um, a 300 uA tail and 1.29 kOhm loads gives 62.77 ps slow and 56.23 ps typical, and with W 8 um, 400 uA and 0.97 kOhm 55.75 ps slow and 49.86 ps typical, neither laid out. The lower pair runs in triode (0.10 V across it in the MUX2 at the slow corner, with its inputs at the upper pair's common mode), so the lower input is 25 to 30 ps slower than the upper ones
+1. `upclat:spec:xor2_delay`: 78.94 ps slow and 70.90 ps typical against 50 ps (signoff sim xor2, extracted, redrawn with A's balance track), worst B rising with A at 0, Y rising. Laid-out attempts, each the drawn circuit with its pairs, tail and loads scaled together, in signoff sim on signoff's extraction (slow / typical): 8 units (W 8 um pairs, 0.97 kOhm, 346 uA) 63.25 / 56.66 ps; 12 units (W 12 um, 0.65 kOhm, 518 uA) 58.76 / 52.49 ps with the tail node at 177.3 mV; 16 units (W 16 um, 0.49 kOhm, 690 uA) 56.19 / 49.99 ps with the tail node at 174.7 mV. The gate study (python -m upclat.gate_study, report Two-level gates, section Study of candidate circuits) found no source-follower, triple-tail or unequal-width gate within 50 ps with the tail node, the swing and the output levels kept at both corners, only the drawn circuit at 16 units (693 uA, 26 fF on the lower input, 1 mV of tail-node margin) at the drawn gates' wiring; the lower input is slow because the upper pair that it turns on must first pull its common source down by 0.26 V, not because its pair is in triode
 
 ## Liberty
 
@@ -62,11 +62,11 @@ The nearest cell of the kit is `sg13g2_xor2_1`, read from the kit's LEF and from
 | Input capacitance, typ_1p20V_25C | 15.6 fF (AN) | 5.81 fF (A) |
 | Slowest delay, typ_1p20V_25C | 65.2 ps (B to Y, Y falling) | 151 ps (A to X, X rising) |
 | Static power, typ_1p20V_25C | 228 uW | 185 pW |
-| Greatest internal energy of an output edge, typ_1p20V_25C | -4.46 fJ | 8.35 fJ |
+| Greatest internal energy of an output edge, typ_1p20V_25C | -4.34 fJ | 8.35 fJ |
 | Input capacitance, slow_1p08V_125C | 15.3 fF (AN) | 5.41 fF (A) |
 | Slowest delay, slow_1p08V_125C | 72.1 ps (B to Y, Y falling) | 220 ps (A to X, X rising) |
 | Static power, slow_1p08V_125C | 189 uW | 862 pW |
-| Greatest internal energy of an output edge, slow_1p08V_125C | -3.63 fJ | 6.61 fJ |
+| Greatest internal energy of an output edge, slow_1p08V_125C | -3.53 fJ | 6.61 fJ |
 
 ## Waveform
 

@@ -11,7 +11,7 @@ buffer. The input clock passes the two clock buffers on its way from the
 retiming clock line to the flip-flop, and the output buffer drives OUT and
 OUTN from the flip-flop's Q and QN. The macros' layouts pass the kit's DRC and
 match their schematics, and their benches meet every locked row. Their stated
-rates and bench figures are given in the UPCLAT guide, section Macros, and the
+rates and bench figures are given in the README, section Macros, and the
 density rules that the macros miss in `make shuttle` stand in
 `signoff/pending`.
 
@@ -108,7 +108,9 @@ crosses the bias track on Metal4. The extracted netlist carries 20.9 fF of
 wiring capacitance on `flop_n` against 13.1 fF on `flop_p`. An earlier run by
 hand, with the buffer joined to the flip-flop's pins without wiring and biased
 from the load buffers' mirror, gave 351.95 and 352.67 mV. The laid-out macro
-gives 329.16 and 330.04 mV, 29 mV above the floor at the typical corner.
+gave 329.16 and 330.04 mV, 29 mV above the floor at the typical corner, and
+the sign-off run of commit 23e08a1, with the receiver's balancing load, gives
+329.11 and 330.66 mV (`doc/cells/macro_figures.csv`).
 
 ## Rail-current budget
 
