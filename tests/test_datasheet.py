@@ -421,7 +421,7 @@ def macro_inputs(tmp_path_factory):
 
 def macro_page(macro_inputs, name="upclat_clkdiv8", rates=None, assets=None):
     setup, figures, leaf_figures, default_assets = macro_inputs
-    rates = datasheet.read_rates(CASES / "rates.csv") if rates is None else rates
+    rates = datasheet.read_rates(ROOT / "macro" / "rates.csv") if rates is None else rates
     return datasheet.macro_page(datasheet.macro_leaf(name), setup, datasheet.read_pending(CASES / "pending"), figures,
                                 leaf_figures, rates, ROOT / "lef", ROOT / "cdl", assets or default_assets)
 
@@ -430,21 +430,21 @@ def test_macro_page_gives_ports_rates_and_figures(macro_inputs):
     text = macro_page(macro_inputs)
     print(text)
     assert "| OUT | output | divided clock, retimed to CK, true half |" in text
-    assert "| slow_1p08V_125C | 1.15 GHz | setup |" in text
+    assert "| slow_1p08V_125C | 1.25 GHz | setup |" in text
     assert "(`clkdiv8.max_rate_ghz`)" in text and "![Waveforms of the clkdiv8 bench](upclat_clkdiv8.svg)" in text
     assert "It is 377.76 um wide" in text
 
 
 def test_macro_page_without_its_rate_fails(macro_inputs):
-    rates = {key: value for key, value in datasheet.read_rates(CASES / "rates.csv").items() if key[0] != "upclat_clkdiv8"}
+    rates = {key: value for key, value in datasheet.read_rates(ROOT / "macro" / "rates.csv").items() if key[0] != "upclat_clkdiv8"}
     with pytest.raises(datasheet.DatasheetError, match="no stated rate of upclat_clkdiv8"):
         macro_page(macro_inputs, rates=rates)
 
 
 def test_garbled_rates_fail(tmp_path):
-    path = write(tmp_path, "rates.csv", "macro,corner,stated_ghz,limit\nupclat_clkdiv2,typ_1p20V_25C,fast,setup\n")
-    with pytest.raises(datasheet.DatasheetError, match="row 1 has no macro, corner, stated_ghz and limit"):
-        datasheet.read_rates(path)
+    text = (ROOT / "macro" / "rates.csv").read_text().replace(",3.15,", ",fast,", 1)
+    with pytest.raises(datasheet.DatasheetError, match="stated_ghz 'fast' is not a number"):
+        datasheet.read_rates(write(tmp_path, "rates.csv", text))
     with pytest.raises(datasheet.DatasheetError, match="cannot read it"):
         datasheet.read_rates(tmp_path / "none.csv")
 

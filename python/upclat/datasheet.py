@@ -15,6 +15,7 @@ import klayout.db as kdb
 from liberty.parser import LibertyParser
 
 from . import kit, svgplot
+from . import rates as rate_rule
 from .files import write_atomic
 from .netlist import NetlistError, read_netlist
 
@@ -1111,21 +1112,10 @@ def subckt_ports(path, name):
 
 def read_rates(path=RATES):
     """{(macro, corner): (stated rate in GHz, the term that limits it)} from the rate rule's table."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read it ({error.strerror})") from None
-    rows = list(csv.DictReader(line for line in text.splitlines() if not line.startswith("#")))
-    found = {}
-    for index, row in enumerate(rows, 1):
-        try:
-            found[row["macro"], row["corner"]] = (float(row["stated_ghz"]), row["limit"])
-        except (KeyError, TypeError, ValueError):
-            raise DatasheetError(f"{path}: row {index} has no macro, corner, stated_ghz and limit") from None
-    if not found:
-        raise DatasheetError(f"{path}: no rates")
-    return found
+        return rate_rule.read_table(path)
+    except rate_rule.RateError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def macro_page(leaf, setup, pending, figures, leaf_figures, rates, lef=Path("lef"), cdl=Path("cdl"), assets=PAGES):

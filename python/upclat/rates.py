@@ -273,6 +273,11 @@ def rates_text(rows, sources, figures_path=FIGURES, slices=SLICES):
 
 def read_rates(path=OUTPUT):
     """{(macro, corner): stated rate in GHz} of a rates file; anything unexpected fails."""
+    return {key: rate for key, (rate, _) in read_table(path).items()}
+
+
+def read_table(path=OUTPUT):
+    """{(macro, corner): (stated rate in GHz, the term that limits it)} of a rates file; anything unexpected fails."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -302,7 +307,7 @@ def read_rates(path=OUTPUT):
         key = (row["macro"], row["corner"])
         if key in found:
             raise RateError(f"{where}: {key[0]} at {key[1]} is given twice")
-        found[key] = rate
+        found[key] = (rate, row["limit"])
     if not found:
         raise RateError(f"{path}: no rate")
     return found
