@@ -120,7 +120,7 @@ MACRO_DATASHEET := $(PYTHON) -m upclat.datasheet --config signoff/upclat_macro.t
 macro-datasheets: build/datasheets/.macros
 
 build/datasheets/.macros: $(MACRO_FIGURES) doc/cells/figures.csv macro/rates.csv signoff/pending signoff/upclat_macro.toml \
-		signoff/upclat_macro.limits.toml $(MACRO_CELLS:%=lef/%.lef) $(MACRO_CELLS:%=cdl/%.cdl) python/upclat/datasheet.py \
+		signoff/upclat_macro.limits.toml $(MACRO_CELLS:%=lef/%.lef) $(MACRO_CELLS:%=cdl/%.cdl) python/upclat/datasheet.py python/upclat/rates.py \
 		| $(PYTHON_READY)
 	$(MACRO_DATASHEET) pages --out build/datasheets
 	@touch $@
