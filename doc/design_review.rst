@@ -536,8 +536,10 @@ corner on schematic netlists with the kit's models.
        extracted ``clkdiv8`` run at the slow corner.
      - Run. One extracted ``clkdiv8`` run at the slow corner (1 GHz,
        29.6 ns) takes 12.7 to 13.7 s on one core, and its whole bench, eleven
-       runs two at a time, about 80 s. The macro stage's times in CI are in
-       the README.
+       runs two at a time, about 80 s. In the ``.ci/run`` of commit 949969f
+       on a clean clone with eight cores the macros' sign-off run took 139 s
+       and ``make shuttle`` 31 s, 170 s against the plan's 6 minutes for the
+       two. The run was not repeated on two cores.
    * - M5
      - Liberty holds one set of threshold attributes, which OpenSTA reads as
        shares of VDD, while signoff reads input thresholds as shares of the
