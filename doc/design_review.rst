@@ -218,7 +218,14 @@ the figures named here are in ``signoff/upclat.limits.toml``.
        155 s, kit LVS 54 s, klayout-pex 151 s, template DRC 114 s, QA deck
        36 s, routed block 76 s, characterisation 937 s (over its 12 minutes,
        listed in ``signoff/pending``), ``signoff run`` 697 s and the spec on
-       the second extraction 107 s.
+       the second extraction 107 s. With thirteen leaves and the three
+       macros, the ``.ci/run`` of commit 7fd63f2 on a clean clone held to two
+       cores with ``taskset -c 0,1`` and started from ``env -i`` took 2622 s
+       of the 60 minutes: views 61 s, unit tests 188 s, kit LVS 69 s,
+       klayout-pex 162 s, template DRC 136 s, QA deck 48 s, routed block
+       58 s, characterisation 596 s (within its 12 minutes now), ``signoff
+       run`` 511 s, the spec on the second extraction 107 s, the macros'
+       ``signoff run`` 556 s and ``make shuttle`` 65 s.
    * - B1
      - pdngen ran before placement and drew Metal2 straps over rows whose cells
        use Metal2. It makes vias only between its own shapes and the router

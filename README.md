@@ -554,15 +554,15 @@ stages, printing the elapsed time of each.
 | Stated rates against the macro run | `python -m pytest -q tests/test_rates.py::test_stated_rate_within_max_rate` |
 | Shuttle checks of the macros | `make shuttle` |
 
-In the `.ci/run` of commit 949969f on a clean clone with eight cores, started
-from `env -i` with an empty HOME, the whole run took 669 s. The longest stages
-were the sign-off run (152 s), the macros' sign-off run (139 s),
-characterisation (100 s) and the unit tests (98 s); `make shuttle` took 31 s.
-The run of commit b80442b held to two cores (`taskset -c 0,1`), before the
-receiver and the macros, took 2466 s, with characterisation at 937 s and the
-sign-off run at 697 s. That is within the 60 minutes that CI allows, but
-characterisation is over the 12 minutes that the plan's budget gives it on
-two cores.
+In the `.ci/run` of commit 7fd63f2 on a clean clone with eight cores, started
+from `env -i` with an empty HOME, the whole run took 943 s. The longest stages
+were the macros' sign-off run (237 s), the sign-off run (203 s), the unit tests
+(129 s) and characterisation (117 s); `make shuttle` took 45 s.
+The same run of commit 7fd63f2 held to two cores (`taskset -c 0,1`) took
+2622 s of the 60 minutes that CI allows, with characterisation at 596 s,
+within the 12 minutes that the plan's budget gives it on two cores, the
+sign-off run at 511 s, the macros' sign-off run at 556 s and `make shuttle`
+at 65 s.
 
 `make test` runs the views, kit LVS, second extraction and QA deck stages
 with `make -j JOBS`, where `JOBS` defaults to the number of cores, because
