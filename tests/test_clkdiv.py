@@ -4,7 +4,6 @@ import importlib.util
 import math
 import re
 import sys
-from bisect import bisect_right
 from pathlib import Path
 
 import pytest
@@ -14,6 +13,10 @@ SCRIPT = ROOT / "benches" / "clkdiv.py"
 RATES = ROOT / "tests" / "cases" / "rates" / "good.csv"
 
 sys.path.insert(0, str(SCRIPT.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stand_in import samples, square, write_wave  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("clkdiv", SCRIPT)
 clkdiv = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(clkdiv)
@@ -33,31 +36,6 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 # Stand-in waveforms
-
-def samples(stop, step):
-    return [k * step for k in range(math.ceil(stop / step - 0.5))] + [stop]
-
-
-def square(times, flips, level, start_high=False, width=20 * PS):
-    """A wave of +-level that starts low (or high) and flips at each time over a linear ramp."""
-    flips = sorted(flips)
-    values = []
-    for time in times:
-        done = bisect_right(flips, time - width / 2)
-        state = (1 if start_high else -1) * (-1) ** done
-        if done < len(flips) and flips[done] - width / 2 < time:
-            state *= 1 - 2 * (time - flips[done] + width / 2) / width
-        values.append(level * state)
-    return values
-
-
-def write_wave(path, times, columns):
-    names = list(columns)
-    lines = [" time" + "".join(f"  {name}" for name in names)]
-    for at, time in enumerate(times):
-        lines.append(f" {time:.10e}" + "".join(f" {columns[name][at]: .10e}" for name in names))
-    path.write_text("\n".join(lines) + "\n")
-
 
 def output_columns(times, flips, start_high):
     output = square(times, flips, 2 * HALF_SWING, start_high)

@@ -1,12 +1,10 @@
 # Edge figures of the divider and flip-flop benches
 
 import importlib.util
-import math
 import os
 import re
 import subprocess
 import sys
-from bisect import bisect_right
 from pathlib import Path
 
 import pytest
@@ -16,6 +14,10 @@ CASES = ROOT / "tests" / "cases" / "divider"
 SCRIPT = ROOT / "benches" / "edges.py"
 
 sys.path.insert(0, str(SCRIPT.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stand_in import samples, square, write_wave  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("edges", SCRIPT)
 edges = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(edges)
@@ -31,35 +33,9 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # Synthetic waveforms
 
-def square(times, flips, level, start_high=False, width=20 * PS, amplitude=None):
-    """A wave of +-level that starts low (or high) and flips at each time over a linear ramp."""
-    flips = sorted(flips)
-    values = []
-    for time in times:
-        done = bisect_right(flips, time - width / 2)
-        state = (1 if start_high else -1) * (-1) ** done
-        if done < len(flips) and flips[done] - width / 2 < time:
-            state *= 1 - 2 * (time - flips[done] + width / 2) / width
-        scale = amplitude(time) if amplitude else 1.0
-        values.append(level * scale * state)
-    return values
-
-
-def samples(stop, step):
-    return [k * step for k in range(math.ceil(stop / step - 0.5))] + [stop]
-
-
 def clock_edges(period, count, first=edges.FIRST_EDGE + BUFFER):
     rising = [first + k * period for k in range(count)]
     return rising, sorted(rising + [time + period / 2 for time in rising])
-
-
-def write_wave(path, times, columns):
-    names = list(columns)
-    lines = [" time" + "".join(f"  {name}" for name in names)]
-    for at, time in enumerate(times):
-        lines.append(f" {time:.10e}" + "".join(f" {columns[name][at]: .10e}" for name in names))
-    path.write_text("\n".join(lines) + "\n")
 
 
 def alone_stop(rate):

@@ -1,10 +1,8 @@
 # Figures of the receiver bench
 
 import importlib.util
-import math
 import re
 import sys
-from bisect import bisect_right
 from pathlib import Path
 
 import pytest
@@ -13,6 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "rx.py"
 
 sys.path.insert(0, str(SCRIPT.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stand_in import samples, square, write_wave  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("rx_post", SCRIPT)
 rx = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(rx)
@@ -27,31 +29,6 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 # Synthetic waveforms
-
-def samples(stop, step):
-    return [k * step for k in range(math.ceil(stop / step - 0.5))] + [stop]
-
-
-def square(times, flips, level, start_high=False, width=20 * PS, amplitude=None):
-    """A wave of +-level that starts low (or high) and flips at each time over a linear ramp."""
-    flips = sorted(flips)
-    values = []
-    for time in times:
-        done = bisect_right(flips, time - width / 2)
-        state = (1 if start_high else -1) * (-1) ** done
-        if done < len(flips) and flips[done] - width / 2 < time:
-            state *= 1 - 2 * (time - flips[done] + width / 2) / width
-        values.append(level * (amplitude(time) if amplitude else 1.0) * state)
-    return values
-
-
-def write_wave(path, times, columns):
-    names = list(columns)
-    lines = [" time" + "".join(f"  {name}" for name in names)]
-    for at, time in enumerate(times):
-        lines.append(f" {time:.10e}" + "".join(f" {columns[name][at]: .10e}" for name in names))
-    path.write_text("\n".join(lines) + "\n")
-
 
 def write_run(folder, rate, swing=0.40, delay=DELAY, fall_delay=None, stuck_after=None, current=380e-6, yn_swing=None):
     """A running clock: A - AN flips every half period, Y - YN follows delay later (fall_delay on falling edges),
