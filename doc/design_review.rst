@@ -568,3 +568,11 @@ corner on schematic netlists with the kit's models.
        the latch's CK to Q from its Liberty at the bench's clock transition
        and load: 133.2 ps against the bench's 136.2 ps typical and 145.0 ps
        against 152.4 ps slow.
+   * - M6
+     - Macro pages and port tables gave no clock, load or IREF for their
+       figures.
+     - Medium
+     - Port rows of pages and README name them.
+     - ``tests/test_datasheet.py`` reads the rows and the ``upclat_clkdiv2``
+       note.
+     - Fixed; ``make macro-datasheets`` rebuilt the pages.

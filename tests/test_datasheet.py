@@ -429,10 +429,19 @@ def macro_page(macro_inputs, name="upclat_clkdiv8", rates=None, assets=None):
 def test_macro_page_gives_ports_rates_and_figures(macro_inputs):
     text = macro_page(macro_inputs)
     print(text)
-    assert "| OUT | output | divided clock, retimed to CK, true half |" in text
+    assert "| OUT | output | divided clock, retimed to CK, true half; drives two `upclat_buf_1` inputs placed beside " \
+        "the macro, the load of its figures |" in text
+    assert "| CK | input | input clock, true half. CML clock from 1 GHz to the stated rate, each pin between VDD − 0.37 V" in text
+    assert "| IREF | input | 50 uA reference current, which the figures need." in text
+    assert "Added wiring on OUT and OUTN" not in text
     assert "| slow_1p08V_125C | 1.25 GHz | setup |" in text
     assert "(`clkdiv8.max_rate_ghz`)" in text and "![Waveforms of the clkdiv8 bench](upclat_clkdiv8.svg)" in text
     assert "It is 377.76 um wide" in text
+
+
+def test_the_divide_by_2_page_warns_of_added_output_wiring(macro_inputs):
+    text = macro_page(macro_inputs, "upclat_clkdiv2")
+    assert "\nAdded wiring on OUT and OUTN takes the swing under 300 mV at the stated rate.\n" in text
 
 
 def test_macro_page_without_its_rate_fails(macro_inputs):

@@ -1069,12 +1069,20 @@ MACROS = {
     "upclat_clkdiv4": (4, 2),
     "upclat_clkdiv8": (8, 3),
 }
+MACRO_CLOCK = ("CML clock from 1 GHz to the stated rate, each pin between VDD − 0.37 V and VDD, with 30 ps edges or, at "
+               "the stated rate, a sine of that swing. A clearly smaller swing fails to divide at the stated rate. A slow "
+               "sine fails to divide, because the first divider toggles several times on each slow crossing.")
+MACRO_LOAD = "drives two `upclat_buf_1` inputs placed beside the macro, the load of its figures"
 MACRO_PORT_USES = {
-    "CK": "input clock, true half", "CKN": "input clock, inverted half",
-    "OUT": "divided clock, retimed to CK, true half", "OUTN": "divided clock, inverted half",
-    "IREF": "50 uA reference current of the macro's bias mirror", "VDD": "supply, the Metal4 straps",
-    "VSS": "ground, the Metal4 straps",
+    "CK": f"input clock, true half. {MACRO_CLOCK}", "CKN": f"input clock, inverted half. {MACRO_CLOCK}",
+    "OUT": f"divided clock, retimed to CK, true half; {MACRO_LOAD}",
+    "OUTN": f"divided clock, inverted half; {MACRO_LOAD}",
+    "IREF": "50 uA reference current, which the figures need. A lower current takes the swing under its floor at the "
+            "slow corner, and further down stops division at the stated rate.",
+    "VDD": "supply, the Metal4 straps", "VSS": "ground, the Metal4 straps",
 }
+# Words under a macro's port table, for the macro whose output swing has the least margin
+MACRO_PORT_NOTES = {"upclat_clkdiv2": "Added wiring on OUT and OUTN takes the swing under 300 mV at the stated rate."}
 MACRO_PLOT_FILE = "{macro}_run_1000mhz_0.txt"
 MACRO_PLOT_WINDOW_NS = {"upclat_clkdiv2": (0.0, 12.0), "upclat_clkdiv4": (0.0, 20.0), "upclat_clkdiv8": (0.0, 30.0)}
 RATES = Path("macro/rates.csv")
@@ -1139,6 +1147,8 @@ def macro_page(leaf, setup, pending, figures, leaf_figures, rates, lef=Path("lef
              "## Ports", "", "| Port | Direction | Use |", "|---|---|---|"]
     lines += [f"| {port} | {direction} | {MACRO_PORT_USES.get(port, '')} |"
               for port, direction in subckt_ports(Path(cdl) / f"{leaf.name}.cdl", leaf.name)]
+    if leaf.name in MACRO_PORT_NOTES:
+        lines += ["", MACRO_PORT_NOTES[leaf.name]]
     lines += ["", "## Stated rate", "",
               "The stated rate is the least of the rate that the retimer's setup allows, the divider's and the receiver's "
               "toggle rates and the flip-flop's clock rate, less 10 %, from the committed Liberty and leaf figures "

@@ -184,7 +184,7 @@ The ports have the same meaning in every cell.
 | CK, CKN | input | differential clock of the latch |
 | Y, YN, Q, QN | output | differential output, true and inverted halves |
 | IIN, OUT | input, output | reference and output of the tail current cell |
-| IREF | input | 50 uA reference current into the bias mirror |
+| IREF | input | 50 uA reference current into the bias mirror, which the figures need. In a macro, a lower current takes the swing under its floor at the slow corner, and further down stops division at the stated rate. |
 | VBN | input (output of the bias mirror, inout in the tail cell, spacer and end caps) | bias track, drives every tail gate |
 | VDD | inout | supply, 1.20 V typical |
 | VSS | inout | ground |
@@ -245,9 +245,9 @@ Three clock-divider macros are tiled from the leaves, each in one row:
 
 | Port | Direction | Pin |
 |---|---|---|
-| CK, CKN | input | Metal2, the receiver's A and AN pins |
-| OUT, OUTN | output | Metal2, the output buffer's Y and YN pins |
-| IREF | input | Metal2, the bias cell's IREF pin; 50 uA into the macro |
+| CK, CKN | input | Metal2, the receiver's A and AN pins. CML clock from 1 GHz to the stated rate, each pin between VDD − 0.37 V and VDD, with 30 ps edges or, at the stated rate, a sine of that swing. A clearly smaller swing fails to divide at the stated rate. A slow sine fails to divide, because the first divider toggles several times on each slow crossing. |
+| OUT, OUTN | output | Metal2, the output buffer's Y and YN pins; drives two `upclat_buf_1` inputs placed beside the macro, the load of its figures |
+| IREF | input | Metal2, the bias cell's IREF pin; 50 uA reference current, which the figures need. A lower current takes the swing under its floor at the slow corner, and further down stops division at the stated rate. |
 | VDD, VSS | inout | the Metal4 straps |
 
 The last buffer's YN drives the flip-flop's D. The flip-flop's Q drives the
@@ -435,6 +435,9 @@ datasheet pages hold, typical / slow. That run ended in SIGNOFF PASS.
 | `swing_mv` | 329.11 / 330.66 | 379.83 / 390.95 | 383.82 / 395.16 | 300 to 500 |
 | `idd_ua` | 2253.0 / 2093.7 | 2841.0 / 2636.8 | 3442.7 / 3194.1 | stretch |
 | `latency_ps` | 298.93 / 333.72 | 317.24 / 359.03 | 325.78 / 364.48 | none |
+
+On `upclat_clkdiv2`, added wiring on OUT and OUTN takes the swing under
+300 mV at the stated rate.
 
 Every locked row is met. With the
 single retiming buffer drawn before, `signoff run signoff/upclat_macro.toml

@@ -11,13 +11,15 @@ Layout of `upclat_clkdiv2` in the kit's layer colours, drawn from `build/gds/upc
 
 | Port | Direction | Use |
 |---|---|---|
-| CK | input | input clock, true half |
-| CKN | input | input clock, inverted half |
-| OUT | output | divided clock, retimed to CK, true half |
-| OUTN | output | divided clock, inverted half |
-| IREF | input | 50 uA reference current of the macro's bias mirror |
+| CK | input | input clock, true half. CML clock from 1 GHz to the stated rate, each pin between VDD − 0.37 V and VDD, with 30 ps edges or, at the stated rate, a sine of that swing. A clearly smaller swing fails to divide at the stated rate. A slow sine fails to divide, because the first divider toggles several times on each slow crossing. |
+| CKN | input | input clock, inverted half. CML clock from 1 GHz to the stated rate, each pin between VDD − 0.37 V and VDD, with 30 ps edges or, at the stated rate, a sine of that swing. A clearly smaller swing fails to divide at the stated rate. A slow sine fails to divide, because the first divider toggles several times on each slow crossing. |
+| OUT | output | divided clock, retimed to CK, true half; drives two `upclat_buf_1` inputs placed beside the macro, the load of its figures |
+| OUTN | output | divided clock, inverted half; drives two `upclat_buf_1` inputs placed beside the macro, the load of its figures |
+| IREF | input | 50 uA reference current, which the figures need. A lower current takes the swing under its floor at the slow corner, and further down stops division at the stated rate. |
 | VDD | inout | supply, the Metal4 straps |
 | VSS | inout | ground, the Metal4 straps |
+
+Added wiring on OUT and OUTN takes the swing under 300 mV at the stated rate.
 
 ## Stated rate
 
