@@ -7,18 +7,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from stand_in import write_wave  # noqa: E402
 from upclat import rx_sweep as sweep  # noqa: E402
 
 GOOD = {"swing_mv": 430.0, "hold_mv": 95.0, "idle_edges": 0, "max_toggle_ghz": 3.5, "high_mv": 2.0, "low_mv": 430.0}
-
-
-def write_wave(path, times, columns):
-    names = list(columns)
-    lines = [" time" + "".join(f"  {name}" for name in names)]
-    for at, time in enumerate(times):
-        lines.append(f" {time:.10e}" + "".join(f" {columns[name][at]: .10e}" for name in names))
-    path.write_text("\n".join(lines) + "\n")
 
 
 # Netlists
